@@ -1,0 +1,1 @@
+"""mapump measurements: waveform figures shared by the benches, the model and the tests."""

@@ -1,0 +1,134 @@
+"""Post-script of the reg, off and sleep benches: figures from the run's raw file.
+
+usage (from the project's root, as signoff runs it): python3 -m meas.post reg|off|sleep
+
+Reads $SIGNOFF_DIR/<bench>.raw (written by the deck) and the netlist that ran
+($SIGNOFF_DIR/run.sp), prints each figure as 'name = value', and deletes the raw file.
+A figure that does not exist is not printed: its reason goes to stderr and the script
+exits 1, so that the row fails rather than reading a number.
+"""
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import raw, stress, wave
+from .netlist import devices
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(s):
+    m = re.fullmatch(r"\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*\s*", s.lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {s!r}")
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def env_number(name, default=None):
+    v = os.environ.get(name)
+    if v is None or v == "":
+        if default is None:
+            raise SystemExit(f"post: {name} is not set")
+        return default
+    return spice_number(v)
+
+
+class Run:
+    def __init__(self, bench):
+        self.dir = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+        self.bench = bench
+        path = os.path.join(self.dir, f"{bench}.raw")
+        if not os.path.exists(path):
+            raise SystemExit(f"post: {path} is missing (the deck did not write it)")
+        _, self.d = raw.read(path)
+        self.t = self.d["time"]
+        self.raw_path = path
+        self.devs = devices(os.path.join(self.dir, "run.sp"))
+        self.failed = []
+
+    def v(self, name):
+        key = f"v({name})"
+        if key not in self.d:
+            raise SystemExit(f"post: vector {key} is not in {self.raw_path}")
+        return self.d[key]
+
+    def i(self, source):
+        key = f"i({source})" if f"i({source})" in self.d else f"{source}#branch"
+        if key not in self.d:
+            raise SystemExit(f"post: current of {source} is not in {self.raw_path}")
+        return self.d[key]
+
+    def figure(self, name, fn, fmt="{:.6g}"):
+        try:
+            val = fn()
+        except wave.MeasureError as e:
+            self.failed.append(name)
+            print(f"{name}: no figure: {e}", file=sys.stderr)
+            print(f"# {name}: no figure: {e}")
+            return None
+        print(f"{name} = " + fmt.format(val))
+        return val
+
+    def stress(self, t_from, label):
+        mask = self.t >= t_from
+        for kind, fig, fmt in (("mos", "vox_max_v", "{:.4f}"), ("dnw", "vdnw_min_v", "{:.4f}"),
+                               ("mim", "vmim_max_v", "{:.4f}")):
+            val, dev, what, i = stress.worst(self.devs, self.d, mask, kind)
+            print(f"{fig} = " + fmt.format(val))
+            t = self.t[mask][i]
+            print(f"# {fig}: worst device {dev} ({what}) at {t*1e6:.3f} us, {label}")
+
+    def finish(self):
+        os.remove(self.raw_path)
+        return 1 if self.failed else 0
+
+
+def reg():
+    r = Run("reg")
+    vdd, ven = env_number("SIGNOFF_VDD"), env_number("SIGNOFF_VEN")
+    iload = env_number("SIGNOFF_ILOAD", 0.0)
+    t, vout = r.t, r.v("vout")
+    gate = r.v("xdut.pump_on")
+    vm = r.figure("vout_mean_v", lambda: wave.vout_mean_v(t, vout))
+    on, off = wave.pulse_skipping(t, gate, vdd)
+    print(f"# pulse skipping over the last 10 us: {on} gate-on and {off} gate-off edges of pump_on")
+    r.figure("regulated", lambda: wave.regulated(t, vout, gate, vdd), "{:d}")
+    r.figure("ripple_mv", lambda: wave.ripple_mv(t, vout), "{:.2f}")
+    r.figure("wake_us", lambda: wave.wake_us(t, r.v("en"), ven, vout), "{:.4f}")
+    iin = wave.mean_current(t, r.i("vvin"))
+    print(f"iin_ma = {iin*1e3:.6f}")
+    vin = wave.vout_mean_v(t, r.v("vin"))
+    if iload > 0 and vm is not None:
+        r.figure("eff_pct", lambda: wave.efficiency_pct(vm, iload, vin, iin), "{:.3f}")
+    # the 0 uA limit cycle (design review R4): mean period of pump_on over the last 10 us
+    if on >= 2:
+        c = wave.crossings(t[t >= t[-1] - 10e-6], gate[t >= t[-1] - 10e-6], vdd / 2, +1)
+        print(f"# limit cycle: {np.mean(np.diff(c))*1e6:.3f} us between bursts")
+    t_en = wave.edge(t, r.v("en"), ven / 2, +1)
+    r.stress(t_en, "from EN rising")
+    return r.finish()
+
+
+def off():
+    r = Run("off")
+    ven = env_number("SIGNOFF_VEN")
+    t, vout = r.t, r.v("vout")
+    r.figure("discharge_us", lambda: wave.discharge_us(t, r.v("en"), ven, vout), "{:.4f}")
+    t_off = wave.edge(t, r.v("en"), ven / 2, -1)
+    m = t < t_off
+    print(f"# VOUT at EN falling: {vout[m][-1]:.4f} V")
+    r.stress(t_off, "from EN falling")
+    return r.finish()
+
+
+def sleep():
+    r = Run("sleep")
+    iin = wave.mean_current(r.t, r.i("vvin"), width=5e-6)
+    print(f"iin_ua = {iin*1e6:.6f}")
+    return r.finish()
+
+
+if __name__ == "__main__":
+    sys.exit({"reg": reg, "off": off, "sleep": sleep}[sys.argv[1]]())

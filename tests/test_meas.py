@@ -1,0 +1,151 @@
+"""Tests of meas/: each figure function on a waveform with a known answer (tests/cases/)."""
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from meas import raw, stress, wave  # noqa: E402
+from meas.netlist import devices  # noqa: E402
+from meas.post import spice_number  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def load(name):
+    with open(CASES / f"{name}.csv") as f:
+        lines = [l for l in f if not l.startswith("#")]
+    names = lines[0].strip().split(",")
+    arr = np.loadtxt(lines[1:], delimiter=",")
+    return {n: arr[:, i] for i, n in enumerate(names)}
+
+
+def test_sawtooth_mean_ripple_regulated():
+    w = load("sawtooth")
+    t, v, g = w["t"], w["vout"], w["pump_on"]
+    assert wave.vout_mean_v(t, v) == pytest.approx(6.025, abs=2e-3)
+    assert wave.ripple_mv(t, v) == pytest.approx(150.0, abs=1.0)
+    on, off = wave.pulse_skipping(t, g, 3.3)
+    assert on == 5 and off == 5
+    assert wave.regulated(t, v, g, 3.3) == 1
+
+
+def test_regulated_needs_pulse_skipping():
+    w = load("sawtooth")
+    t, v = w["t"], w["vout"]
+    always_on = np.full_like(t, 3.3)
+    assert wave.regulated(t, v, always_on, 3.3) == 0
+
+
+def test_regulated_needs_the_band():
+    w = load("sawtooth")
+    t, v, g = w["t"], w["vout"], w["pump_on"]
+    assert wave.regulated(t, v + 0.3, g, 3.3) == 0
+
+
+def test_wake_with_overshoot():
+    w = load("wake")
+    got = wave.wake_us(w["t"], w["en"], 1.8, w["vout"])
+    # the same formula as the case, on a fine grid: the last moment outside 5 % of the final mean
+    t = np.arange(1e-6, 31e-6, 1e-10)
+    v = 6.0 - 3.3 * np.exp(-(t - 1e-6) / 3e-6) + 0.6 * np.exp(-((t - 8e-6) / 1e-6) ** 2)
+    tf = t[t >= 21e-6]
+    final = np.trapezoid(v[t >= 21e-6], tf) / (tf[-1] - tf[0])
+    out = np.abs(v - final) > 0.05 * final
+    want = (t[np.nonzero(out)[0][-1]] - 1e-6) * 1e6
+    assert got == pytest.approx(want, abs=0.02)
+    assert 5.0 < got < 12.0
+
+
+def test_wake_never_settles_is_an_error():
+    w = load("never_settles")
+    with pytest.raises(wave.MeasureError, match="never settles"):
+        wave.wake_us(w["t"], w["en"], 1.8, w["vout"])
+
+
+def test_discharge():
+    w = load("discharge")
+    got = wave.discharge_us(w["t"], w["en"], 1.8, w["vout"])
+    want = 0.1 + 0.5 * np.log(6.0 / 0.5)
+    assert got == pytest.approx(want, abs=0.01)
+
+
+def test_discharge_never_reaching_is_an_error():
+    w = load("discharge")
+    with pytest.raises(wave.MeasureError):
+        wave.discharge_us(w["t"], w["en"], 1.8, np.maximum(w["vout"], 0.6))
+
+
+def test_edge_missing_is_an_error():
+    w = load("sawtooth")
+    with pytest.raises(wave.MeasureError):
+        wave.edge(w["t"], np.zeros_like(w["t"]), 0.9, +1)
+
+
+def test_mean_current_and_efficiency():
+    t = np.linspace(0, 31e-6, 3101)
+    i_src = np.full_like(t, -0.15e-3)  # ngspice: a delivering source has negative current
+    assert wave.mean_current(t, i_src) == pytest.approx(0.15e-3)
+    assert wave.efficiency_pct(6.0, 20e-6, 3.3, 0.15e-3) == pytest.approx(24.24, abs=0.01)
+    with pytest.raises(wave.MeasureError):
+        wave.efficiency_pct(6.0, 20e-6, 3.3, 0.0)
+
+
+def test_spice_numbers():
+    assert spice_number("20u") == pytest.approx(20e-6)
+    assert spice_number("0") == 0.0
+    assert spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert spice_number("3.3") == pytest.approx(3.3)
+    with pytest.raises(ValueError):
+        spice_number("abc")
+
+
+def test_netlist_flattening():
+    devs = devices(CASES / "netlist_top.sp")
+    names = {(k, n): nets for k, n, nets in devs}
+    assert names[("mos", "xdut.xl.xd1")] == ["xdut.n1", "xdut.n1", "xdut.mid", "xdut.n1"]
+    assert names[("dnw", "xdut.xl.xdnw")] == ["0", "xdut.n1"]
+    assert names[("mim", "xdut.xc")] == ["out", "xdut.n1"]
+    assert len(devs) == 4
+
+
+def test_stress_worst():
+    devs = devices(CASES / "netlist_top.sp")
+    n = 4
+    data = {"v(out)": np.array([0, 6.0, 6.2, 6.0]), "v(xdut.n1)": np.array([0, 1.0, -0.1, 2.0]),
+            "v(xdut.mid)": np.array([0, 4.0, 6.0, 3.0]), "v(in)": np.zeros(n)}
+    mask = np.ones(n, bool)
+    val, dev, what, i = stress.worst(devs, data, mask, "mos")
+    assert dev == "xdut.xl.xd1" and what == "vgs" and val == pytest.approx(6.1) and i == 2
+    val, dev, _, _ = stress.worst(devs, data, mask, "dnw")
+    assert dev == "xdut.xl.xdnw" and val == pytest.approx(-0.1)
+    val, dev, _, _ = stress.worst(devs, data, mask, "mim")
+    assert dev == "xdut.xc" and val == pytest.approx(6.3)
+
+
+def test_stress_missing_net_is_an_error():
+    devs = devices(CASES / "netlist_top.sp")
+    with pytest.raises(wave.MeasureError):
+        stress.worst(devs, {"v(out)": np.zeros(2)}, np.ones(2, bool), "mos")
+
+
+def test_raw_ascii_and_binary(tmp_path):
+    names = ["time", "v(out)", "i(vvin)"]
+    arr = np.array([[0.0, 1.0, -1e-3], [1e-9, 2.0, -2e-3], [2e-9, 3.0, -3e-3]])
+    head = ("Title: t\nDate: x\nPlotname: Transient Analysis\nFlags: real\n"
+            f"No. Variables: 3\nNo. Points: 3\nVariables:\n"
+            + "".join(f"\t{i}\t{n}\tx\n" for i, n in enumerate(names)))
+    b = tmp_path / "b.raw"
+    b.write_bytes((head + "Binary:\n").encode() + arr.astype("<f8").tobytes())
+    a = tmp_path / "a.raw"
+    body = "".join(f"{k}\t" + "\n\t".join(f"{x:.9g}" for x in row) + "\n" for k, row in enumerate(arr))
+    a.write_text(head + "Values:\n" + body)
+    for p in (a, b):
+        n, d = raw.read(p)
+        assert n == names
+        assert np.allclose(d["v(out)"], [1, 2, 3])
+    b.write_bytes((head + "Binary:\n").encode() + arr.astype("<f8").tobytes()[:-8])
+    with pytest.raises(raw.RawError):
+        raw.read(b)
