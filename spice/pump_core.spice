@@ -17,15 +17,16 @@
 * half period (half the charge of one 5 pF ladder: design review R3).
 *
 * Sizes (first cut; sizing/tables/first_cut.md):
-* - Cp = 2.5 pF per capacitor (5 pF a stage in all): R_out ~ 3/(f 5 pF) = 60 kohm.
-* - Transfer devices w = 10 l = 0.5: the stage's peak current (a 2.5 pF packet in ~20 ns,
-*   ~0.4 mA at wake) with VD ~0.5-0.8 V; the body diode (source junction) shares the current.
-* - Deep n-well of one transfer device: p-well (w+4) x (l+6) um, deep n-well 1.5 um larger each
-*   side: about (w+7) x (l+9) um, area 160 um^2, perimeter 54 um.
+* - Cp = 2.5 pF per capacitor (5 pF a stage in all): R_out ~ 3/(f 5 pF) = 60 kohm. C2 and C3
+*   are stacked series pairs of 5 pF MIMs, so that no MIM holds more than 5 V (below).
+* - Transfer devices w = 20 l = 0.5: within 20 mV of the best VOUT at 45 uA at slow
+*   (sizing/tables/first_cut.md); VD 0.58-0.70-0.45 V at 25 uA (tt, slow, fast,
+*   tables/transfer_*.csv); the body-source junction carries 9 % (1 uA) to 86 % (2 mA) at tt.
+* - Deep n-well of one transfer device: 30 x 12.5 um (area 375 um^2, perimeter 85 um).
 * - Head switch: w = 100 l = 0.5 pfet: ~40 ohm on at 3.0 V, ~40 mV at the ~1 mA precharge peak.
 * - DB: w = 20: precharges 100 pF to VIN - VD in ~0.3 us.
-* - Final driver per capacitor: 2/4 um inverter then 12/24 um inverter: ~2.5 ns edges into
-*   2.5 pF + the bottom plate, at slow.
+* - Final driver per capacitor: 2/4 um inverter then 8/16 um inverter: 3.1/4.0 ns edges into
+*   2.65 pF at slow (sizing/tables/driver.csv).
 *
 .subckt pump_core VIN en_hb pa pb VOUT VSS
 
@@ -35,7 +36,7 @@ Cw_vin_sw vin_sw VSS 60f $ wide strap from the head switch to three diodes acros
 
 * --- precharge diode DB: vin_sw -> VOUT before the first clock edge (R1)
 XDB vin_sw vin_sw VOUT vin_sw sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ isolated body on vin_sw
-XDNW_DB VSS vin_sw sky130_fd_pr__model__parasitic__diode_ps2dn area=250 perim=70 $ DB's deep n-well, (20+7) x (0.5+9) um
+XDNW_DB VSS vin_sw sky130_fd_pr__model__parasitic__diode_ps2dn area=375 perim=85 $ DB's deep n-well, 30 x 12.5 um
 
 * --- ladder A (C1a on pa, C2a on pb, C3a on pa)
 XLA vin_sw pa pb VOUT VIN VSS pump_ladder
@@ -49,23 +50,33 @@ Cw_VOUT VOUT VSS 40f $ VOUT strap from both ladders and DB to the pin
 * C2 on phase q.
 .subckt pump_ladder vin_sw p q VOUT VIN VSS
 * transfer devices: isolated body and deep n-well on the anode (drain = gate) node
-XD0 vin_sw vin_sw n1 vin_sw sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ refills n1 from vin_sw
-XD1 n1 n1 n2 n1 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6
-XD2 n2 n2 n3 n2 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ sees 2 dV - VD in reverse (R10)
-XD3 n3 n3 VOUT n3 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6
-* deep n-wells (one a device) to the substrate: (10+7) x (0.5+9) um
-XDNW0 VSS vin_sw sky130_fd_pr__model__parasitic__diode_ps2dn area=160 perim=54
-XDNW1 VSS n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=160 perim=54
-XDNW2 VSS n2 sky130_fd_pr__model__parasitic__diode_ps2dn area=160 perim=54
-XDNW3 VSS n3 sky130_fd_pr__model__parasitic__diode_ps2dn area=160 perim=54
+XD0 vin_sw vin_sw n1 vin_sw sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ refills n1 from vin_sw
+XD1 n1 n1 n2 n1 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.6 pd=40.6
+XD2 n2 n2 n3 n2 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ sees 2 dV - VD in reverse (R10)
+XD3 n3 n3 VOUT n3 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.6 pd=40.6
+* deep n-wells (one a device) to the substrate: 30 x 12.5 um each
+XDNW0 VSS vin_sw sky130_fd_pr__model__parasitic__diode_ps2dn area=375 perim=85
+XDNW1 VSS n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=375 perim=85
+XDNW2 VSS n2 sky130_fd_pr__model__parasitic__diode_ps2dn area=375 perim=85
+XDNW3 VSS n3 sky130_fd_pr__model__parasitic__diode_ps2dn area=375 perim=85
 
-* pump capacitors: top plate (c0) on the pump node, bottom plate (M3) on the driver side
+* pump capacitors, 2.5 pF each: top plate on the pump node, bottom plate (M3) on the driver side.
+* C1 holds at most ~3.4 V (n1 with its driver low). C2 and C3 would hold up to 5.2 and 5.9 V
+* (fast, 0 uA: between bursts the upper nodes rise towards their unloaded levels while VOUT is
+* held), over the kit's 5 V MIM rating, so each is a stacked series pair of 5 pF: cap_mim_m3_2
+* (M5 over M4) on the pump node over cap_mim_m3_1 (M4 over M3) on the driver, in one 50 x 50 um
+* footprint; each holds half. Their shared M4 plate (m2, m3) has no DC path but through the
+* two dielectrics, which are equal in area and kind, so it rests at the middle too.
 XC1 n1 k1 sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4 $ 2.5 pF
-XC2 n2 k2 sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4 $ 2.5 pF
-XC3 n3 k3 sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4 $ 2.5 pF
-Cw_k1 k1 VSS 125f $ bottom plate to substrate, 5% of Cp, and the driver's strap
-Cw_k2 k2 VSS 125f
-Cw_k3 k3 VSS 125f
+XC2H n2 m2 sky130_fd_pr__cap_mim_m3_2 w=50 l=50 $ 5 pF, upper of the C2 stack
+XC2L m2 k2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, lower of the C2 stack
+XC3H n3 m3 sky130_fd_pr__cap_mim_m3_2 w=50 l=50 $ 5 pF, upper of the C3 stack
+XC3L m3 k3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, lower of the C3 stack
+Cw_k1 k1 VSS 125f $ M3 bottom plate to substrate, 5 % of the MIM, and the driver's strap
+Cw_k2 k2 VSS 250f $ 5 % of the 5 pF lower MIM
+Cw_k3 k3 VSS 250f
+Cw_m2 m2 VSS 5f $ M4 plate: shielded by the M3 plate below it
+Cw_m3 m3 VSS 5f
 Cw_n1 n1 VSS 15f $ top-plate strap to D0/D1
 Cw_n2 n2 VSS 15f
 Cw_n3 n3 VSS 15f
@@ -79,9 +90,9 @@ XF3 p k3 VIN VSS pump_driver
 
 * Final driver of one pump capacitor: a buffer (pa/pb active high -> bottom plate high).
 .subckt pump_driver in out VIN VSS
-XMP1 m in VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives the 36 um output gates in ~1 ns
+XMP1 m in VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives the 24 um output gates in ~1 ns
 XMN1 m in VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMP2 out m VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 as=4.2 ad=3.5 ps=29 pd=24.6 $ ~2.5 ns edge into 2.6 pF at slow
-XMN2 out m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 as=2.1 ad=1.74 ps=14.9 pd=12.6
+XMP2 out m VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 as=2.8 ad=2.3 ps=21 pd=16.6 $ 4.0 ns rise into 2.65 pF at slow
+XMN2 out m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 as=1.4 ad=1.16 ps=10.9 pd=8.6 $ 3.1 ns fall
 Cw_m m VSS 3f $ local net
 .ends pump_driver

@@ -1,0 +1,40 @@
+# mapump: make sim (the reg bench at typical, 20 uA), make test (pytest, then signoff on every
+# configuration in signoff/), make blocks (the block benches at tt, slow and fast).
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup sim test pytest signoff blocks sizing cases clean
+
+all: test
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# the main bench at typical: EN rises at 1 us, 31 us into 100 pF + 20 uA (and 0 uA)
+sim: setup
+	signoff sim signoff/mapump.toml reg --corner tt --at iload=20u --samples 0
+	signoff sim signoff/mapump.toml reg --corner tt --at iload=0 --samples 0
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for c in $(SIGNED); do echo "== signoff run $$c"; signoff run $$c; done
+
+test: pytest signoff
+
+# design benches of the blocks, not signed off
+BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
+blocks:
+	@set -e; for d in $(BLOCK_DECKS); do for c in tt slow fast; do \
+	  echo "== $$d $$c"; $(PYTHON) benches/blocks/run.py $$d --corner $$c; done; done
+
+sizing: setup
+	$(PYTHON) sizing/gmid.py && $(PYTHON) sizing/transfer.py && $(PYTHON) sizing/delay.py && $(PYTHON) sizing/size.py
+
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+clean:
+	rm -rf build
