@@ -1,6 +1,10 @@
 # mapump: make sim (the reg bench at typical, 20 uA), make test (pytest, then signoff on every
 # configuration in signoff/), make blocks (the block benches at tt, slow and fast).
-PYTHON ?= python3
+VENV ?= $(HOME)/.cache/mapump/venv
+export VENV
+PYTHON := $(VENV)/bin/python3
+# signoff runs the benches' post-scripts with the python3 on PATH: the project's venv
+export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -8,8 +12,11 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: test
 
-setup:
-	$(PYTHON) -m pip install -q -r requirements.txt
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt .ci/install
+	.ci/install
+	touch $@
 
 # the main bench at typical: EN rises at 1 us, 31 us into 100 pF + 20 uA (and 0 uA)
 sim: setup

@@ -15,6 +15,10 @@ XDUT en clk vin vref ibias vout 0 mapump
 CL vout 0 100p
 IL vout 0 {iload}
 .options interp
+* The shared M4 plates of the stacked pump capacitors have no DC path but their dielectrics'
+* leakage; rshunt (1 Tohm from every node to ground) stands in for it, so that the operating
+* point converges instead of falling back to a transient one. It adds well under 1 nA at VIN.
+.options rshunt=1e12
 .control
 set num_threads=1
 tran 0.5n 45u

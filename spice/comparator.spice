@@ -11,7 +11,7 @@
 *   en_h    enable, VIN level, high = on; low: no current from VIN, pump_on low
 *   pump_on output, VIN-level logic; load = clkdrv gating inverter + 10 fF
 *
-* Budget (architecture.md, review R5): hysteresis 5-8 mV at vfb; offset sigma <= 3 mV;
+* Budget (the plan, design review R5): hysteresis 5-8 mV at vfb; offset sigma <= 3 mV;
 * delay <= 80 ns at slow with 5 mV overdrive; <= 15 uA from VIN enabled; <= 10 nA disabled
 * (fast); pump_on allowed 0.3-0.8 us after en_h rises (bias up first, review R1).
 *

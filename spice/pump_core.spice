@@ -16,11 +16,11 @@
 * phase drives three capacitors, so pa and pb see equal loads, and VOUT takes a packet every
 * half period (half the charge of one 5 pF ladder: design review R3).
 *
-* Sizes (first cut; sizing/tables/first_cut.md):
+* Sizes (first cut; mapump first-cut sizing, from the sizing tables):
 * - Cp = 2.5 pF per capacitor (5 pF a stage in all): R_out ~ 3/(f 5 pF) = 60 kohm. C2 and C3
 *   are stacked series pairs of 5 pF MIMs, so that no MIM holds more than 5 V (below).
 * - Transfer devices w = 20 l = 0.5: within 20 mV of the best VOUT at 45 uA at slow
-*   (sizing/tables/first_cut.md); VD 0.58-0.70-0.45 V at 25 uA (tt, slow, fast,
+*   (first-cut sizing); VD 0.58-0.70-0.45 V at 25 uA (tt, slow, fast,
 *   tables/transfer_*.csv); the body-source junction carries 9 % (1 uA) to 86 % (2 mA) at tt.
 * - Deep n-well of one transfer device: 30 x 12.5 um (area 375 um^2, perimeter 85 um).
 * - Head switch: w = 100 l = 0.5 pfet: ~40 ohm on at 3.0 V, ~40 mV at the ~1 mA precharge peak.

@@ -67,7 +67,7 @@ a threshold.
   for offset. t_ready at fast (0.22 us): make CR about 1.5x larger, which gives about
   0.33 / 0.56 / 0.85 us (slow then needs a check).
 
-## Design failures met (for docs/failures.md)
+## Design failures met
 - Tail PMOS at L = 1 lost half its current at slow (Vsd ~ 0.5 V; CLM/DIBL against the diode at
   Vsd ~ 1.3 V). Fix: the mirror at L = 2.
 - The alpha ratio was drawn across a model-bin edge (W 1.0 vs 1.027). The hysteresis then came

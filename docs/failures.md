@@ -1,0 +1,44 @@
+# Design failures
+
+Each design failure met while building mapump, with its cause and fix. Block notes in
+docs/blocks/ carry the figures; the run that showed each failure is named.
+
+## First circuit (whole circuit as transistors)
+
+1. **C2 and C3 held more than the MIM's 5 V.** The project's MIM check (rows mim_run, mim_off)
+   read 5.1-5.9 V across the upper pump capacitors in regulation (`signoff sim
+   signoff/mapump.toml reg --at iload=0`, fast: C3 5.86 V, C2 5.19 V; slow 5.10 V; schematic).
+   Cause: between bursts VOUT is held by the loop while the upper nodes rise towards their
+   unloaded levels, and a Dickson capacitor holds its node's level when its driver is low.
+   Fix: C2 and C3 are stacked series pairs of 5 pF (cap_mim_m3_2 over cap_mim_m3_1, one
+   footprint); every MIM now holds at most 3.6 V (same run). Cost: C2 and C3 take twice the
+   area of C1.
+2. **The comparator misses its plan budget.** Hysteresis 2.4-4.3 mV (budget 5-8), delay 108 ns
+   at slow for 5 mV overdrive (budget 80), offset sigma 3.95 mV (budget 3), bias-ready 0.22 us at
+   fast (budget 0.3-0.8). Cause: in a PMOS pair with a cross-coupled load, the low load node must
+   climb to its trip point on the overdrive current alone, so window and delay trade against
+   each other, and the window shrinks 1.6x from slow to fast; small loads (kept small for
+   speed) add as much mismatch as the pair. Not fixed in this first cut: the whole loop still
+   regulates at every corner with ripple within its row (README). Next: clamp the low load
+   node's swing, build the ratio from whole unit devices, larger loads (comparator block note).
+3. **Comparator tail collapsed at slow.** The tail mirror at L = 1 lost half its current with
+   0.5 V across it. Fix: L = 2.
+4. **Comparator hysteresis moved across corners.** The 1.025 load ratio straddled a model size
+   bin (W 1.0 vs 1.027). Fix: all four load devices in one bin.
+5. **Non-overlap gap too small (clkdrv).** 0.65 ns with plain inverters in the feedback. Fix:
+   weak 0.42/4 PMOS in the feedback inverters: 3.3-3.6 ns at every corner.
+6. **Clock driver sleep current.** 16 nA at fast: 5 V NMOS at L = 0.5 leak ~1.2 nA/um at ff,
+   125 C; and CLK's falling edge pulled the bottom node of the first NAND 0.3 V below VSS, refilled
+   partly from VIN. Fix: L = 1 on every NMOS that sits off alone across VIN in sleep, one
+   pre-driver stage, and a clamp of that node to VSS while en_h is low: 0.9 nA.
+7. **pwrdown sleep current.** 4.6 nA at fast from L = 0.5 NMOS off in sleep. Fix: L = 1: 0.63 nA.
+8. **Wake order (R1).** en_h taken from the latch led en_hb by ~3 ns, so the clock could be
+   enabled before the head switch. Fix: en_h = not en_hb (0.6-0.8 ns after en_hb falls).
+
+## Bench faults met (not circuit failures, kept for the record)
+- A 0.5 ns maximum step gave 0.7-3 nA of false mean current in the clock driver's sleep bench
+  (charge error in switched gate capacitance): 50 ps, checked against a DC run.
+- After `alterparam` and `reset`, ngspice read a different supply current than a fresh run;
+  supply currents are taken from a first run only.
+- Sizing: `@m[...]` device values read only the last sweep point unless saved before the
+  analysis.
