@@ -20,11 +20,13 @@
 * - Cp = 2.5 pF per capacitor (5 pF a stage in all): R_out ~ 3/(f 5 pF) = 60 kohm. C2 and C3
 *   are stacked series pairs of 5 pF MIMs, so that no MIM holds more than 5 V (below).
 * - Transfer devices w = 20 l = 0.5: within 20 mV of the best VOUT at 45 uA at slow
-*   (first-cut sizing); VD 0.58-0.70-0.45 V at 25 uA (tt, slow, fast,
+*   (first-cut sizing); VD 0.61 / 0.70 / 0.45 V at 25 uA (tt, slow, fast,
 *   tables/transfer_*.csv); the body-source junction carries 9 % (1 uA) to 86 % (2 mA) at tt.
 * - Deep n-well of one transfer device: 30 x 12.5 um (area 375 um^2, perimeter 85 um).
-* - Head switch: w = 100 l = 0.5 pfet: ~40 ohm on at 3.0 V, ~40 mV at the ~1 mA precharge peak.
-* - DB: w = 20: precharges 100 pF to VIN - VD in ~0.3 us.
+* - Head switch: w = 100 l = 0.5 pfet: about 40 ohm on at 3.0 V by hand (mu Cox W/L Vov),
+*   so ~40 mV at the ~1 mA precharge peak; not yet measured on its own.
+* - DB: w = 20, as the transfer devices: by hand, 100 pF to VIN - VD in ~0.3 us; the reg
+*   runs show no deep-n-well node below -0.023 V through wake (rows dnw_run).
 * - Final driver per capacitor: 2/4 um inverter then 8/16 um inverter: 3.1/4.0 ns edges into
 *   2.65 pF at slow (sizing/tables/driver.csv).
 *
