@@ -1,4 +1,4 @@
-# mapump: make sim (the reg bench at typical, 20 uA), make test (pytest, then signoff on every
+# mapump: make sim (the reg bench at typical, 20 uA and 0 uA), make test (pytest, then signoff on every
 # configuration in signoff/), make blocks (the block benches at tt, slow and fast).
 VENV ?= $(HOME)/.cache/mapump/venv
 export VENV

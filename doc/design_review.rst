@@ -19,8 +19,9 @@ capacitor.
   (reg bench, 0 and 20 uA) and mim_off (off bench). Each is the largest |V(c0) - V(c1)| over
   every MIM of the netlist.
 - **What the check found.** The upper Dickson capacitors C2 and C3 held up to 5.2 and 5.9 V in
-  regulation (schematic, fast, 0 uA). Between bursts, VOUT is held while the upper nodes rise
-  towards their unloaded levels.
+  regulation (schematic; `signoff sim signoff/mapump.toml reg --corner fast --at iload=0
+  --samples 0`, the per-capacitor maxima read from that run's waveforms). Between bursts, VOUT
+  is held while the upper nodes rise towards their unloaded levels.
 - **Fix.** Each of C2 and C3 is a stacked series pair of 5 pF (cap_mim_m3_2 over cap_mim_m3_1).
   With it, every MIM holds at most 3.6 V at every corner (`signoff run signoff/mapump.toml`,
   schematic).

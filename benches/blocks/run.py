@@ -94,7 +94,10 @@ def main():
     (run / "run.log").write_text(r.stdout + r.stderr)
     figs = [l for l in r.stdout.splitlines() if re.match(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+0-9.eE]+\s*$", l)]
     print("\n".join(figs))
-    bad = [l for l in (r.stdout + r.stderr).splitlines() if re.search(r"error|failed|abort", l, re.I)]
+    # ngspice's own errors and failed measures, and a deck's own "FAIL: ..." lines (a deck that
+    # prints a sentinel figure beside such a line has no figure there)
+    bad = [l for l in (r.stdout + r.stderr).splitlines()
+           if re.search(r"error|failed|abort", l, re.I) or re.search(r"\bFAIL\b", l)]
     if r.returncode != 0 or bad:
         print(f"run failed ({r.returncode}); see {run}/run.log", file=sys.stderr)
         print("\n".join(bad[:10]), file=sys.stderr)

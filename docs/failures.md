@@ -25,17 +25,28 @@ docs/blocks/ carry the figures; the run that showed each failure is named.
    0.5 V across it. Fix: L = 2.
 4. **Comparator hysteresis moved across corners.** The 1.025 load ratio straddled a model size
    bin (W 1.0 vs 1.027). Fix: all four load devices in one bin.
-5. **Non-overlap gap too small (clkdrv).** 0.65 ns with plain inverters in the feedback. Fix:
+5. **Comparator delay 300+ ns in its first sizing** (5 mV overdrive, slow, block bench).
+   Cause: 4 x IBIAS tail, 2 um-wide loads, alpha 1.1. Fix, in part: 8 x IBIAS tail, smaller
+   load and copy devices, smaller alpha: 105-108 ns at slow, still over the 80 ns budget (item 2).
+6. **Non-overlap gap too small (clkdrv).** 0.65 ns with plain inverters in the feedback. Fix:
    weak 0.42/4 PMOS in the feedback inverters: 3.3-3.6 ns at every corner.
-6. **Clock driver sleep current.** 16 nA at fast: 5 V NMOS at L = 0.5 leak ~1.2 nA/um at ff,
+7. **Clock driver sleep current.** 16 nA at fast: 5 V NMOS at L = 0.5 leak ~1.2 nA/um at ff,
    125 C; and CLK's falling edge pulled the bottom node of the first NAND 0.3 V below VSS, refilled
    partly from VIN. Fix: L = 1 on every NMOS that sits off alone across VIN in sleep, one
    pre-driver stage, and a clamp of that node to VSS while en_h is low: 0.9 nA.
-7. **pwrdown sleep current.** 4.6 nA at fast from L = 0.5 NMOS off in sleep. Fix: L = 1: 0.63 nA.
-8. **Wake order (R1).** en_h taken from the latch led en_hb by ~3 ns, so the clock could be
+8. **pwrdown sleep current.** 4.6 nA at fast from L = 0.5 NMOS off in sleep. Fix: L = 1: 0.63 nA.
+9. **Wake order (R1).** en_h taken from the latch led en_hb by ~3 ns, so the clock could be
    enabled before the head switch. Fix: en_h = not en_hb (0.6-0.8 ns after en_hb falls).
 
 ## Bench faults met (not circuit failures, kept for the record)
+- The stacked pump capacitors' shared M4 plates float at DC, so ngspice's operating point
+  failed ("singular matrix: check node xdut.xcore.xlb.m3") and fell back to a transient one
+  (signoff noted it on reg, off and sleep). The benches now set `.options rshunt=1e12`, a
+  1 Tohm path from every node that stands in for the dielectric leakage; the operating point
+  converges and the sleep figure moved from 0.02035 to 0.02027 uA (fast).
+- The comparator block bench printed a sentinel (-999) beside its own "FAIL:" line when a
+  threshold or delay was not measured, and the block runner did not count "FAIL" lines: it
+  now fails such a run.
 - A 0.5 ns maximum step gave 0.7-3 nA of false mean current in the clock driver's sleep bench
   (charge error in switched gate capacitance): 50 ps, checked against a DC run.
 - After `alterparam` and `reset`, ngspice read a different supply current than a fresh run;

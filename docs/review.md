@@ -11,7 +11,7 @@ and the limit-cycle period.
 |---|---|---|---|
 | R1 | every wake: n3 driven below VSS before VOUT is precharged | **Circuit:** precharge diode DB (isolated body, vin_sw -> VOUT) in pump_core. The comparator holds pump_on low until its bias-ready timer fires (0.22-0.57 us). en_h follows en_hb, so the head switch closes before the clock is enabled (pwrdown). **Rows:** dnw_run, dnw_off at every corner | **Met.** dnw_run worst -0.023 V (tt, 20 uA), limit -0.05 V; dnw_off worst +0.010 V. The worst node is a deep n-well at the EN edge (t = 1.004 us): DB's at fast, n3's at tt and slow. It comes from the head-switch gate's edge coupling into vin_sw and the ladder, not from pumping. The margin is 27 mV: noted for the layout |
 | R2 | the first move at enable is a falling phase (NOR generator parks pb high) | **Circuit:** clkdrv has the enable (en_h, pump_on) in both branches, and both phases park low. **Block bench:** `benches/blocks/clkdrv_nov.sp` (park state, 5 of 5 first edges rising, at every corner). **Rows:** vdnw_min_v | **Met** (clkdrv block note, figures) |
-| R3 | ripple at fast with one 10 pF ladder: 0.4-0.5 V | **Circuit:** two antiphase half-ladders of 2.5 pF per capacitor. **Budget:** four-term ripple budget per corner in mapump first-cut sizing (its per-corner table) (189 / 150 / 236 mV at tt / slow / fast, at full swing with t_d = 100 ns). **Row:** ripple | **Met.** Measured 134 / 108 / 136 mV at tt / slow / fast, 20 uA. The loop is faster than the budget's 100 ns at fast. No VOUT MIM and no swing limit were needed |
+| R3 | ripple at fast with one 10 pF ladder: 0.4-0.5 V | **Circuit:** two antiphase half-ladders of 2.5 pF per capacitor. **Budget:** four-term ripple budget per corner in mapump first-cut sizing (its per-corner table) (189 / 150 / 236 mV at tt / slow / fast, at full swing with t_d = 100 ns: equations with tabled VD, `make sizing`, not a simulation of the loop). **Row:** ripple | **Met.** Measured 134 / 108 / 136 mV at tt / slow / fast, 20 uA. The loop is faster than the budget's 100 ns at fast. No VOUT MIM and no swing limit were needed |
 | R4 | 0 uA: a limit cycle of 25-40 us, so no burst in the window | **Circuit:** the divider draws 4.3-5.0 uA, the loop's minimum load (`benches/blocks/divider_step.sp`). **Rows:** reg at iload = 0 (regulated, vout_mean_v) | **Met.** The 0 uA limit cycle is 1.5-2.8 us at every corner and seed (the reg runs' post.log), under the 4 us budget, so the last 10 us hold 3-6 bursts |
 | R5 | comparator: sigma <= 2 mV, <= 60 ns and <= 6 uA cannot all hold | **Block bench:** `benches/blocks/comparator_tran.sp` (thresholds, delay, current, 10 seeds). **Row:** vout_mean_mismatch | **Row met:** mean +/- 3 sigma stays in 5.958-6.092 V. **Block budget open:** hysteresis 2.4-4.3 mV (budget 5-8), delay 108 ns at slow (budget 80), offset sigma 3.95 mV (budget 3), 6.7-11.7 uA (budget 15). On pending as comparator_budget |
 | R6 | model wake-up error at fast and slow | the model bench: t_en, VD at two currents, Vout_oc and R_out at 0 and 40 uA; start from VIN - VD | **Not built yet** (pending: model, mapump:spec:model_wake) |
