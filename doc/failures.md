@@ -1,7 +1,7 @@
 # Design failures
 
 Each design failure met while building mapump, with its cause and fix. Block notes in
-docs/blocks/ carry the figures; the run that showed each failure is named.
+doc/blocks/ carry the figures; the run that showed each failure is named.
 
 ## First circuit (whole circuit as transistors)
 
