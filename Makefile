@@ -8,7 +8,7 @@ export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test pytest signoff blocks sizing cases clean
+.PHONY: all setup sim test pytest signoff blocks sizing cases layout layout-png clean
 
 all: test
 
@@ -42,6 +42,13 @@ sizing: setup
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# the drawn core (build/layout/pump_core.gds, not committed) and its picture (doc/pump_core_layout.png)
+layout: setup
+	$(PYTHON) layout/pump_core.py build/layout/pump_core.gds
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/pump_core.gds doc/pump_core_layout.png
 
 clean:
 	rm -rf build
