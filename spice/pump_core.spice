@@ -1,7 +1,7 @@
 * pump_core: head switch, precharge diode DB, two antiphase three-stage Dickson ladders with
-* isolated-body transfer devices, one final driver per pump capacitor (doc/blocks/pump_core.md:
-* ports, topology, sizes). Drawn by layout/pump_core.py; as/ad/ps/pd as drawn. Each deep n-well's
-* junction to the substrate is the extraction's capacitance (design review R15), not an instance.
+* isolated-body transfer devices, one final driver per pump capacitor (ports and topology: the
+* pump_core block note). Drawn by layout/pump_core.py; as/ad/ps/pd as drawn. Each deep n-well's
+* junction to the substrate is the extraction's capacitance (design review, R15), not an instance.
 .subckt pump_core VIN en_hb pa pb VOUT VSS
 
 * --- head switch

@@ -1,9 +1,37 @@
-# pump_core: first cut (schematic)
+# pump_core: head switch, precharge diode and two antiphase Dickson ladders
 
-The head switch is a 100/0.5 pfet, gated by en_hb. The precharge diode DB is 20/0.5, with an
-isolated body on vin_sw. Two identical three-stage ladders (D0..D3 at 20/0.5, isolated body and
-deep n-well on each anode) run in antiphase. Each capacitor has its own final driver: a 2/4
-then 8/16 buffer. Sizes and their reasons are beside the devices in `spice/pump_core.spice`.
+The drawn core of mapump. The schematic (`spice/pump_core.spice`) holds the sizes, with the
+reason for each beside its device; this note holds the ports, the topology and the layout.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| VIN | supply | 3.0-3.6 V input; the head switch's source, the drivers' supply and the n-wells |
+| en_hb | in | head-switch gate, low = on (from pwrdown) |
+| pa | in | phase a, active high (from clkdrv; low when the clock is gated) |
+| pb | in | phase b, active high, antiphase to pa (low when gated) |
+| VOUT | out | the pumped output, regulated to 6.0 V by the loop |
+| VSS | ground | ground and the only substrate tap |
+
+## Topology
+
+The head switch, a 100/0.5 pfet gated by en_hb, connects VIN to the ladders' input vin_sw while
+EN is high and opens it in sleep. The precharge diode DB (20/0.5) carries vin_sw straight to
+VOUT before the first clock edge (design review, R1). Two identical three-stage Dickson ladders
+run in antiphase. In each, the transfer devices D0 (vin_sw to n1), D1, D2 and D3 (n3 to VOUT)
+are nfet_g5v0d10v5 at 20/0.5, each in its own p-well on its own deep n-well, with gate, drain,
+body and deep n-well all on its anode node. The body-source junction then conducts only in the
+pump direction and clamps the stage drop VD, and the forward body bias lowers Vt. The p-well to
+deep n-well junction is shorted. The deep n-well to substrate junction sits on the anode node,
+which must stay at or above VSS. In the drawn cell it is the extraction's capacitance, not a
+schematic instance (design review, R15).
+
+Ladder A has C1 and C3 on pa and C2 on pb; ladder B has C1 and C3 on pb and C2 on pa. Each
+phase drives three capacitors, so pa and pb see equal loads, and VOUT takes a packet every half
+period (half the charge of one 5 pF ladder; design review, R3). Each pump capacitor has its own
+final driver, a 4/2 inverter and then a 16/8 inverter (two fingers each), which puts the phase
+onto the capacitor's bottom plate.
 
 ## Capacitors
 
@@ -12,12 +40,17 @@ then 8/16 buffer. Sizes and their reasons are beside the devices in `spice/pump_
   cap_mim_m3_1, so that no MIM holds more than 5 V (see the design review of the plan, second
   round).
 - **Area.** The six pump capacitors take 2 x (1250 + 2 x 2500) = 12,500 um^2 of footprint.
+- **Stacks.** The upper MIM of a stack (cap_mim_m3_2, M4 to M5) lies over the lower one
+  (cap_mim_m3_1, M3 to M4). The shared M4 plate is the lower MIM's top contact and the upper one's
+  bottom plate. That node, m2 or m3, has no DC path except through the two dielectrics, which are
+  equal in area and kind, so it rests at the middle.
 
 ## Block bench
 
 Command: `python3 benches/blocks/run.py benches/blocks/core_vout.sp --corner C --param iload=I`.
 The phases are ideal non-overlapping pulses through 1 kohm. The figures are taken over 35-40 us
-into 100 pF.
+into 100 pF. The table was taken on the schematic that still held the estimated wire loads and the
+ps2dn diodes of the deep n-wells.
 
 | corner | Vout_oc (0 uA) | VOUT at 40 uA | R_out = dV / 40 uA | VD of D0, 0 / 40 uA | VIN current, 0 / 40 uA |
 |---|---|---|---|---|---|
@@ -32,3 +65,38 @@ into 100 pF.
 - **Against the sizing.** The first-cut sizing predicted a Vout_oc of 10.5 / 8.9 / 12.3 V and an
   R_out of about 55 kohm. The bench is within 5% of the Vout_oc prediction and within 20% of the
   R_out prediction.
+
+## Layout
+
+`make layout` runs `layout/pump_core.py` (gdstk), which writes build/layout/pump_core.gds;
+`make layout-png` draws the picture below from it.
+
+![pump_core layout](../pump_core_layout.png)
+
+- **Floorplan.** The core is 175.6 x 192.2 um (33,759 um^2). Ladder A lies left of the axis and
+  ladder B is its mirror image, so the two antiphase packets see the same wiring. From the axis
+  outward, each half holds its pocket column (D0 at the bottom, D3 at the top), its capacitor
+  column (C1, C2, C3 from the bottom), and its driver column with one driver beside each
+  capacitor. DB sits on the axis at D3's height; the head switch sits on the axis under the
+  pockets.
+- **Pockets.** Each transfer device sits in its own pocket. The nfet (one 20 um finger) is
+  ringed by a p-tap ring in the isolated p-well. Around that is the n-well ring of the deep
+  n-well, with its n-tap ring. Both rings are tied on metal to the anode: the p-tap ring through
+  the drain strip, the n-tap ring through the anode's met2 line. The deep n-well is 6.3 x 25.92
+  um. The constant D2_BODY in the script straps D2's p-well ring to its source instead, for the
+  circuit fault that moves D2's body.
+- **Stacks.** The lower MIM's top contact is one via3 column along its inner edge. The upper MIM
+  is shifted 0.8 um outward to stay clear of that column (Magic's rule cap2m.8).
+- **Phases.** Each driver column has two phase tracks: the outer one carries the ladder's own
+  phase (to F1 and F3) and the inner one the other phase (to F2). Ladder B mirrors ladder A, so
+  pa reaches F1a, F3a and F2b through the mirror images of the routes by which pb reaches F1b, F3b
+  and F2a. The only difference is the 1.5 um between the two bus rows along the bottom edge.
+- **Pins.** VIN, VSS, pa and pb are labelled on their met3 buses along the bottom edge, en_hb on
+  met2 at the bottom edge, and VOUT on its met2 bus along the top edge. Only VSS taps the
+  substrate (the drivers' tap rows).
+- **Sign-off** (`signoff run signoff/pump_core.toml --only drc,lvs,pex`). DRC: zero errors in
+  the kit's KLayout deck and in Magic's full rules. LVS: match. The extraction holds 2670 fF of
+  wiring capacitance (pump_core.wiring_fF). Magic also extracts the metal-to-metal overlap over
+  each MIM's area as a plain capacitor across that MIM: 214 fF (M3-M4) across each 5 pF lower
+  MIM, 175 fF (M4-M5) across each upper one, and 107 fF across C1. That is about 4% more than the
+  kit's MIM value alone.
