@@ -344,8 +344,8 @@ DRV_TRACK = {"out": X_DRV - 3.2, "in": X_DRV - 2.0}   # phase tracks: outer (own
 X_VIN, X_VSS = X_DRV - 4.6, X_DRV - 6.2                # supply trunks, 1 um wide
 # buses along the bottom edge (met3) and the rows of the core's edges
 Y_VINSW = -6.0
-Y_VIN, Y_VSS, Y_PA, Y_PB = -25.5, -27.5, -29.5, -31.0
-Y_BOTTOM = -32.5
+Y_VIN, Y_VSS, Y_PA, Y_PB, Y_SHIELD = -25.5, -27.5, -29.5, -31.0, -33.0
+Y_BOTTOM = -34.0
 Y_VOUT = 159.0
 HS_ORIGIN = (-4.095, -21.0)
 DB_ORIGIN = (-0.54, 132.0)
@@ -395,9 +395,10 @@ def ladder(cells):
     wire(c, "m2", [(DRV_TRACK["out"], Y_PB), (DRV_TRACK["out"], ytop)], 0.5)
     wire(c, "m2", [(DRV_TRACK["in"], Y_PB), (DRV_TRACK["in"], ytop)], 0.5)
     wire(c, "m2", [(X_VIN, Y_VIN), (X_VIN, ytop)], 1.0)
-    wire(c, "m2", [(X_VSS, Y_VSS), (X_VSS, ytop)], 1.0)
+    wire(c, "m2", [(X_VSS, Y_SHIELD), (X_VSS, ytop)], 1.0)
     vias(c, X_VIN - 0.5, Y_VIN - 0.5, X_VIN + 0.5, Y_VIN + 0.5, "m2", "m3")
-    vias(c, X_VSS - 0.5, Y_VSS - 0.5, X_VSS + 0.5, Y_VSS + 0.5, "m2", "m3")
+    for y in (Y_VSS, Y_SHIELD):
+        vias(c, X_VSS - 0.5, y - 0.5, X_VSS + 0.5, y + 0.5, "m2", "m3")
     return c
 
 
@@ -425,9 +426,10 @@ def core(d2_body=D2_BODY):
     rect(top, "m2", xk - 0.25, Y_VOUT - 0.5, -xk + 0.25, Y_VOUT + 0.5)
     wire(top, "m2", [(xk_db, DB_ORIGIN[1] + POCKET_DNW[3] + 1.0), (xk_db, Y_VOUT)], 0.5)
     label(top, "m2", "VOUT", 0.0, Y_VOUT)
-    # buses along the bottom: VIN, VSS, pa (A outer, B inner), pb (B outer, A inner)
+    # buses along the bottom: VIN, VSS, pa (A outer, B inner), pb (B outer, A inner), and a VSS
+    # row under pb, so that pa and pb each run between two neighbours
     xl, xr = X_VSS - 0.5, -(X_VSS - 0.5)
-    for y in (Y_VIN, Y_VSS):
+    for y in (Y_VIN, Y_VSS, Y_SHIELD):
         rect(top, "m3", xl, y - 0.5, xr, y + 0.5)
     to, ti = DRV_TRACK["out"], DRV_TRACK["in"]
     rect(top, "m3", to - 0.25, Y_PA - 0.3, -ti + 0.25, Y_PA + 0.3)

@@ -73,7 +73,7 @@ ps2dn diodes of the deep n-wells.
 
 ![pump_core layout](../pump_core_layout.png)
 
-- **Floorplan.** The core is 175.6 x 192.2 um (33,759 um^2). Ladder A lies left of the axis and
+- **Floorplan.** The core is 175.6 x 193.8 um (34,022 um^2). Ladder A lies left of the axis and
   ladder B is its mirror image, so the two antiphase packets see the same wiring. From the axis
   outward, each half holds its pocket column (D0 at the bottom, D3 at the top), its capacitor
   column (C1, C2, C3 from the bottom), and its driver column with one driver beside each
@@ -90,12 +90,14 @@ ps2dn diodes of the deep n-wells.
 - **Phases.** Each driver column has two phase tracks: the outer one carries the ladder's own
   phase (to F1 and F3) and the inner one the other phase (to F2). Ladder B mirrors ladder A, so
   pa reaches F1a, F3a and F2b through the mirror images of the routes by which pb reaches F1b, F3b
-  and F2a. The only difference is the 1.5 um between the two bus rows along the bottom edge.
+  and F2a. Along the bottom edge the pa and pb rows each run between two neighbours (VSS and pb,
+  pa and a VSS row). In the extraction pa and pb have the same capacitance to VSS (25.7 fF) and
+  to VIN (11.5 fF) to within 0.1%.
 - **Pins.** VIN, VSS, pa and pb are labelled on their met3 buses along the bottom edge, en_hb on
   met2 at the bottom edge, and VOUT on its met2 bus along the top edge. Only VSS taps the
   substrate (the drivers' tap rows).
 - **Sign-off** (`signoff run signoff/pump_core.toml --only drc,lvs,pex`). DRC: zero errors in
-  the kit's KLayout deck and in Magic's full rules. LVS: match. The extraction holds 2670 fF of
+  the kit's KLayout deck and in Magic's full rules. LVS: match. The extraction holds 2672 fF of
   wiring capacitance (pump_core.wiring_fF). Magic also extracts the metal-to-metal overlap over
   each MIM's area as a plain capacitor across that MIM: 214 fF (M3-M4) across each 5 pF lower
   MIM, 175 fF (M4-M5) across each upper one, and 107 fF across C1. That is about 4% more than the
