@@ -1,5 +1,6 @@
 # mapump: make sim (the reg bench at typical, 20 uA and 0 uA), make test (pytest, then signoff on every
-# configuration in signoff/), make blocks (the block benches at tt, slow and fast).
+# configuration in signoff/), make blocks (the block benches at tt, slow and fast), make layout (the
+# drawn pump core, build/layout/pump_core.gds) and make layout-png (its picture in doc/).
 VENV ?= $(HOME)/.cache/mapump/venv
 export VENV
 PYTHON := $(VENV)/bin/python3

@@ -81,6 +81,8 @@ Other targets:
 - `make sizing` rebuilds the gm/ID, transfer-device and delay tables and the first-cut sizing
   (`sizing/tables/`).
 - `make cases` rewrites the measurement tests' waveforms (`tests/cases/`).
+- `make layout` draws the pump core (build/layout/pump_core.gds); `make layout-png` redraws its
+  picture (`doc/pump_core_layout.png`).
 
 ## Where things are
 
@@ -90,7 +92,8 @@ Other targets:
 | `benches/` | `reg`, `off`, `sleep`: plain ngspice decks run by signoff; `blocks/`: block benches and their runner |
 | `meas/` | figures from the runs (numpy): waveform figures, stress over every device, the post-script |
 | `sizing/` | ngspice sweeps to gm/ID, transfer-device and delay tables; first-cut sizing (`tables/first_cut.md`) |
-| `signoff/` | `mapump.toml`, the locked `mapump.limits.toml` (a copy, unchanged), `pending` |
+| `layout/` | `pump_core.py` (gdstk) draws the pump core; `plot.py` draws a GDS's picture |
+| `signoff/` | `mapump.toml`, the locked `mapump.limits.toml` (a copy, unchanged), `pending`; `pump_core.toml`: the drawn core's DRC, LVS and extraction |
 | `tests/` | pytest (`test_meas.py`), `cases/` (waveforms written by `make_cases.py`), `faults/` (planted bugs) |
 | `doc/` | `design_review.rst` (the review table: every finding, its fix and the run that covers it), `failures.md`, `blocks/` (block notes), `results.py` |
 
