@@ -82,7 +82,7 @@ SD = 0.29      # source/drain strip: one licon column (as = ad = 0.29 w, as the 
 LG = 0.5       # gate length of every device
 
 
-def strips(c, x, y, w, n):
+def strips(c, x, y, w):
     """Contacts of one source/drain strip at x (left edge): licon, li, mcon, a 0.26 um met1 strip."""
     xc = x + SD / 2
     cuts(c, "licon", xc - 0.085, y + 0.1, xc + 0.085, y + w - 0.1, 0.17, 0.17)
@@ -102,7 +102,7 @@ def mos(c, x, y, w, nf, kind):
     sx, gx = [], []
     for k in range(nf + 1):
         xs = x + k * (SD + LG)
-        strips(c, xs, y, w, k)
+        strips(c, xs, y, w)
         sx.append(xs + SD / 2)
         if k < nf:
             rect(c, "poly", xs + SD, y - 0.13, xs + SD + LG, y + w + 0.13)
