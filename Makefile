@@ -27,7 +27,7 @@ sim: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for c in $(SIGNED); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff

@@ -27,9 +27,6 @@ CUT = {"via": (0.15, 0.17, 0.085, 0.085), "via2": (0.20, 0.20, 0.085, 0.065),
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 VIAS = ["via", "via2", "via3", "via4"]
 
-# Body strap of D2 in both ladders: the anode n2 (the technique). A fault patch may set "source".
-D2_BODY = "anode"
-
 GRID = 0.005
 
 
@@ -172,10 +169,9 @@ POCKET_DNW = box(P_TAP + P_GAP + DNW_IN)
 CATHODE_X, ANODE_X = 0.145, 0.935    # the met2 lines that leave the pocket, up and down
 
 
-def pocket(name, body="anode"):
-    """One transfer device in its pocket. body: 'anode' straps the p-well ring to the drain (=
-    gate) strip, the isolated-body technique; 'source' straps it to the source strip instead. The
-    n-well ring of the deep n-well is on the anode in both."""
+def pocket(name):
+    """One transfer device in its pocket: the p-well ring and the n-well ring of the deep n-well
+    are both strapped to the drain (= gate) strip, the anode (the isolated-body technique)."""
     c = gdstk.Cell(name)
     mos(c, 0, 0, PW, 1, "n")
     # gate: poly pad above the diffusion, contacted and joined to the drain on li
@@ -190,9 +186,8 @@ def pocket(name, body="anode"):
     hole, nw = box(P_TAP + P_GAP), box(P_TAP + P_GAP + DNW_IN + NW_OUT)
     rect(c, "dnwell", *POCKET_DNW)
     frame(c, "nwell", nw, hole)
-    # body strap: the drain (anode) or the source strip runs down into the p-tap ring's met1
-    xs = 0.805 if body == "anode" else 0.015
-    rect(c, "m1", xs, PY0 - 0.2, xs + 0.26, 0.2)
+    # body strap: the drain (anode) strip runs down into the p-tap ring's met1
+    rect(c, "m1", 0.805, PY0 - 0.2, 1.065, 0.2)
     # source (cathode) on met2, up and out over the rings
     cuts(c, "via", 0.07, 0.2, 0.22, PW - 0.2, 0.15, 0.17)
     rect(c, "m2", CATHODE_X - 0.25, 0.0, CATHODE_X + 0.25, POCKET_DNW[3] + 1.0)
@@ -356,8 +351,7 @@ def ladder(cells):
     xa = X_POCKET + ANODE_X
     xk = X_POCKET + CATHODE_X
     for i, y in enumerate(Y_POCKET):
-        body = D2_BODY if i == 2 else "anode"
-        c.add(gdstk.Reference(cells["pocket_" + body], (X_POCKET, y)))
+        c.add(gdstk.Reference(cells["pocket"], (X_POCKET, y)))
     bottom, top = POCKET_DNW[1] - 1.0, POCKET_DNW[3] + 1.0
     # D0's anode down to the vin_sw row; D3's cathode up to the VOUT row (both buses in the top cell)
     wire(c, "m2", [(xa, Y_POCKET[0] + bottom), (xa, Y_VINSW)], 0.5)
@@ -402,17 +396,16 @@ def ladder(cells):
     return c
 
 
-def core(d2_body=D2_BODY):
+def core():
     lib = gdstk.Library("mapump", unit=1e-6, precision=1e-9)
-    cells = {"pocket_anode": pocket("pump_pocket"), "driver": driver("pump_driver"),
+    cells = {"pocket": pocket("pump_pocket"), "driver": driver("pump_driver"),
              "hs": head_switch("pump_head_switch")}
-    cells["pocket_" + d2_body] = cells.get("pocket_" + d2_body) or pocket("pump_pocket_d2", d2_body)
     lad = ladder(cells)
     top = gdstk.Cell("pump_core")
     top.add(gdstk.Reference(lad, (0, 0)))
     top.add(gdstk.Reference(lad, (0, 0), rotation=3.141592653589793, x_reflection=True))  # mirror x -> -x
     # precharge diode DB on the axis, the head switch under the pockets
-    top.add(gdstk.Reference(cells["pocket_anode"], DB_ORIGIN))
+    top.add(gdstk.Reference(cells["pocket"], DB_ORIGIN))
     top.add(gdstk.Reference(cells["hs"], HS_ORIGIN))
     hx, hy = HS_ORIGIN
     xa_db, xk_db = DB_ORIGIN[0] + ANODE_X, DB_ORIGIN[0] + CATHODE_X
