@@ -19,6 +19,9 @@ clkdrv block bench: park states, first edge, non-overlap gap, stop delay, edges,
 *   4.06-4.92   pump_on edges on CLK edges; a 20 ns pump_on fall centred on a CLK fall
 *               (4.75-4.77 us) and a 20 ns rise centred on a CLK rise (4.90-4.92 us)
 * ovl_max_v: the largest min(pa, pb) over the whole run (both high together).
+* jn_max_v: the largest forward bias of any drain/source junction in the block over the whole
+* run: V(node) - V(VIN) on every node that a PMOS (body on VIN) touches, V(VSS) - V(node) on
+* every node that an NMOS (body on VSS) touches; jn_p_node and jn_n_node name the worst node.
 .include ../../spice/clkdrv.spice
 
 .param vdd=3.3
@@ -62,7 +65,10 @@ Clb3 lb3 0 10f
 
 .control
 set num_threads=1
-save v(clk) v(pump_on) v(en_h) v(pa) v(pb) v(pvdd)
+save v(clk) v(pump_on) v(en_h) v(pa) v(pb) v(pvdd) v(vin)
+save v(xdut.ng) v(xdut.s0a) v(xdut.s0b) v(xdut.enl) v(xdut.g) v(xdut.na) v(xdut.sa) v(xdut.nb)
+save v(xdut.sb1) v(xdut.sb2) v(xdut.sb3) v(xdut.pan) v(xdut.pbn) v(xdut.pa_x) v(xdut.pb_x)
+save v(xdut.pa_d) v(xdut.pb_d) v(xdut.pa_db) v(xdut.pb_db)
 tran 0.05n 5u 0 0.1n
 let vdd = v(pvdd)[0]
 let vh = vdd/2
@@ -236,5 +242,35 @@ end
 * --- overlap: min(pa, pb) over the whole run
 let ovl_max_v = vecmax((v(pa) + v(pb) - abs(v(pa) - v(pb)))/2)
 print ovl_max_v
+
+* --- forward junction bias of the block's rail-bodied devices (design review R13)
+let jn_max_v = -10
+let jn_p_max_v = -10
+let jn_n_max_v = -10
+* nodes that a PMOS drain or source touches (body on VIN)
+foreach nd xdut.ng xdut.enl xdut.g xdut.na xdut.nb pa pb xdut.pan xdut.pbn xdut.pa_x xdut.pb_x xdut.pa_d xdut.pb_d xdut.pa_db xdut.pb_db
+  let jtmp = vecmax(v($nd) - v(vin))
+  if jtmp > jn_p_max_v
+    let jn_p_max_v = jtmp
+    set jn_p_node = $nd
+  end
+end
+* nodes that an NMOS drain or source touches (body on VSS)
+foreach nd xdut.ng xdut.s0a xdut.s0b xdut.enl xdut.g xdut.na xdut.sa xdut.nb xdut.sb1 xdut.sb2 xdut.sb3 pa pb xdut.pan xdut.pbn xdut.pa_d xdut.pb_d xdut.pa_db xdut.pb_db
+  let jtmp = vecmax(-v($nd))
+  if jtmp > jn_n_max_v
+    let jn_n_max_v = jtmp
+    set jn_n_node = $nd
+  end
+end
+let jn_max_v = jn_p_max_v
+if jn_n_max_v > jn_max_v
+  let jn_max_v = jn_n_max_v
+end
+print jn_max_v jn_p_max_v jn_n_max_v
+echo jn_p_node: $jn_p_node, jn_n_node: $jn_n_node
+if jn_max_v < -1
+  echo FAIL: no junction measured
+end
 .endc
 .end
