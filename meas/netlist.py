@@ -3,13 +3,29 @@
 It reads the deck as ngspice ran it (following .include), expands X instances of the
 project's subcircuits down to kit devices, and names each net as ngspice does in its
 vectors (xdut.xcore.xla.n1; ports mapped to the parent's net; 0 is ground).
+
+It reads a schematic hierarchy and a flat extracted netlist alike: an extraction is one
+subcircuit whose body holds kit devices as X instances with their parameters (possibly
+continued on '+' lines, in any order before or after the model), plain C elements (skipped:
+they are not kit devices), and net names such as xla/n1, a_12_34# or k[1], kept as written.
 """
 import os
 import re
+from collections import namedtuple
 
-MOS = re.compile(r"sky130_fd_pr__[np]fet_", re.I)
+MOS = re.compile(r"sky130_fd_pr__(?:special_)?([np])fet_", re.I)
 MIM = re.compile(r"sky130_fd_pr__cap_mim_m", re.I)
 DNW = re.compile(r"sky130_fd_pr__model__parasitic__diode_ps2dn$", re.I)
+
+# kind: 'mos', 'mim' or 'dnw'; nets in the kit's terminal order (d g s b / c0 c1 / a c);
+# model: the kit's model name as written (lower case)
+Device = namedtuple("Device", "kind name nets model")
+
+
+def polarity(dev):
+    """'n' or 'p' for a MOS, None for any other device."""
+    m = MOS.search(dev.model) if dev.kind == "mos" else None
+    return m.group(1).lower() if m else None
 
 
 def _lines(path, seen=None):
@@ -26,9 +42,12 @@ def _lines(path, seen=None):
         s = line.strip()
         if not s or s.startswith("*"):
             continue
-        s = re.split(r"\s\$\s|\s;\s", s)[0].strip()
-        if s.startswith("+") and out:
-            out[-1] += " " + s[1:]
+        # inline comments: ' $ ...', ' ; ...', and Magic's trailing ' **FLOATING'
+        s = re.split(r"\s\$(?:\s|$)|\s;(?:\s|$)|\s\*\*", s)[0].strip()
+        s = re.sub(r"\s*=\s*", "=", s)
+        if s.startswith("+"):
+            if out:
+                out[-1] += " " + s[1:].strip()
             continue
         m = re.match(r"\.include\s+['\"]?([^'\"\s]+)", s, re.I)
         if m:
@@ -73,8 +92,7 @@ def parse(path):
 
 
 def devices(path):
-    """Flattened kit devices: list of (kind, name, nets) with kind 'mos', 'mim' or 'dnw';
-    nets in the kit's terminal order (d g s b / c0 c1 / a c)."""
+    """Flattened kit devices: a list of Device(kind, name, nets, model)."""
     subckts, top = parse(path)
     found = []
 
@@ -89,10 +107,14 @@ def devices(path):
         for e in elems:
             tok = [t for t in e.split() if "=" not in t]
             name = tok[0].lower()
-            if not name.startswith("x"):
-                continue
-            model = tok[-1].lower()
-            nets = tok[1:-1]
+            if name.startswith("x"):
+                model = tok[-1].lower()
+                nets = tok[1:-1]
+            elif name.startswith("m") and len(tok) >= 6:
+                model = tok[5].lower()
+                nets = tok[1:5]
+            else:
+                continue  # R, C, V, I ...: not kit devices
             inst = prefix + name
             if model in subckts:
                 ports, body = subckts[model]
@@ -100,10 +122,44 @@ def devices(path):
                     raise ValueError(f"{inst}: {len(nets)} nets for {len(ports)} ports of {model}")
                 expand(body, inst + ".", {p: net(n) for p, n in zip(ports, nets)})
             elif MOS.search(model):
-                found.append(("mos", inst, [net(n) for n in nets]))
+                if len(nets) != 4:
+                    raise ValueError(f"{inst}: a MOS with {len(nets)} terminals")
+                found.append(Device("mos", inst, [net(n) for n in nets], model))
             elif MIM.search(model):
-                found.append(("mim", inst, [net(n) for n in nets]))
+                found.append(Device("mim", inst, [net(n) for n in nets], model))
             elif DNW.search(model):
-                found.append(("dnw", inst, [net(n) for n in nets]))
+                found.append(Device("dnw", inst, [net(n) for n in nets], model))
     expand(top, "", {})
     return found
+
+
+def dut_pin(path, pin):
+    """The top-level net that the device under test's pin `pin` connects to.
+
+    The DUT is the top-level instance named xdut, or else the only top-level instance of a
+    project subcircuit that has such a port. Raises ValueError when there is none or the
+    choice is ambiguous, so that a figure built on the rail fails rather than matching nothing."""
+    subckts, top = parse(path)
+    pin = pin.lower()
+    hits = []
+    for e in top:
+        tok = [t for t in e.split() if "=" not in t]
+        name = tok[0].lower()
+        if not name.startswith("x") or len(tok) < 3:
+            continue
+        model = tok[-1].lower()
+        if model not in subckts:
+            continue
+        ports = subckts[model][0]
+        if pin not in ports or len(ports) != len(tok) - 2:
+            continue
+        n = tok[1 + ports.index(pin)].lower()
+        hits.append((name, "0" if n in ("0", "gnd") else n))
+    dut = [h for h in hits if h[0] == "xdut"]
+    if dut:
+        return dut[0][1]
+    if len({n for _, n in hits}) == 1:
+        return hits[0][1]
+    if not hits:
+        raise ValueError(f"{path}: no top-level instance has a {pin.upper()} pin")
+    raise ValueError(f"{path}: {pin.upper()} pins of {', '.join(h[0] for h in hits)} differ and none is xdut")

@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 from . import raw, stress, wave
-from .netlist import devices
+from .netlist import devices, dut_pin
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -45,7 +45,8 @@ class Run:
         _, self.d = raw.read(path)
         self.t = self.d["time"]
         self.raw_path = path
-        self.devs = devices(os.path.join(self.dir, "run.sp"))
+        self.netlist = os.path.join(self.dir, "run.sp")
+        self.devs = devices(self.netlist)
         self.failed = []
 
     def v(self, name):
@@ -73,9 +74,23 @@ class Run:
 
     def stress(self, t_from, label):
         mask = self.t >= t_from
+        pockets = stress.pockets(self.devs)
+        if pockets:
+            print(f"dnw_pockets = {len(pockets)}")
+        try:
+            vin = dut_pin(self.netlist, "vin")
+        except ValueError as e:
+            vin = None
+            print(f"# VIN rail not found: {e}")
         for kind, fig, fmt in (("mos", "vox_max_v", "{:.4f}"), ("dnw", "vdnw_min_v", "{:.4f}"),
-                               ("mim", "vmim_max_v", "{:.4f}")):
-            val, dev, what, i = stress.worst(self.devs, self.d, mask, kind)
+                               ("mim", "vmim_max_v", "{:.4f}"), ("jn", "vjn_max_v", "{:.4f}")):
+            try:
+                val, dev, what, i = stress.worst(self.devs, self.d, mask, kind, vin=vin)
+            except wave.MeasureError as e:
+                self.failed.append(fig)
+                print(f"{fig}: no figure: {e}", file=sys.stderr)
+                print(f"# {fig}: no figure: {e}")
+                continue
             print(f"{fig} = " + fmt.format(val))
             t = self.t[mask][i]
             print(f"# {fig}: worst device {dev} ({what}) at {t*1e6:.3f} us, {label}")

@@ -8,8 +8,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from meas import raw, stress, wave  # noqa: E402
-from meas.netlist import devices  # noqa: E402
-from meas.post import spice_number  # noqa: E402
+from meas.netlist import devices, dut_pin  # noqa: E402
+from meas.post import Run, spice_number  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -104,7 +104,7 @@ def test_spice_numbers():
 
 def test_netlist_flattening():
     devs = devices(CASES / "netlist_top.sp")
-    names = {(k, n): nets for k, n, nets in devs}
+    names = {(d.kind, d.name): d.nets for d in devs}
     assert names[("mos", "xdut.xl.xd1")] == ["xdut.n1", "xdut.n1", "xdut.mid", "xdut.n1"]
     assert names[("dnw", "xdut.xl.xdnw")] == ["0", "xdut.n1"]
     assert names[("mim", "xdut.xc")] == ["out", "xdut.n1"]
@@ -119,8 +119,10 @@ def test_stress_worst():
     mask = np.ones(n, bool)
     val, dev, what, i = stress.worst(devs, data, mask, "mos")
     assert dev == "xdut.xl.xd1" and what == "vgs" and val == pytest.approx(6.1) and i == 2
+    # the ps2dn on XD1's body net is XD1's own pocket: one pocket, named after the nfet
+    assert stress.pockets(devs) == [("xdut.xl.xd1", "0", "xdut.n1")]
     val, dev, _, _ = stress.worst(devs, data, mask, "dnw")
-    assert dev == "xdut.xl.xdnw" and val == pytest.approx(-0.1)
+    assert dev == "xdut.xl.xd1" and val == pytest.approx(-0.1)
     val, dev, _, _ = stress.worst(devs, data, mask, "mim")
     assert dev == "xdut.xc" and val == pytest.approx(6.3)
 
@@ -149,3 +151,95 @@ def test_raw_ascii_and_binary(tmp_path):
     b.write_bytes((head + "Binary:\n").encode() + arr.astype("<f8").tobytes()[:-8])
     with pytest.raises(raw.RawError):
         raw.read(b)
+
+
+# --- a flat extracted netlist (the form of Magic's ext2spice): pockets and junctions
+
+def test_extracted_flat_netlist():
+    path = CASES / "extracted_top.sp"
+    devs = devices(path)
+    got = {d.name: (d.kind, d.nets) for d in devs}
+    assert len(devs) == 7  # six MOS and one MIM; the C elements are not kit devices
+    assert got["xdut.x0"] == ("mos", ["vin_sw", "vin_sw", "xdut.xla_n1", "vin_sw"])
+    assert got["xdut.x4"] == ("mos", ["xdut.k[1]", "xdut.xla/xf1/m", "vin", "vin"])  # '+' line
+    assert got["xdut.x5"] == ("mos", ["0", "xdut.xla/xf1/m", "xdut.k[1]", "0"])
+    assert got["xdut.x6"] == ("mim", ["xdut.xla_n1", "xdut.k[1]"])
+    assert dut_pin(path, "vin") == "vin"
+
+
+def test_extracted_pockets():
+    devs = devices(CASES / "extracted_top.sp")
+    assert sorted(stress.pockets(devs)) == [("xdut.x0", "0", "vin_sw"), ("xdut.x1", "0", "xdut.xla_n1")]
+    n = 3
+    data = {"v(vin_sw)": np.array([3.3, 3.2, 3.0]), "v(xdut.xla_n1)": np.array([3.0, -0.04, 4.0])}
+    val, dev, what, i = stress.worst(devs, data, np.ones(n, bool), "dnw")
+    assert (dev, what, i) == ("xdut.x1", "dnw-sub", 1) and val == pytest.approx(-0.04)
+
+
+def test_junction_figure():
+    path = CASES / "extracted_top.sp"
+    devs = devices(path)
+    vin = dut_pin(path, "vin")
+    rail = {d.name for d in stress.rail_bodied(devs, vin)}
+    assert rail == {"xdut.x2", "xdut.x3", "xdut.x4", "xdut.x5"}  # not the transfer devices
+    n = 3
+    data = {"v(vin)": np.full(n, 3.3), "v(pa)": np.array([0, 3.3, 0]),
+            "v(vin_sw)": np.full(n, 3.3), "v(vout)": np.full(n, 6.0),
+            "v(xdut.xla_n1)": np.array([-1.0, 8.0, 2.0]),  # no rail-bodied device touches it
+            "v(xdut.xla/xf1/m)": np.array([3.3, 3.7, 0.0]),
+            "v(xdut.k[1])": np.array([0.0, -0.2, 3.3])}
+    mask = np.ones(n, bool)
+    val, dev, what, i = stress.worst(devs, data, mask, "jn", vin=vin)
+    assert (dev, what, i) == ("xdut.x2", "vdb", 1) and val == pytest.approx(0.4)
+    data["v(xdut.xla/xf1/m)"] = np.array([3.3, 3.3, 0.0])
+    val, dev, what, i = stress.worst(devs, data, mask, "jn", vin=vin)
+    assert (dev, what, i) == ("xdut.x5", "vbs", 1) and val == pytest.approx(0.2)
+
+
+def test_no_pocket_is_an_error():
+    devs = devices(CASES / "extracted_no_pocket.sp")
+    assert stress.pockets(devs) == []
+    data = {"v(pa)": np.zeros(2)}
+    with pytest.raises(wave.MeasureError, match="no deep-n-well pocket"):
+        stress.worst(devs, data, np.ones(2, bool), "dnw")
+
+
+def test_no_rail_is_an_error():
+    # the schematic case's DUT has no VIN pin: the rail is not guessed
+    with pytest.raises(ValueError, match="VIN pin"):
+        dut_pin(CASES / "netlist_top.sp", "vin")
+    devs = devices(CASES / "extracted_top.sp")
+    with pytest.raises(wave.MeasureError):
+        stress.worst(devs, {}, np.ones(2, bool), "jn", vin=None)
+    pfets = [d for d in devs if d.kind == "mos" and "pfet" in d.model]
+    with pytest.raises(wave.MeasureError, match="no MOS has its body on a rail"):
+        stress.rail_bodied(pfets, "vin_s")
+
+
+def _run(path, data, n):
+    r = Run.__new__(Run)
+    r.netlist, r.devs, r.d, r.t, r.failed = str(path), devices(path), data, np.arange(n) * 1e-9, []
+    return r
+
+
+def test_post_fails_a_run_without_pockets(capsys):
+    n = 3
+    data = {f"v({x})": np.full(n, 1.0) for x in ("vin", "pa", "k", "xdut.m")}
+    r = _run(CASES / "extracted_no_pocket.sp", data, n)
+    r.stress(0.0, "test")
+    out = capsys.readouterr().out
+    assert "vdnw_min_v" in r.failed and "dnw_pockets =" not in out and "vdnw_min_v =" not in out
+    assert "vjn_max_v = " in out  # the other figures still print
+
+
+def test_post_prints_pockets_and_junctions(capsys):
+    n = 3
+    path = CASES / "extracted_top.sp"
+    data = {f"v({x})": np.full(n, 1.0) for x in ("vin", "pa", "vin_sw", "vout", "xdut.xla_n1",
+                                                    "xdut.xla/xf1/m", "xdut.k[1]")}
+    data["v(vin)"] = np.full(n, 3.3)
+    r = _run(path, data, n)
+    r.stress(0.0, "test")
+    out = capsys.readouterr().out
+    assert r.failed == []
+    assert "dnw_pockets = 2" in out and "vjn_max_v = 0.0000" in out
