@@ -94,6 +94,10 @@ class Run:
             print(f"{fig} = " + fmt.format(val))
             t = self.t[mask][i]
             print(f"# {fig}: worst device {dev} ({what}) at {t*1e6:.3f} us, {label}")
+            if kind == "jn":
+                blocks = stress.by_block(self.devs, self.d, mask, kind, vin=vin)
+                print(f"# {fig} by block: " + ", ".join(
+                    f"{b} {v:.4f} ({d.rsplit('.', 1)[-1]} {w})" for b, (v, d, w, _) in blocks.items()))
 
     def finish(self):
         os.remove(self.raw_path)

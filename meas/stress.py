@@ -99,3 +99,19 @@ def worst(devs, data, mask, kind, vin=None):
     if best is None:
         raise MeasureError(f"the netlist has no device of kind {kind}")
     return best
+
+
+def by_block(devs, data, mask, kind, vin=None, depth=2):
+    """worst() over each block of the netlist (the first `depth` levels of the instance name,
+    xdut.xck for the clock driver): {block: (value, device, what, index)}. A block without a
+    device of the kind is left out."""
+    groups = {}
+    for d in devs:
+        groups.setdefault(".".join(d.name.split(".")[:depth]), []).append(d)
+    out = {}
+    for blk, ds in sorted(groups.items()):
+        try:
+            out[blk] = worst(ds, data, mask, kind, vin=vin)
+        except MeasureError:
+            continue
+    return out

@@ -243,3 +243,15 @@ def test_post_prints_pockets_and_junctions(capsys):
     out = capsys.readouterr().out
     assert r.failed == []
     assert "dnw_pockets = 2" in out and "vjn_max_v = 0.0000" in out
+
+
+def test_junction_figure_by_block():
+    path = CASES / "extracted_top.sp"
+    devs = devices(path)
+    n = 2
+    data = {"v(vin)": np.full(n, 3.3), "v(pa)": np.zeros(n), "v(vin_sw)": np.full(n, 3.3),
+            "v(vout)": np.full(n, 6.0), "v(xdut.xla_n1)": np.zeros(n),
+            "v(xdut.xla/xf1/m)": np.array([3.3, 3.5]), "v(xdut.k[1])": np.zeros(n)}
+    got = stress.by_block(devs, data, np.ones(n, bool), "jn", vin="vin")
+    assert list(got) == ["xdut.x2", "xdut.x3", "xdut.x4", "xdut.x5"]  # a flat cell: one a device
+    assert got["xdut.x2"][0] == pytest.approx(0.2)

@@ -37,6 +37,24 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
 8. **pwrdown sleep current.** 4.6 nA at fast from L = 0.5 NMOS off in sleep. Fix: L = 1: 0.63 nA.
 9. **Wake order (R1).** en_h taken from the latch led en_hb by ~3 ns, so the clock could be
    enabled before the head switch. Fix: en_h = not en_hb (0.6-0.8 ns after en_hb falls).
+10. **Clock driver's feedback nodes left the rails (design review of the first circuit, R13).**
+   pan and pbn, the feedback inverters' outputs into the NAND4 and NAND2, reached VIN + 0.87 V
+   and VSS - 0.22 V at fast (VIN + 0.68 V at slow), forward-biasing the drain junctions of the
+   feedback devices for ~1 ns (clkdrv block bench, jn_max_v; whole circuit: vjn_max_v 0.85 V at
+   fast, worst device the feedback PMOS of phase a; schematic). Cause: a node held at VIN only by
+   a weak 0.42/4 PMOS took nb's rising edge through the channel of the NAND4 device it drives
+   (that device's source follows nb while the ng device below turns off), and the long PMOS's
+   channel, gated by pa itself, pulled the low node under VSS at pa's edges. Fix: the delay node
+   drives only a buffer of two inverters whose gate is its load; the delay PMOS's gate sits on
+   VSS behind a minimum switch, so no clock edge reaches the weak node while it rests: block
+   jn_max_v 0.10-0.11 V at tt, slow and fast, gap 3.6-4.0 ns.
+11. **Reordering the NAND stacks instead (tried, dropped).** With pan at the VSS end of the
+   NAND4 stack, the kick went (0.24 V), but while pa runs both ng's and pan's devices are off and
+   the stack nodes between them float near VSS: pump_on or en_h falling then pulled them to
+   VSS - 0.41 V (fast). Putting the enable devices above ng kept those nodes high, but opened a
+   race at enable with CLK high (en_h's device on before ng falls: pb rose to 0.30 V under pa's
+   first edge, an overlap). The original stack order hides that race behind precharged stack
+   nodes, so it stays.
 
 ## Bench faults met (not circuit failures, kept for the record)
 - The stacked pump capacitors' shared M4 plates float at DC, so ngspice's operating point

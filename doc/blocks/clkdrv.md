@@ -1,7 +1,23 @@
-# clkdrv: clock gating and non-overlap phases (first cut)
+# clkdrv: clock gating and non-overlap phases (second cut)
 
 `spice/clkdrv.spice`, `.subckt clkdrv CLK pump_on en_h pa pb VIN VSS`. Schematic figures
-(ngspice, kit models, estimated wire loads); design benches, not signed off.
+(ngspice, kit models, estimated wire loads); design benches, not signed off. The netlist keeps
+the reason for each size beside its device; this note holds its ports, topology and budget.
+
+## Ports
+
+| port | direction | level | role |
+|---|---|---|---|
+| CLK | in | 0/VIN | 10 MHz square; keeps running in sleep |
+| pump_on | in | 0/VIN | comparator output; high = pump |
+| en_h | in | 0/VIN | enable from pwrdown |
+| pa | out | 0/VIN | phase a, active high (~ CLK high); into three final-driver inputs of pump_core |
+| pb | out | 0/VIN | phase b, active high (~ CLK low); likewise |
+| VIN | supply | 3.0-3.6 V | |
+| VSS | ground | 0 | ground and substrate |
+
+Each phase drives three final-driver inputs of the core (an nfet 2/0.5 + pfet 4/0.5 inverter
+each, ~35 fF in all) plus ~20 fF of wire.
 
 ## Job and budget
 
@@ -10,7 +26,9 @@ CLK (0/VIN, 10 MHz, keeps running in sleep) is gated by pump_on (comparator) and
 high, gap 2-5 ns at every corner; both park LOW whenever gated, so the first edge after
 enabling is a rising one (design review R2). pump_on falling -> active phase falling
 <= 15 ns at slow; pa/pb edges <= 2 ns at slow into three final-driver inputs (nfet 2/0.5 +
-pfet 4/0.5 each) plus 20 fF; sleep current with CLK running <= 10 nA at fast.
+pfet 4/0.5 each) plus 20 fF; sleep current with CLK running <= 10 nA at fast. No drain or
+source junction forward-biased by more than 0.3 V at any corner (design review of the first
+circuit, R13): every device of the block has its body on VIN or VSS.
 
 ## Topology
 
@@ -23,6 +41,10 @@ pfet 4/0.5 each) plus 20 fF; sleep current with CLK running <= 10 nA at fast.
  pump_on, en_h (direct) ───────────────────────────── NAND4 ── nb ──INV── pb ──┤──► load
                                               pan ─────┘                        │
  pan = not pa (slow-rising), pbn = not pb (slow-rising) ◄───────────────────────┘
+
+ feedback a (b likewise):
+ pa ──► switch 0.42/0.5 ─ pa_x ─ delay PMOS 0.42/2, gate on VSS ─► pa_d ──INV 4/2 (L 1)── pa_db ──INV 3/1.5── pan
+        pull-down 0.42/1 (gate pa) ─────────────────────────────────┘
 ```
 
 - **First gate.** ng = NAND3(pump_on, en_h, CLK), NMOS stack pump_on (top), en_h, CLK
@@ -38,20 +60,35 @@ pfet 4/0.5 each) plus 20 fF; sleep current with CLK running <= 10 nA at fast.
   rising one (pa if CLK is high, pb if low). Gating may cut the active phase short; a pump_on
   edge centred on a CLK edge gives a runt pulse of ~1 ns on one phase at most, never an
   overlap.
-- **Gap.** Each phase may rise only once the other has fallen below the threshold of its
-  feedback inverter (taken at the output nodes themselves), and that inverter's pull-up is a
-  weak 0.42/4 PMOS charging ~8 fF (the NAND input plus 5 fF of wire): ~3 ns. Its current,
-  (VIN - |Vtp|)^2 times mobility, moves little between slow (3.0 V, -40 C) and fast (3.6 V,
-  125 C), as cold mobility offsets the lower overdrive: the 50% gap is 3.3-3.6 ns at all three
-  corners. Falling edges are direct (pump_on or CLK -> phase falling in ~1.1 ns).
+- **Gap.** Each phase may rise only once the other has fallen and a delay has run out: pa
+  falling closes the pull-down of the delay node pa_d and opens a minimum switch, and a weak
+  0.42/2 PMOS whose gate sits on VSS charges pa_d (~25 fF: the gate of the first buffer inverter,
+  4/1 + 2/1) to that inverter's threshold. Two inverters then give pan, which the NAND4 reads.
+  The delay device's current, (VIN - |Vtp|)^2 times mobility, moves little between slow (3.0 V,
+  -40 C) and fast (3.6 V, 125 C), as cold mobility offsets the lower overdrive: the 50% gap is
+  3.6-4.0 ns at the three corners. Falling edges are direct (pump_on or CLK -> phase falling in
+  ~1.1 ns).
+- **Why the feedback is buffered (R13).** The first cut fed the NAND inputs straight from a
+  feedback inverter with a 0.42/4 PMOS. Held at VIN by that weak device, pan took nb's rising
+  edge (CLK rising) through the channel of XMNB1, whose source follows nb while ng's device
+  turns off, and went to VIN + 0.87 V at fast (0.68 V at slow; pbn likewise through XMNA1 when na
+  rises); held low by the 0.42/1 NMOS, pbn went to VSS - 0.22 V as the long PMOS's channel
+  formed under pa's edge. Both forward-biased drain junctions for ~1 ns. Now only the delay node
+  is weak, and it sees no moving gate while it rests: the delay PMOS's gate is on VSS, the switch
+  is minimum size, and pa_d's large load (the buffer's gate) takes the pull-down's channel charge
+  at pa's fall with < 0.1 V. The NAND inputs pan and pbn are driven by a 3/1.5 inverter and stay
+  within 0.1 V of the rails. The NAND stacks are as before (reordering them was tried: see Design
+  failures).
 - **Pre-drivers.** One inverter per phase, 1.5/3 um (L 0.5) into ~60 fF: 0.4-0.75 ns edges.
 - **Leakage rule.** An nfet_g5v0d10v5 at L = 0.5 leaks ~1.2 nA/um at ff, 125 C, 3.6 V (L = 1:
-  ~0.08 nA/um). Every NMOS that can sit off alone across VIN in sleep is L = 1 (en_h device of
-  the NAND3, g device of the NAND2, pump_on and en_h devices of the NAND4, the feedback and enl
-  NMOS). The first cut's three-inverter buffers (L 0.5) and plain gates drew 7.7-16 nA at fast.
+  ~0.08 nA/um; pfet at L = 0.5: ~0.06 nA/um). Every NMOS that can sit off alone across VIN in
+  sleep is L = 1 (en_h device of the NAND3, g device of the NAND2, pump_on and en_h devices of
+  the NAND4, enl's NMOS, the delay nodes' pull-downs, and the NMOS of the inverters that drive pan
+  and pbn). The first cut's three-inverter buffers (L 0.5) and plain gates drew 7.7-16 nA at fast.
 
-Wire loads: stack nodes 1 fF, Cw_ng 4 fF, Cw_g/na/nb 3 fF, Cw_enl 2 fF, Cw_pan/pbn 5 fF (they
-cross between the branches). The output nets' 20 fF is in the bench load.
+Wire loads: stack nodes 1 fF, Cw_ng 4 fF, Cw_g/na/nb 3 fF, Cw_enl 2 fF, Cw_pa_d/pb_d and
+Cw_pa_db/pb_db 1 fF, Cw_pan/pbn 5 fF (they cross between the branches). The output nets' 20 fF is
+in the bench load.
 
 ## Benches
 
@@ -65,7 +102,9 @@ cross between the branches). The output nets' 20 fF is in the bench load.
   first_edges_rising (of 5), t_stop_ns (pump_on falling at VIN/2 -> active phase at VIN/2, the
   worse of pa and pb), t_enoff_*_ns (same from en_h), t_gap_ns (the smaller 50%-50% gap;
   10%-10% gaps also printed), t_edge_ns (10-90%, worst of four edges), ovl_max_v (the largest
-  min(pa, pb) over the whole run).
+  min(pa, pb) over the whole run), jn_max_v (the largest forward bias of any drain or source
+  junction of the block over the whole run: V(node) - V(VIN) on every node a PMOS touches,
+  V(VSS) - V(node) on every node an NMOS touches; jn_p_node and jn_n_node name the worst nodes).
 - `benches/blocks/clkdrv_sleep.sp` (5 us): en_h low from the operating point, CLK running;
   pump_on = pon * vdd (pon 1: worst case; pon 0: the macro's real sleep, whose comparator
   holds pump_on low). i_sleep_na = the block's mean VIN current over 2-5 us (30 clock
@@ -73,7 +112,8 @@ cross between the branches). The output nets' 20 fF is in the bench load.
 
 ## Figures
 
-Commands, from /work/main:
+Schematic (ngspice, kit models, estimated wire loads), second cut. Commands, from the project's
+root, with the project's venv:
 
 ```
 python3 benches/blocks/run.py benches/blocks/clkdrv_nov.sp   --corner tt|slow|fast
@@ -82,22 +122,27 @@ python3 benches/blocks/run.py benches/blocks/clkdrv_sleep.sp --corner tt|slow|fa
 
 | figure | budget | tt | slow | fast |
 |---|---|---|---|---|
-| park_en_v (pa, pb max while en_h low) | ~0 | 92 uV | 75 uV | 117 uV |
-| park_pon_v (pa, pb max while pump_on low) | ~0 | 7.5 uV | 6.6 uV | 8.4 uV |
+| park_en_v (pa, pb max while en_h low) | ~0 | 95 uV | 78 uV | 122 uV |
+| park_pon_v (pa, pb max while pump_on low) | ~0 | 1.5 uV | 1.0 uV | 2.5 uV |
 | first_edges_rising (of 5 enables; phases 1,2,1,2,2 as expected) | 5 | 5 | 5 | 5 |
-| t_stop_ns (pump_on falling -> phase falling) | <= 15 at slow | 1.12 | 1.22 | 1.09 |
-| t_enoff (en_h falling -> phase falling), ns | | 1.18 | 1.31 | 1.13 |
-| t_gap_ns (50%, min of both) | 2-5 | 3.29 | 3.56 | 3.28 |
-| gaps ab / ba, 50%, ns | | 3.62 / 3.29 | 3.90 / 3.56 | 3.63 / 3.28 |
-| gaps ab / ba, 10%, ns | | 3.05 / 2.75 | 3.35 / 3.04 | 2.97 / 2.65 |
-| t_edge_ns (10-90%, worst) | <= 2 at slow | 0.66 | 0.63 | 0.75 |
-| ovl_max_v (max of min(pa, pb)) | ~0 | 0.010 | 0.008 | 0.026 |
-| i_sleep_na, pump_on high | <= 10 at fast | 0.079 | 0.063 | 0.90 |
-| i_sleep_na, pump_on low (pon=0) | <= 10 at fast | 0.070 | 0.055 | 0.77 |
-| park_sleep_v (pa, pb max in sleep) | ~0 | 3.3 uV | 3.2 uV | 4.9 uV |
+| t_stop_ns (pump_on falling -> phase falling) | <= 15 at slow | 1.11 | 1.21 | 1.08 |
+| t_enoff (en_h falling -> phase falling), pa / pb, ns | | 1.17 / 1.03 | 1.31 / 1.13 | 1.12 / 0.98 |
+| t_gap_ns (50%, min of both) | 2-5 | 3.62 | 3.96 | 3.57 |
+| gaps ab / ba, 50%, ns | | 3.69 / 3.62 | 4.02 / 3.96 | 3.63 / 3.57 |
+| gaps ab / ba, 10%, ns | | 3.22 / 3.18 | 3.58 / 3.54 | 3.12 / 3.08 |
+| t_edge_ns (10-90%, worst) | <= 2 at slow | 0.52 | 0.51 | 0.56 |
+| ovl_max_v (max of min(pa, pb)) | ~0 | 0.011 | 0.004 | 0.030 |
+| jn_max_v (forward junction bias, worst node) | <= 0.3 | 0.100 (ng) | 0.104 (sa) | 0.110 (ng) |
+| jn_max_v of the first cut (same bench) | | 0.825 (pan) | 0.679 (pan) | 0.865 (pan) |
+| i_sleep_na, pump_on high | <= 10 at fast | 0.093 | 0.075 | 1.10 |
+| i_sleep_na, pump_on low (pon=0) | <= 10 at fast | 0.084 | 0.067 | 0.98 |
+| park_sleep_v (pa, pb max in sleep, pump_on high) | ~0 | 1.7 uV | 1.2 uV | 2.5 uV |
 
-Mismatch (`clkdrv_nov.sp --seed 1|2`): t_gap_ns 3.51-3.57 (slow), 3.24-3.28 (fast);
-first_edges_rising 5; ovl_max_v <= 0.026 V.
+The buffered feedback costs 0.2 nA of sleep current at fast (the first cut: 0.90 / 0.77 nA) and
+lengthens the gap by 0.3-0.4 ns; the edges are sharper (0.51-0.56 ns, from 0.63-0.75 ns), as the
+NAND inputs now switch at full strength.
+
+MISMATCH_LINE
 
 ## Open points
 
