@@ -1,6 +1,6 @@
-"""Post-script of the reg, off and sleep benches: figures from the run's raw file.
+"""Post-script of the reg, off, sleep and rewake benches: figures from the run's raw file.
 
-usage (from the project's root, as signoff runs it): python3 -m meas.post reg|off|sleep
+usage (from the project's root, as signoff runs it): python3 -m meas.post reg|off|sleep|rewake
 
 Reads $SIGNOFF_DIR/<bench>.raw (written by the deck) and the netlist that ran
 ($SIGNOFF_DIR/run.sp), prints each figure as 'name = value', and deletes the raw file.
@@ -130,5 +130,31 @@ def sleep():
     return r.finish()
 
 
+def rewake():
+    """EN falls and rises again (design review R12): regulated over the last 10 us, and the
+    stress figures through the whole run from the first EN edge."""
+    r = Run("rewake")
+    vdd, ven = env_number("SIGNOFF_VDD"), env_number("SIGNOFF_VEN")
+    t, vout, en = r.t, r.v("vout"), r.v("en")
+    gate = r.v("xdut.pump_on")
+    r.figure("vout_mean_v", lambda: wave.vout_mean_v(t, vout))
+    on, off = wave.pulse_skipping(t, gate, vdd)
+    print(f"# pulse skipping over the last 10 us: {on} gate-on and {off} gate-off edges of pump_on")
+    r.figure("regulated", lambda: wave.regulated(t, vout, gate, vdd), "{:d}")
+    # the EN sequence as it reached the pin, VOUT at each edge, and pump_on after each rise
+    rises = wave.crossings(t, en, ven / 2, +1)
+    falls = wave.crossings(t, en, ven / 2, -1)
+    for te in sorted(np.concatenate([rises, falls])):
+        kind = "rises" if te in rises else "falls"
+        print(f"# EN {kind} at {te*1e6:.3f} us: VOUT {np.interp(te, t, vout):.4f} V")
+    for k, tr in enumerate(rises):
+        tnext = falls[falls > tr][0] if (falls > tr).any() else t[-1]
+        c = wave.crossings(t[(t >= tr) & (t <= tnext)], gate[(t >= tr) & (t <= tnext)], vdd / 2, +1)
+        what = f"first pump_on at {(c[0]-tr)*1e6:.3f} us after it" if c.size else "no pump_on while EN was high"
+        print(f"# EN rise {k+1} ({tr*1e6:.3f} us, high for {(tnext-tr)*1e6:.3f} us): {what}")
+    r.stress(wave.edge(t, en, ven / 2, +1), "from the first EN edge")
+    return r.finish()
+
+
 if __name__ == "__main__":
-    sys.exit({"reg": reg, "off": off, "sleep": sleep}[sys.argv[1]]())
+    sys.exit({"reg": reg, "off": off, "sleep": sleep, "rewake": rewake}[sys.argv[1]]())
