@@ -1,5 +1,6 @@
 # mapump: make sim (the reg bench at typical, 20 uA and 0 uA), make test (pytest, then signoff on every
-# configuration in signoff/), make blocks (the block benches at tt, slow and fast).
+# configuration in signoff/), make blocks (the block benches at tt, slow and fast), make crossings
+# (block benches, reg and off at the crossings of the ranges: doc/crossings.md).
 VENV ?= $(HOME)/.cache/mapump/venv
 export VENV
 PYTHON := $(VENV)/bin/python3
@@ -8,7 +9,7 @@ export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test pytest signoff blocks sizing cases clean
+.PHONY: all setup sim test pytest signoff blocks crossings sizing cases clean
 
 all: test
 
@@ -36,6 +37,12 @@ BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 blocks:
 	@set -e; for d in $(BLOCK_DECKS); do for c in tt slow fast; do \
 	  echo "== $$d $$c"; $(PYTHON) benches/blocks/run.py $$d --corner $$c; done; done
+
+# crossings of the ranges (design review R11): each block's shortest block bench, the reg bench at
+# 0, 20 and 40 uA and the off bench at each; writes the generated table doc/crossings.md, misses
+# included, and exits non-zero when a run gave no figure or a row missed. Not signed off.
+crossings: setup
+	$(PYTHON) sweeps/crossings.py
 
 sizing: setup
 	$(PYTHON) sizing/gmid.py && $(PYTHON) sizing/transfer.py && $(PYTHON) sizing/delay.py && $(PYTHON) sizing/size.py

@@ -66,6 +66,18 @@ BLOCK_FIGS = {
                    "i_on_ua", "i_off_na", "t_ready_us"],
 }
 
+# the plan's block budgets (block notes), judged at every crossing; a miss is listed, not a row
+BUDGET = {
+    "pwrdown": {"t_ls_rise_ns": (None, 50), "t_ls_fall_ns": (None, 50),
+                "t_wake_order_ns": (0, None), "i_sleep_na": (None, 10)},
+    "clkdrv": {"first_edges_rising": (5, 5), "t_stop_ns": (None, 15), "t_gap_ns": (2, 5),
+               "t_edge_ns": (None, 2), "ovl_max_v": (None, 0.1)},
+    "pump_core": {},
+    "divider": {"err50_mv": (None, 1)},
+    "comparator": {"hyst_mv": (5, 8), "t_dly_fall_ns": (None, 80), "t_dly_rise_ns": (None, 80),
+                   "i_on_ua": (None, 15), "i_off_na": (None, 10), "t_ready_us": (0.3, 0.8)},
+}
+
 # the rows of the locked limits and the project's own, as they bear on each bench and load
 REG_ROWS = [  # (row, figure, min, max, loads)
     ("function", "regulated", 1, None, ("0", "20u")),
@@ -193,6 +205,17 @@ def sim_figs(name, bench):
     return cmd, figs, status
 
 
+def post_notes(run):
+    """The '# ...' lines of one signoff sim run's post-script (build/crossings/RUN/...)."""
+    logs = sorted((ROOT / "build" / "crossings" / run / "spec").glob("*/*/post.log"))
+    return logs[0].read_text() if logs else ""
+
+
+def worst(notes, fig):
+    m = re.search(rf"# {fig}: worst device (\S+) \((\S+)\)", notes)
+    return f"{m.group(1).removeprefix('xdut.')} ({m.group(2)})" if m else "n/a"
+
+
 def judge(val, lo, hi):
     if val is None:
         return False
@@ -237,7 +260,7 @@ def table(names):
             cmd, f, st = sim_figs(f"{x}.reg.{il}", "reg")
             miss = [r for r, k, lo, hi, loads in REG_ROWS if il in loads and not judge(f.get(k), lo, hi)]
             if st != "ok":
-                miss.append(f"run {st}")
+                miss = [f"run {st}"]
             misses += [(x, f"reg {il}", m, None) for m in miss]
             L.append(f"| {x} | {il} | " + " | ".join(fmt(f.get(k), k) for k in REG_FIGS)
                      + f" | {', '.join(miss) or 'none'} |")
@@ -245,29 +268,44 @@ def table(names):
           "|---|" + "---|" * (len(OFF_FIGS) + 2)]
     for x in names:
         cmd, f, st = sim_figs(f"{x}.off", "off")
-        _, text, _ = read_log(f"{x}.off")
-        vo = re.search(r"VOUT at EN falling: ([-0-9.]+) V", text or "")
+        vo = re.search(r"VOUT at EN falling: ([-0-9.]+) V", post_notes(f"{x}_off"))
         miss = [r for r, k, lo, hi in OFF_ROWS if not judge(f.get(k), lo, hi)]
         if st != "ok":
-            miss.append(f"run {st}")
+            miss = [f"run {st}"]
         misses += [(x, "off", m, None) for m in miss]
         L.append(f"| {x} | " + " | ".join(fmt(f.get(k), k) for k in OFF_FIGS)
                  + f" | {vo.group(1) if vo else 'n/a'} | {', '.join(miss) or 'none'} |")
+    L += ["", "Worst devices (the post-script's notes): largest oxide stress and lowest deep n-well "
+          "node, reg bench at 20 uA and off bench.", "",
+          "| crossing | reg 20u: vox_max_v | reg 20u: vdnw_min_v | off: vox_max_v | off: vdnw_min_v |",
+          "|---|---|---|---|---|"]
+    for x in names:
+        nr, no = post_notes(f"{x}_reg_20u"), post_notes(f"{x}_off")
+        L.append(f"| {x} | {worst(nr, 'vox_max_v')} | {worst(nr, 'vdnw_min_v')} | "
+                 f"{worst(no, 'vox_max_v')} | {worst(no, 'vdnw_min_v')} |")
     # --- blocks
     L += ["", "## Blocks: each block's shortest block bench", "",
           "Design benches, not signed off; the block notes (doc/blocks/) give each figure's "
           "meaning and budget. Status 'ok' means the deck ran and measured everything it "
           "checks (the block runner fails ngspice errors, failed measures and a deck's own "
-          "FAIL lines).", ""]
+          "FAIL lines). The last column lists the plan's block budgets missed (pwrdown: "
+          "shifter delays < 50 ns, wake order > 0, sleep <= 10 nA; clkdrv: 5 rising first edges, "
+          "stop <= 15 ns, gap 2-5 ns, edges <= 2 ns, overlap <= 0.1 V; divider: 1 mV at 50 ns; "
+          "comparator: hysteresis 5-8 mV, delays <= 80 ns, <= 15 uA on, <= 10 nA off, ready "
+          "0.3-0.8 us), each judged at every crossing although the plan names some at one "
+          "corner; they are listed, not rows.", ""]
     for block, deck, extra in BLOCKS:
         figs = BLOCK_FIGS[block]
         L += [f"### {block} (`{deck}`)", "",
-              "| crossing | " + " | ".join(figs) + " | status |", "|---|" + "---|" * (len(figs) + 1)]
+              "| crossing | " + " | ".join(figs) + " | status | budget missed |",
+              "|---|" + "---|" * (len(figs) + 2)]
         for x in names:
             cmd, f, st = block_figs(f"{x}.block.{block}")
             if st != "ok":
                 misses.append((x, f"block {block}", st, None))
-            L.append(f"| {x} | " + " | ".join(fmt(f.get(k), k) for k in figs) + f" | {st} |")
+            over = [k for k, (lo, hi) in BUDGET[block].items() if not judge(f.get(k), lo, hi)]
+            L.append(f"| {x} | " + " | ".join(fmt(f.get(k), k) for k in figs)
+                     + f" | {st} | {', '.join(over) or 'none'} |")
         L.append("")
     # --- commands
     L += ["## Commands", "", "Each figure above comes from one of these commands, run from the "
@@ -303,7 +341,7 @@ def main():
         with cf.ThreadPoolExecutor(max(1, min(a.j, WORKERS))) as ex:
             for name, rc in ex.map(run_job, js):
                 print(f"{name}: exit {rc}", flush=True)
-    misses = table(list(CROSSINGS) if a.table and not a.only else names)
+    misses = table(list(CROSSINGS))
     print(f"table: {TABLE.relative_to(ROOT)}; {len(misses)} misses")
     for m in misses:
         print(f"  miss: {m[0]}, {m[1]}: {m[2]}")
