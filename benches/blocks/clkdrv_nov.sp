@@ -18,6 +18,11 @@ clkdrv block bench: park states, first edge, non-overlap gap, stop delay, edges,
 *   3.80        en_h rises (CLK low)
 *   4.06-4.92   pump_on edges on CLK edges; a 20 ns pump_on fall centred on a CLK fall
 *               (4.75-4.77 us) and a 20 ns rise centred on a CLK rise (4.90-4.92 us)
+*   5.113       pump_on falls 3 ns after CLK's rise starts (pb active): a 3 ns runt of g
+*               while pbn is still low (the comparator's output is asynchronous to CLK)
+*   5.252       pump_on rises (CLK high)
+*   5.413       en_h falls 3 ns after CLK's rise starts (pb active): the same runt at EN falling
+*   5.552       en_h rises (CLK high)
 * ovl_max_v: the largest min(pa, pb) over the whole run (both high together).
 * jn_max_v: the largest forward bias of any drain/source junction in the block over the whole
 * run: V(node) - V(VIN) on every node that a PMOS (body on VIN) touches, V(VSS) - V(node) on
@@ -31,11 +36,12 @@ Vvinl vinl 0 {vdd}
 Vclk clk_s 0 PULSE(0 {vdd} 10n 2n 2n 48n 100n)
 Rclk clk_s clk 1k
 Ven en_s 0 PWL(0 0 1.030u 0 1.032u {vdd} 3.030u {vdd} 3.032u 0 3.300u 0 3.302u {vdd}
-+ 3.585u {vdd} 3.587u 0 3.800u 0 3.802u {vdd})
++ 3.585u {vdd} 3.587u 0 3.800u 0 3.802u {vdd} 5.413u {vdd} 5.415u 0 5.55u 0 5.552u {vdd})
 Ren en_s en_h 1k
 Vpon pon_s 0 PWL(0 0 0.5u 0 0.502u {vdd} 2.030u {vdd} 2.032u 0 2.585u 0 2.587u {vdd}
 + 2.785u {vdd} 2.787u 0 2.930u 0 2.932u {vdd} 4.060u {vdd} 4.062u 0 4.210u 0 4.212u {vdd}
-+ 4.360u {vdd} 4.362u 0 4.510u 0 4.512u {vdd} 4.750u {vdd} 4.770u 0 4.900u 0 4.920u {vdd})
++ 4.360u {vdd} 4.362u 0 4.510u 0 4.512u {vdd} 4.750u {vdd} 4.770u 0 4.900u 0 4.920u {vdd}
++ 5.113u {vdd} 5.115u 0 5.25u 0 5.252u {vdd})
 Rpon pon_s pump_on 1k
 Vpvdd pvdd 0 {vdd}
 
@@ -69,7 +75,7 @@ save v(clk) v(pump_on) v(en_h) v(pa) v(pb) v(pvdd) v(vin)
 save v(xdut.ng) v(xdut.s0a) v(xdut.s0b) v(xdut.enl) v(xdut.g) v(xdut.na) v(xdut.sa) v(xdut.nb)
 save v(xdut.sb1) v(xdut.sb2) v(xdut.sb3) v(xdut.pan) v(xdut.pbn) v(xdut.pa_x) v(xdut.pb_x)
 save v(xdut.pa_d) v(xdut.pb_d) v(xdut.pa_db) v(xdut.pb_db)
-tran 0.05n 5u 0 0.1n
+tran 0.05n 5.7u 0 0.1n
 let vdd = v(pvdd)[0]
 let vh = vdd/2
 let v10 = 0.1*vdd
