@@ -1,23 +1,5 @@
-* divider: VOUT -> vfb = VOUT/5, the loop's sense and its minimum load.
-*
-* Five matched res_high_po units R1..R5 in series, VOUT at the top, vfb between R4 and R5, an
-* NMOS switch at the foot (gate en_h) that cuts the string in sleep. With the switch open the
-* string carries no current and vfb follows VOUT down as pwrdown discharges it, so vfb is never
-* left floating above VOUT.
-*
-* Current 4.8 uA at 6.0 V (design review R4): the divider is the loop's minimum load, so that the
-* 0 uA limit cycle stays short (100 pF falls ~48 mV/us between bursts).
-*
-* Compensation (design review R7), as built: the top capacitor is a series pair Ca + Cb whose
-* middle node is tied to the string tap t3 (3/5 VOUT). Each MIM then holds 2/5 VOUT (2.5 V at
-* 6.24 V), well inside the kit's 5 V MIM rating, and the middle node has a DC path (a floating
-* series node drifts). Each segment is compensated on its own: Ca across R1+R2, Cb across R3+R4,
-* C_bot across R5, so Ca = Cb + 1.5 C_t3 and C_bot = 2 Cb - C_vfb. The equivalent top capacitor
-* is Ca||Cb in series = 2 pF (>= 2 pF, R7) and C_bot + C_vfb = 8 pF, as the plan's
-* C_bot = 4 C_top - C_vfb.
-*
-* ports: VOUT; en_h enable (VIN level); vfb feedback to the comparator; VSS.
-*
+* divider: VOUT -> vfb = VOUT/5, the loop's sense and its minimum load; a foot switch cuts it in
+* sleep. Ports, topology, budget and figures: block note "divider: first cut".
 .subckt divider VOUT en_h vfb VSS
 * --- string: 5 x 250 kohm, w = 0.69 l = 530 um each (770 squares at 325 ohm/sq). Mismatch of the
 *     kit's high_po: 2.06 % / sqrt(w l) = 0.11 % a unit, so the ratio's sigma is ~0.09 % (<= 0.1 %).

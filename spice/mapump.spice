@@ -1,13 +1,5 @@
 * mapump: gated 6.0 V charge pump for SKY130 (5 V devices), top level.
-*
-* pins: EN (1.8 V domain enable), CLK (VIN-level 10 MHz clock), VIN (3.0-3.6 V), VREF (1.2 V),
-*       IBIAS (bias current into the pin), VOUT (6.0 V gate drive), VSS (ground and substrate).
-*
-* EN -> pwrdown -> en_h / en_hb: en_hb closes the head switch and releases the discharge stack;
-* en_h enables the divider, the comparator and the clock gate. The comparator holds pump_on
-* low until its bias is up; only then does clkdrv pass CLK to pa / pb, after DB has precharged
-* VOUT to VIN - VD (design review R1). EN low: the clock parks both phases low, the head switch
-* opens, the divider is cut and pwrdown discharges VOUT (plan, hard limit 3).
+* Pins, block connections and the enable sequence: block note "mapump: top level".
 *
 .include pwrdown.spice
 .include clkdrv.spice

@@ -1,25 +1,5 @@
 * pwrdown: EN level shifter (1.8 V domain -> VIN domain) and VOUT discharge stack.
-*
-* Ports: EN VIN VOUT en_h en_hb VSS
-*   EN     1.8 V-domain enable (high 1.62 / 1.8 / 1.98 V); there is no 1.8 V supply pin
-*   VIN    3.0-3.6 V supply
-*   VOUT   pump output (up to ~6.3 V); discharged to VSS while EN is low
-*   en_h   VIN-level copy of EN (0/VIN), drives ~50 fF (clkdrv, comparator, divider enables)
-*   en_hb  its complement (0/VIN), drives ~250 fF (pump_core head switch gate) and the
-*          bottom device of the discharge stack here
-*   VSS    ground and substrate
-*
-* Topology: EN drives MN1 directly; its complement enb is made in the VIN domain by a
-* ratioed inverter with a long, weak PMOS (MPI), which conducts only while EN is high
-* (sub-uA, enabled state) and not at all while EN is low. MN1/MN2 flip a PMOS latch
-* (MP1/MP2); node y (high when EN high) feeds en_hb = not y, and en_h = not en_hb, so
-* that en_h rises after en_hb has fallen (head switch on first, R1). The discharge stack
-* MNT/MNB pulls VOUT to VSS while en_hb is high; MNT's gate at VIN keeps its source (mid)
-* below VIN - Vt, so no oxide sees more than max(VIN, VOUT - VIN) (3.3 V at 3.0 V, 6.3 V).
-*
-* Budget (first cut): LS delay < 50 ns at slow, both edges; sleep current (EN low)
-* <= 10 nA at fast; works at EN = 1.62 V, VIN = 3.6 V, -40 C; discharge 6.24 V -> 0.5 V
-* <= 3 us on 120 pF; off leakage at VOUT = 6.24 V <= 50 nA at fast; |Vgs|,|Vgd|,|Vgb| <= 5.5 V.
+* Ports, topology, budget and figures: block note "pwrdown: EN level shifter and VOUT discharge".
 
 .subckt pwrdown EN VIN VOUT en_h en_hb VSS
 

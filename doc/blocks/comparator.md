@@ -1,21 +1,47 @@
 # comparator: first cut (transistors; does not yet meet its budget)
 
 `.subckt comparator vfb VREF IBIAS en_h pump_on VIN VSS`, in `spice/comparator.spice`.
-Bench: `benches/blocks/comparator_tran.sp`. This is a design bench and is not signed off.
+Bench: `benches/blocks/comparator_tran.sp`. This is a design bench and is not signed off. The
+netlist keeps the reason for each size beside its device; this note holds its ports, topology
+and budget.
+
+## Ports
+
+| port | direction | level | role |
+|---|---|---|---|
+| vfb | in | VOUT/5, 1.2 V in regulation | the divider's tap, stiff (8-10 pF of MIM on it); gate of M1 |
+| VREF | in | 1.2 V | the reference; gate of M2 (through 10 kohm at the bench) |
+| IBIAS | in | 0.8 / 1.0 / 1.2 uA into the pin (slow / tt / fast) | bias current; it always finds its way to VSS through MNB0, enabled or not |
+| en_h | in | 0/VIN | enable from pwrdown, high = on; low: no current from VIN, pump_on low |
+| pump_on | out | 0/VIN | high = pump; into clkdrv's clock gate + 10 fF (the bench models that input as an inverter, n 1/0.5 + p 2/0.5) |
+| VIN | supply | 3.0-3.6 V | |
+| VSS | ground | 0 | ground and substrate |
+
+## Job and budget
+
+pump_on high (VIN level) asks the clock to pump: vfb below the lower threshold sets it, vfb
+above the upper threshold clears it; the window is centred on VREF (1.2 V). Budget (the plan,
+design review R5): hysteresis 5-8 mV at vfb; offset sigma <= 3 mV; delay <= 80 ns at slow with
+5 mV overdrive; <= 15 uA from VIN enabled; <= 10 nA disabled (fast); pump_on allowed 0.3-0.8 us
+after en_h rises, so that the bias is up first (design review R1).
 
 ## Topology
+- Enable: a local inverter makes en_hb = not en_h for the park devices (below).
 - Bias: IBIAS goes into MNB0, an NMOS diode (4/4) that is never switched off. MNB1 copies it 1:1
   through the enable switch MNE1 into MPB0, a PMOS diode (4/2, node pbias). pbias feeds the tail MPT
   (32/2, 8 x IBIAS = 6.4 / 8 / 9.6 uA) and the ready timer MPR (4/2, 1 x). When en_h is low, MNE1
-  is open and MPE0 pulls pbias to VIN, so no current flows from VIN.
-- Stage 1: PMOS pair M1 (vfb) and M2 (VREF), each 20/4, with their bodies on the tail. The load is
-  the NMOS diodes M3 and M4 (0.8/3) and the cross-coupled M5 and M6 (0.82/3). The ratio
-  alpha = 1.025 sets the hysteresis. All four load devices sit in the same model bin.
+  is open and MPE0 pulls pbias to VIN, so every PMOS mirror is off and no current flows from VIN.
+- Stage 1: PMOS pair M1 (vfb) and M2 (VREF), each 20/4, with their bodies on the tail (no body
+  effect: headroom at 3.0 V, -40 C). The load is the NMOS diodes M3 and M4 (0.8/3) and the
+  cross-coupled M5 and M6 (0.82/3). The ratio alpha = W5/W3 = 1.025 sets the hysteresis: the pair
+  trips when its current ratio reaches alpha. All four load devices sit in the same model bin.
 - Stage 2: M7 and M8 (0.42/4) copy the two load currents, and the PMOS mirror M9/M10 (2/1) turns
-  them into node c, which swings rail to rail.
+  them into node c, which swings rail to rail (c high = vfb low = pump).
 - Logic: c -> INV -> INV -> NAND(., rdy) -> INV -> pump_on.
-- Ready: MPR charges the MIM CR (12 x 12 um) from 0 V. INVR1 is skewed low, and rdy rises when CR
-  passes its threshold. MRA, MRB, MRC and MRR park a, b, c and CR at 0 V when disabled.
+- Ready: MPR charges the MIM CR (12 x 12 um) from 0 V after en_h rises. INVR1 is skewed low, and
+  rdy rises when CR passes its threshold: the bias is up and stage 1 has settled. Until then the
+  NAND holds pump_on low. MRA, MRB, MRC and MRR (gate en_hb) park a, b, c and CR at 0 V when
+  disabled.
 
 ## Figures
 Command (from /work/main): `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --corner C`

@@ -1,10 +1,36 @@
 # divider: first cut (schematic)
 
-- **String.** Five res_high_po units, each w = 0.69 and l = 530 um (250 kohm), with vfb at 1/5.
-  A 20/0.5 NMOS foot switch (gate en_h) cuts the string in sleep.
-- **Compensation.** The top capacitor is a series pair Ca + Cb (4 pF each) whose middle is tied
-  to the string tap at 3/5 VOUT, with C_bot = 2 Cb - C_vfb = 7.55 pF. Each MIM holds at most
-  2/5 VOUT, and no node floats.
+`spice/divider.spice`, `.subckt divider VOUT en_h vfb VSS`. Schematic figures (ngspice, kit
+models, estimated wire loads); a design bench, not signed off. The netlist keeps the reason for
+each size beside its device; this note holds its ports, topology and budget.
+
+## Ports
+
+| port | direction | level | role |
+|---|---|---|---|
+| VOUT | in | 0-6.3 V (6.0 V in regulation) | the pump output, sensed at the top of the string |
+| en_h | in | 0/VIN | enable from pwrdown, high = on; gate of the foot switch |
+| vfb | out | VOUT/5 | feedback to the comparator's input gate (~0.15 pF) |
+| VSS | ground | 0 | ground; foot of the string and C_bot |
+
+## Job and budget
+
+vfb = VOUT/5 is the loop's sense, and the divider is also the loop's minimum load: 4.8 uA at
+6.0 V (design review R4), so that the 0 uA limit cycle stays short (100 pF falls ~48 mV/us
+between bursts). Its compensation (design review R7) keeps vfb a true fifth of VOUT through a
+VOUT step: an equivalent top capacitor of at least 2 pF, and C_bot = 4 C_top - C_vfb (the plan).
+
+## Topology
+
+- **String.** Five matched res_high_po units R1..R5 in series, each w = 0.69 and l = 530 um
+  (250 kohm), VOUT at the top and vfb between R4 and R5 (1/5). A 20/0.5 NMOS foot switch (gate
+  en_h) cuts the string in sleep. With the switch open the string carries no current, and vfb
+  follows VOUT down as pwrdown discharges it, so vfb is never left floating above VOUT.
+- **Compensation.** The top capacitor is a series pair Ca + Cb (4 pF each) whose middle node is
+  tied to the string tap t3 (3/5 VOUT). Each MIM then holds at most 2/5 VOUT (2.5 V at 6.24 V),
+  well inside the kit's 5 V MIM rating, and the middle node has a DC path (a floating series
+  node drifts), so no node floats. Each segment is compensated on its own: Ca across R1 + R2, Cb
+  across R3 + R4, C_bot across R5, so Ca = Cb + 1.5 C_t3 and C_bot = 2 Cb - C_vfb = 7.55 pF.
 - **Departure from the plan.** The plan has one 1:4 MIM pair. The tapped series pair keeps the
   same totals (2 pF equivalent top, C_bot + C_vfb = 8 pF) and puts half the voltage on each MIM.
 

@@ -1,7 +1,19 @@
 # pwrdown: EN level shifter and VOUT discharge (first cut)
 
 `spice/pwrdown.spice`, `.subckt pwrdown EN VIN VOUT en_h en_hb VSS`. Schematic figures
-(ngspice, kit models, estimated wire loads); design benches, not signed off.
+(ngspice, kit models, estimated wire loads); design benches, not signed off. The netlist keeps
+the reason for each size beside its device; this note holds its ports, topology and budget.
+
+## Ports
+
+| port | direction | level | role |
+|---|---|---|---|
+| EN | in | 0/1.62-1.98 V (1.8 V domain) | enable, high = on; gate of MN1 and of the MPI/MNI inverter; there is no 1.8 V supply pin |
+| VIN | supply | 3.0-3.6 V | |
+| VOUT | in/out | up to ~6.3 V | the pump output; discharged to VSS while EN is low |
+| en_h | out | 0/VIN | VIN-level copy of EN; drives ~50 fF (the clkdrv, comparator and divider enables) |
+| en_hb | out | 0/VIN | its complement; drives ~250 fF (pump_core's head-switch gate) and MNB, the bottom device of the discharge stack here |
+| VSS | ground | 0 | ground and substrate |
 
 ## Job and budget
 
@@ -37,7 +49,7 @@ current <= 10 nA at fast; works at EN 1.62 V, VIN 3.6 V, -40 C; VOUT 6.24 V -> 0
 - **Latch.** MN1 (gate only 1.62 V at slow) is 8/1 against a weak 0.42/1 PMOS latch; MN2 (gate
   enb, full swing) is 4/0.5. The weak-NMOS/strong-PMOS case (ss, -40 C, EN 1.62 V, VIN 3.6 V)
   flips in 4.5 ns; the same case still flips with EN at 1.2 V (11 ns) and fails at 1.1 V,
-  so the margin on EN's high level is ~0.45 V.
+  so the margin on EN's high level is ~0.45 V. Node y (MN2's drain) is high when EN is high.
 - **Outputs.** en_hb = not y (4/0.5 PMOS, 3/1 NMOS into 250 fF + MNB's gate). en_h = not en_hb
   (2/0.5, 1/0.5 into 50 fF), rather than not x: at wake en_h rises 0.6-0.8 ns after en_hb has
   fallen, so the head switch turns on before the clock driver and comparator are enabled
