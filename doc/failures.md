@@ -56,6 +56,61 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
    first edge, an overlap). The original stack order hides that race behind precharged stack
    nodes, so it stays.
 
+## Drawn core, crossings and re-enables (corners-and-core work)
+
+12. **Pump capacitors' bottom plates driven below VSS while the pump starts (junction row
+   jn_run).** The stage-2 bottom plates k2 of both ladders dip to -0.64/-0.66 V at each of the
+   first ~10 half-periods after EN (`signoff sim signoff/mapump.toml reg --corner tt --at
+   iload=20u --samples 0`, drawn and extracted core: vjn_max_v 0.661 V, worst device ladder B's
+   F2 NMOS at 1.413 us; the same run with `--schematic`: 0.712 V). Cause: while VOUT is far
+   below its level, the stages are compressed, so when phase p falls (k3 low) with phase q still
+   low (the non-overlap gap), D2 empties C2 into C3 with milliamperes, and C2's bottom plate,
+   held only by F2's NMOS, follows the top plate down until the NMOS drain junction clamps it.
+   Attempt 1: F2's NMOS at 16 um instead of 8 (every final driver, schematic, first 6 us):
+   0.61 V. Attempt 2: 24 um: 0.55 V. The dip is a capacitive kick that the junction clamps, so a
+   wider NMOS barely moves it. Not fixed: the row stays on the pending list with its figure.
+   Next: order the edges so that q rises before p falls at the stage boundaries (the diode
+   transfer devices allow an overlap; the non-overlap gap does not protect anything here), or
+   limit the drive during the first cycles; either is a change of plan, to be reviewed first.
+13. **A runt of the gated clock drives clkdrv's NAND2 stack node below VSS.** pump_on (or en_h)
+   falling within ~3 ns after CLK's rise, while pb is active, leaves g high for ~3 ns; g then
+   falls while pbn is still low, so the stack node sa floats and XMNA2's channel charge takes it
+   to -0.45 V at tt, -0.51 V in the whole circuit with the drawn core (`signoff sim
+   signoff/mapump.toml reg --corner tt --at iload=20u`, 4 runts in 30 us; clkdrv block bench,
+   its runt cases at 5.11 and 5.41 us). The comparator's output is asynchronous to CLK, so runts
+   occur in every long run. Attempt 1 (the R13 mend, item 10) took pan and pbn back inside the
+   rails but does not touch sa. Attempt 2: a weaker g pull-down (XMNG 0.42/1 instead of 1/0.5),
+   so that XMNA2 turns off slowly and its charge leaves to VSS: sa -0.055 V at tt and fast, but
+   -0.32 V at slow and -0.33 V at ss 3.0 V 125 C, and the overlap of the slow pump_on rise grew
+   from 0.03 to 0.22 V at fast (block bench). Attempt 3: the NAND2 pull-down to ng instead of
+   through a second device (no stack node): overlap 0.29 V at tt. Both dropped. Not fixed: the
+   row stays pending. Next: synchronise pump_on to CLK's fall in clkdrv, so that no runt exists
+   (a change of plan, to be reviewed first).
+14. **Overlap of pa and pb at a crossing (R11).** pump_on rising slowly (20 ns) across CLK's
+   rise gives min(pa, pb) = 1.05 V at ss, 3.0 V, 125 C with low res and cap (clkdrv block bench
+   at the crossing ss_3v0_125_rclow; 0.03 V at fast; the plan's budget is 0.1 V). Cause: pb
+   starts just before CLK rises, and pbn has not fallen when g rises, so pa starts while pb is
+   still high. The pump's transfer devices are diodes, so an overlap costs a little charge and
+   no shoot-through; no row of the specification misses. Listed, not fixed (the same
+   synchronisation as item 13 would remove it).
+
+## Drawn core (layout)
+
+- **li.5 at the well rings' corners.** The first tap rings, drawn as four strips each with its
+  own li and contacts, broke li.5 where the strips met. Fix: the ring's li and met1 are one closed
+  frame, and the contacts of the top and bottom strips stay a ring width from the corners.
+- **Contacts off the 5 nm grid.** Centring a cut array in a box of odd size put the cuts on a
+  half grid point. Fix: the arrays are centred in whole 5 nm steps.
+- **pa and pb unequal loads.** The first drawing routed pb's bus over a longer stretch of the
+  VSS row than pa's (extracted: pb heavier than pa). Fix: a VSS row under the pb bus as under
+  pa; the extracted loads are now equal within 0.1%.
+- **The D2 fault patch no longer applied** after the layout script took the body straps: it
+  is rebased on the script, with the strap moved in the drawing as in the schematic.
+- **Deep-n-well rows lost their pockets (R15).** With the ps2dn instances out of the drawn
+  core's schematic, meas/stress.py found no pocket on the extracted core. Fix: pockets are
+  found from the isolated-body nfets (body not on VSS), and a row (dnw_pockets) fails unless
+  all 9 are found; a flat extracted netlist is a test case of the measurement tests.
+
 ## Bench faults met (not circuit failures, kept for the record)
 - The stacked pump capacitors' shared M4 plates float at DC, so ngspice's operating point
   failed ("singular matrix: check node xdut.xcore.xlb.m3") and fell back to a transient one
@@ -71,3 +126,5 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
   supply currents are taken from a first run only.
 - Sizing: `@m[...]` device values read only the last sweep point unless saved before the
   analysis.
+- The stacked-plate bench's `.meas` lines print `name = value from=...`, which the block runner's
+  figure pattern does not read; its figures are read from the run's log.

@@ -1,13 +1,15 @@
 # How mapump's SPICE is written
 
 - One block a file: `spice/<block>.spice` holds `.subckt <block> <ports>` ... `.ends`, with a
-  comment block on top (what it does, its ports, its budget from the plan) and the reason for
-  each size in a short comment beside the device.
+  short opening comment that names the block and its block note (ports, topology and budget
+  live in the note, ports as a table), short group labels, and the reason for each size in a
+  short comment beside the device.
 - Kit devices only: `sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` (w, l in um),
   `sky130_fd_pr__cap_mim_m3_1` (w, l in um; c0 = top plate first, c1 = bottom plate; about
   2 fF/um^2), `sky130_fd_pr__res_high_po` (r0 r1 body; w, l in um; about 325 ohm/sq), and
-  `sky130_fd_pr__model__parasitic__diode_ps2dn` (a = VSS, c = deep n-well; area in um^2,
-  perim in um) for each deep n-well.
+  no ps2dn instance: each deep n-well's junction to the substrate is the drawn core's extracted
+  capacitance (design review R15), and the deep-n-well rows find each pocket from its
+  isolated-body nfet.
 - Every MOS carries as, ad, ps, pd: one finger, as = ad = 0.29 * w, ps = pd = 2 * (w + 0.29);
   with nf fingers, share the diffusion as drawn.
 - Estimated wire loads: one capacitor to VSS per internal net, named `Cw_<net>`, with the estimate

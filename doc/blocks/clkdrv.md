@@ -142,13 +142,18 @@ The buffered feedback costs 0.2 nA of sleep current at fast (the first cut: 0.90
 lengthens the gap by 0.3-0.4 ns; the edges are sharper (0.51-0.56 ns, from 0.63-0.75 ns), as the
 NAND inputs now switch at full strength.
 
-MISMATCH_LINE
+The figures above are from the bench before its runt cases. With them (pump_on at 5.113 us and
+en_h at 5.413 us falling 3 ns after CLK's rise starts, pb active), jn_max_v is 0.454 V at tt,
+worst node sa (`python3 benches/blocks/run.py benches/blocks/clkdrv_nov.sp --corner tt`,
+schematic): a runt of g leaves the NAND2 stack node floating as XMNA2 turns off. Not fixed
+(design failures, items 13 and 14; the crossings table gives the figure at each crossing).
 
 ## Open points
 
 - An asynchronous pump_on edge that lands on a CLK edge can leave a ~1 ns runt pulse on one
-  phase (allowed by the brief: no overlap, no glitch of both). The final drivers of the core
-  see it as a short kick.
+  phase. It drives sa to -0.45 V (runt of g, above) and, with pump_on rising slowly just before
+  CLK rises, overlaps pa and pb by 1.05 V at ss, 3.0 V, 125 C, low res and cap (design
+  failures, items 13 and 14). The fix in view is to synchronise pump_on to CLK's fall.
 - The block does not itself wait for the head switch or the comparator bias at enable (R1):
   pwrdown makes en_h rise after en_hb has fallen, and the comparator holds pump_on low until
   its bias is up.
