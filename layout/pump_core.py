@@ -344,6 +344,8 @@ Y_BOTTOM = -34.0
 Y_VOUT = 159.0
 HS_ORIGIN = (-4.095, -21.0)
 DB_ORIGIN = (-0.54, 132.0)
+CD_ORIGIN, CD_W, CD_L = (-8.0, 20.0), 16.0, 32.0   # CD: cap_mim_m3_1 16 x 32 (~1 pF) on the axis
+CD_STRAP_X = 5.0                                    # its top plate's M4 strap to the VSS bus
 
 
 def ladder(cells):
@@ -419,6 +421,14 @@ def core():
     rect(top, "m2", xk - 0.25, Y_VOUT - 0.5, -xk + 0.25, Y_VOUT + 0.5)
     wire(top, "m2", [(xk_db, DB_ORIGIN[1] + POCKET_DNW[3] + 1.0), (xk_db, Y_VOUT)], 0.5)
     label(top, "m2", "VOUT", 0.0, Y_VOUT)
+    # CD, vin_sw's decoupling MIM on the axis between the ladders: bottom plate (M3) on vin_sw
+    # through via2 from DB's anode line under it, top plate (M4) down to the VSS bus
+    cx, cy = CD_ORIGIN
+    mim(top, cx, cy, CD_W, CD_L)
+    rect(top, "m3", cx - 0.2, cy - 2.0, cx + CD_W + 0.2, cy)
+    vias(top, xa_db - 0.25, cy - 1.6, xa_db + 0.25, cy - 0.9, "m2", "m3")
+    wire(top, "m4", [(CD_STRAP_X, cy + 1.0), (CD_STRAP_X, Y_VSS)], 1.0)
+    vias(top, CD_STRAP_X - 0.5, Y_VSS - 0.5, CD_STRAP_X + 0.5, Y_VSS + 0.5, "m3", "m4")
     # buses along the bottom: VIN, VSS, pa (A outer, B inner), pb (B outer, A inner), and a VSS
     # row under pb, so that pa and pb each run between two neighbours
     xl, xr = X_VSS - 0.5, -(X_VSS - 0.5)

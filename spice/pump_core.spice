@@ -7,6 +7,9 @@
 * --- head switch
 XMHS vin_sw en_hb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 as=17.4 ad=14.5 ps=123.48 pd=102.9 $ ~40 ohm on at 3.0 V by hand: ~40 mV at the ~1 mA precharge peak; 10 fingers of 10 um
 
+* --- vin_sw decoupling (R11 crossings): the head switch's gate edge at EN kicks vin_sw below VSS
+XCD VSS vin_sw sky130_fd_pr__cap_mim_m3_1 w=16 l=32 $ ~1 pF: vin_sw's dip at EN -0.092 -> -0.014 V (1 pF ideal, sf 3.6 V 125 C, extracted core)
+
 * --- precharge diode DB (vin_sw -> VOUT before the first clock edge, R1)
 XDB vin_sw vin_sw VOUT vin_sw sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as the transfer devices: 100 pF to VIN - VD in ~0.3 us by hand
 
