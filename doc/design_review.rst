@@ -1,27 +1,253 @@
-Design review of the plan: second round
-=======================================
+mapump design review table
+==========================
 
-Cases found by reading the plan and the specification, kept here where they held, each with
-what the design does about it and the check that now guards it.
+One row a finding of every review held on mapump: the plan's review (R1-R10), its second round
+(M1), the review of the first circuit (R11-R15), and the review of the clock driver's changed
+structure (C1-C5), with what the runs of the crossings added (X1-X4). Each row gives the failing
+case, its severity, the fix or the reason for none, the test or run that covers it, and its
+status. Severity: **high**, a locked row fails or a device is damaged; **medium**, a row fails
+at a crossing of the ranges or a plan budget is missed; **low**, margin, tooling or record.
 
-Case 1: MIM capacitors above the kit's 5 V rating
--------------------------------------------------
+Unless a row says otherwise, figures come from ``signoff run signoff/mapump.toml`` (tt, slow,
+fast; 10 mismatch seeds on the mismatch row) with the pump core **drawn and extracted**
+(parasitic capacitance) and the other blocks as schematics: the run of this landing, whose
+figures the README's results table gives row by row (RUN_NOTE). Each run's ``post.log`` under
+``build/signoff/mapump/spec/`` names the worst device of every stress figure.
 
-**Held.** The kit rates cap_mim_m3_1 to 5.0 V, and ngspice models no dielectric breakdown.
-The plan's optional VOUT capacitor to VSS would hold 6.0-6.24 V, and no oxide row checks a
-capacitor.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 20 15
 
-- **VOUT capacitor.** The design has no MIM from VOUT to VSS. If one is ever added, it goes from
-  VOUT to VIN.
-- **Divider.** Its top capacitor is a series pair tapped at 3/5 VOUT, so each MIM holds 2/5 VOUT,
-  about 2.5 V.
-- **New rows.** Two rows of the project's configuration check every MIM against 5 V: mim_run
-  (reg bench, 0 and 20 uA) and mim_off (off bench). Each is the largest |V(c0) - V(c1)| over
-  every MIM of the netlist.
-- **What the check found.** The upper Dickson capacitors C2 and C3 held up to 5.2 and 5.9 V in
-  regulation (schematic; `signoff sim signoff/mapump.toml reg --corner fast --at iload=0
-  --samples 0`, the per-capacitor maxima read from that run's waveforms). Between bursts, VOUT
-  is held while the upper nodes rise towards their unloaded levels.
-- **Fix.** Each of C2 and C3 is a stacked series pair of 5 pF (cap_mim_m3_2 over cap_mim_m3_1).
-  With it, every MIM holds at most 3.6 V at every corner (`signoff run signoff/mapump.toml`,
-  schematic).
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - status
+   * - R1
+     - every wake: n3 driven below VSS before VOUT is precharged
+     - high
+     - precharge diode DB (isolated body, vin_sw to VOUT); the comparator holds pump_on low
+       until its bias-ready timer fires; en_h follows en_hb, so the head switch closes before
+       the clock is enabled
+     - rows dnw_run, dnw_off at every corner
+     - met: dnw_run worst DNW_RUN; dnw_off worst DNW_OFF (limit -0.05 V)
+   * - R2
+     - the first move at enable is a falling phase (a NOR generator parks pb high)
+     - high
+     - both branches of clkdrv take the enables; both phases park low
+     - clkdrv block bench (park state, 5 of 5 first edges rising, every corner and crossing);
+       dnw rows
+     - met
+   * - R3
+     - ripple at fast with one 10 pF ladder: 0.4-0.5 V
+     - high
+     - two antiphase half-ladders of 2.5 pF a capacitor; four-term ripple budget
+       (first-cut sizing)
+     - row ripple
+     - met: RIPPLE mV at tt / slow / fast, 20 uA (limit 250)
+   * - R4
+     - 0 uA: a limit cycle of 25-40 us, so no burst in the window
+     - high
+     - the divider's 4.3-5.0 uA is the loop's minimum load
+     - reg at iload = 0 (regulated, vout_mean)
+     - met: the 0 uA limit cycle is 1.5-2.8 us at every corner (post.log)
+   * - R5
+     - comparator: sigma <= 2 mV, <= 60 ns and <= 6 uA cannot all hold
+     - medium
+     - budget widened in the plan (<= 15 uA, <= 80 ns at slow, sigma <= 3 mV); the block
+       still misses it (design failures, item 2)
+     - comparator block bench; row vout_mean_mismatch
+     - row met (MISMATCH); block budget open (pending: comparator_budget)
+   * - R6
+     - the model's wake-up error at fast and slow
+     - high
+     - model bench measuring t_en, VD at two currents, the stage's parasitic ratio; start
+       from VIN - VD
+     - model bench (not built)
+     - not built yet (pending: model, mapump:spec:model_wake)
+   * - R7
+     - fast, end of wake: VOUT first regulated ~5% high
+     - medium
+     - compensated divider, each segment of the tapped top pair compensated
+     - divider block bench (5.8 to 6.2 V step)
+     - met: within 0.17-0.66 mV of the DC ratio 50 ns after the step (budget 1 mV)
+   * - R8
+     - CI time with ~75 whole-circuit runs
+     - low
+     - one ngspice thread a run, saved nodes on a 0.5 ns grid
+     - ``.ci/run`` on a clean clone
+     - met: CI_TIME (README)
+   * - R9
+     - efficiency at tt with 0.15 mA: 24.2%
+     - medium
+     - input-current budget <= 0.14 mA
+     - rows input_current, efficiency (stretch)
+     - met: IIN mA, EFF % at tt, 20 uA
+   * - R10
+     - D2 at every burst start: 2 dV - VD ~ 5.7 V unloaded at tt
+     - high
+     - none needed: in regulation the bursts load every stage
+     - rows oxide_run, oxide_off, worst device printed
+     - met: worst OXIDE V (limit 5.5)
+   * - M1
+     - MIM capacitors above the kit's 5 V rating (no row checked a capacitor)
+     - high
+     - project rows mim_run, mim_off; C2 and C3 as stacked series pairs; the divider's top
+       capacitor tapped at 3/5 VOUT; no VOUT MIM to VSS
+     - rows mim_run, mim_off, rewake_mim
+     - met: every MIM at most 3.6 V (VIN)
+   * - R11
+     - corners not closed until each block has run at the crossings of the ranges
+     - medium
+     - every block's shortest bench, and reg (0, 20, 40 uA) and off, at ten crossings
+       (``make crossings``: the table "Crossings of the ranges"); what they found is X1-X4
+     - ``python3 sweeps/crossings.py`` (not signed off)
+     - run; findings X1-X4
+   * - R12
+     - no bench re-enables mapump
+     - medium
+     - ``benches/rewake.sp``: EN falls inside the bias-ready window and rises 1 us later, then
+       falls while regulating and rises 0.3 us later with VOUT part-discharged
+     - rows rewake_function, rewake_oxide, rewake_dnw, rewake_mim at every corner, 0 and 20 uA
+     - met: REWAKE
+   * - R13
+     - clkdrv's feedback nodes pan, pbn at VIN + 0.85 V and VSS - 0.2 V (fast): drain
+       junctions forward-biased beside the core
+     - high
+     - clkdrv's feedback through a delay node that drives only a two-inverter buffer (design
+       failures, item 10); junction figure vjn_max_v over every rail-bodied device
+     - clkdrv block bench (jn_max_v); rows jn_run, jn_off
+     - pan and pbn mended (block bench 0.10-0.11 V); rows **unmet**: jn_run JN_RUN, jn_off
+       JN_OFF, from other devices (C1-C3, X1); pending
+   * - R14
+     - the stacked C2/C3 MIMs' shared plate has no DC path: over seconds its level is set by
+       leakage, not by the capacitive split of a 31 us run
+     - medium
+     - none needed: one MIM passes 5 V only at a leakage ratio of 9.9:1 or more (6.0:1 with the
+       stack held at its peak), above the 3:1 bar; see "R14: the stacked plate" below
+     - ``benches/blocks/stack_plate.sp`` at tt, slow, fast, 0 uA (schematic)
+     - answered; stacks kept, no DC path added
+   * - R15
+     - Magic extracts a deep n-well as capacitance, not ps2dn: LVS reported the schematic's
+       ps2dn instances as missing, and the dnw rows found pockets only by them
+     - high
+     - the ps2dn instances leave pump_core's schematic (the junction is the extraction's
+       capacitance, 32-34 fF a pocket); meas/stress.py finds each pocket from its
+       isolated-body nfet, and a row counts them
+     - ``signoff run signoff/pump_core.toml`` (LVS); row dnw_pockets (9 of 9, reg, 0 and
+       20 uA, every corner); flat-netlist test case in the measurement tests
+     - met: LVS match; 9 pockets found on the extracted core at every corner. The extracted
+       core no longer models the junction's conduction: the dnw rows show it never
+       forward-biases
+   * - C1
+     - clkdrv: pump_on or en_h rising 0.4-1.0 ns before CLK falls (or 0.75-1.0 ns before it
+       rises) gives a phase runt and an overlap of 1.4-2.1 V, gap down to -1.5 ns (tt, slow,
+       fast)
+     - medium
+     - not fixed: the non-overlap feedback cannot block a phase that was high for less than
+       its delay; next, synchronise pump_on and en_h to CLK (a change of plan, to be reviewed
+       first)
+     - review decks (clkdrv review); the clkdrv block bench's slow pump_on rise at CLK's rise
+       (4.91 us)
+     - open (pending: clkdrv_async_enable). Diode transfer devices: an overlap costs charge,
+       no shoot-through; no row of the specification fails
+   * - C2
+     - clkdrv: en_h falling while pump_on is low (shutdown while the comparator is idle) takes
+       the NAND3 stack node s0a to -0.56 V (tt), -0.64 V (ss, 3.6 V, -40 C)
+     - medium
+     - not fixed; the same synchronisation, or a clamp on s0a as on s0b
+     - row jn_off (worst device XMN0P of clkdrv at EN falling)
+     - open: jn_off unmet (pending)
+   * - C3
+     - clkdrv: en_h and pump_on falling together: NAND4 stack node sb3 at -0.53 V (slow)
+     - medium
+     - not fixed (as C2)
+     - review decks
+     - open (pending: clkdrv_async_enable)
+   * - C4
+     - clkdrv: non-overlap gap 5.59 ns at ss, 3.0 V, 125 C, low res and cap (budget 2-5 ns)
+     - low
+     - not fixed: the delay PMOS loses mobility with no overdrive gain at that crossing; no row
+       is affected
+     - clkdrv block bench at the crossing
+     - open, listed (pending: clkdrv_async_enable)
+   * - C5
+     - clkdrv: a 1 ns low glitch of pump_on or en_h during pa takes sb1 to -0.31/-0.34 V (tt,
+       slow)
+     - low
+     - not fixed (as C2)
+     - review decks
+     - open
+   * - X1
+     - a runt of the gated clock (pump_on or en_h falling within ~3 ns after CLK's rise, pb
+       active) floats clkdrv's NAND2 stack node sa: -0.45 V (block bench, tt), -0.51 V (whole
+       circuit)
+     - medium
+     - three attempts recorded (design failures, item 13), none kept
+     - clkdrv block bench, runt cases at 5.11 and 5.41 us; row jn_run
+     - open: jn_run unmet (pending)
+   * - X2
+     - every pump start: the stage-2 bottom plates k2 dip to -0.64/-0.66 V (F2's NMOS drain
+       junction) while D2 empties C2 into C3 in the non-overlap gap
+     - medium
+     - two attempts recorded (design failures, item 12); next, q rising before p falls at the
+       stage boundaries, or a soft start (a change of plan)
+     - row jn_run (worst device: F2's NMOS in the extracted core)
+     - open: jn_run unmet (pending)
+   * - X3
+     - at 125 C crossings (sf 3.6 V, ss 3.0 V with low res and cap, ff 3.0 V and 0.8 uA) the
+       head switch's gate edge at EN kicks vin_sw, and with it the pockets of DB and both D0,
+       to -0.09 V at 0 uA; the bench's ideal load sink also held VOUT and every pump node at
+       -0.05 V in sleep at 40 uA (-0.14 V in all)
+     - high
+     - CD, a 1 pF MIM from vin_sw to VSS on the core's axis (drawn, LVS clean); the benches'
+       load draws its current only while VOUT is above VSS, as a gate's load does
+     - reg at the crossings (``make crossings``); rows dnw_run, rewake_dnw
+     - X3_STATUS
+   * - X4
+     - reg at ff, 3.6 V, -40 C, high res and cap, 40 uA: vox_max_v 6.26 V on clkdrv's XMNA2, its
+       floating stack node sa at 5.6 V after a runt
+     - low
+     - a numerical artefact: the same run with reltol = 1e-4, or with a 0.1 ns step limit,
+       keeps sa at or below 3.07 V; the benches keep the default tolerances (run time), and
+       the floating node goes with X1's fix
+     - the crossing run, repeated with the tighter tolerances (not kept)
+     - X4_STATUS
+
+R14: the stacked plate
+----------------------
+
+Over the last 10 us of ``python3 benches/blocks/run.py benches/blocks/stack_plate.sp --corner
+C --param iload=0`` (schematic), the voltage across each stack (pump node minus driver node),
+mean / max in V:
+
+====== ========== ========== ========== ==========
+corner C2 ladder A C3 ladder A C2 ladder B C3 ladder B
+====== ========== ========== ========== ==========
+tt     2.47/4.04  4.99/5.10  3.92/4.75  3.57/5.40
+slow   2.92/3.72  4.52/4.95  3.36/4.21  4.16/5.12
+fast   3.70/5.19  3.94/5.60  3.20/4.84  5.09/5.84
+====== ========== ========== ========== ==========
+
+Over seconds, one MIM of a stack holds r/(1+r) of the stack's mean voltage, plus half its swing
+about that mean (r the ratio of the two dielectrics' leakage resistances). The smallest ratio at
+which one MIM passes 5 V is 9.9:1 (fast, C3 of ladder B). Holding the stack at its peak for the
+whole time gives 6.0:1. Both are above the 3:1 bar, so the stacks stay and the plate gets no DC
+path. Two effects pull the split back towards the middle: a dielectric's leakage grows with its
+field, so the MIM that holds more leaks more; and the extraction adds about 4% of metal-overlap
+capacitance across each MIM, with an asymmetry of about 0.4% between the two halves. At rest (EN
+low) every pump node sits at VSS, so no stack holds a voltage.
+
+Where the design departs from the plan
+--------------------------------------
+
+- **Divider.** The top capacitor is a series pair tapped at 3/5 VOUT, not a single 1:4 MIM pair,
+  so each MIM holds 2/5 VOUT and the middle node has a DC path.
+- **Pump capacitors C2 and C3.** Each is a stacked series pair of 5 pF (M1, R14).
+- **No VOUT MIM and no clock-swing limit.** Ripple and oxide are met at every corner without
+  them (R3, R10).
+- **vin_sw decoupling.** A 1 pF MIM (CD) from vin_sw to VSS, not in the plan (X3).
+- **Transfer devices** are w = 20 um (first-cut sizing for VOUT at 45 uA, slow); the final
+  drivers are 8/16 um.
+- **No ps2dn instance** in the drawn core's schematic (R15).

@@ -89,13 +89,14 @@ Other targets:
 | path | what |
 |---|---|
 | `spice/` | one block a file: `pwrdown`, `clkdrv`, `pump_core`, `divider`, `comparator`; `mapump.spice` wires them; `CONVENTIONS.md` |
-| `benches/` | `reg`, `off`, `sleep`: plain ngspice decks run by signoff; `blocks/`: block benches and their runner |
+| `benches/` | `reg`, `off`, `sleep`, `rewake`: plain ngspice decks run by signoff; `core`: the drawn core open-loop; `blocks/`: block benches and their runner |
 | `meas/` | figures from the runs (numpy): waveform figures, stress over every device, the post-script |
 | `sizing/` | ngspice sweeps to gm/ID, transfer-device and delay tables; first-cut sizing (`tables/first_cut.md`) |
 | `layout/` | `pump_core.py` (gdstk) draws the pump core; `plot.py` draws a GDS's picture |
+| `sweeps/` | `crossings.py` and `crossings.toml`: the runs at the crossings of the ranges (`make crossings`, not signed off; table in `doc/crossings.md`) |
 | `signoff/` | `mapump.toml`, the locked `mapump.limits.toml` (a copy, unchanged), `pending`; `pump_core.toml`: the drawn core's DRC, LVS and extraction |
 | `tests/` | pytest (`test_meas.py`), `cases/` (waveforms written by `make_cases.py`), `faults/` (planted bugs) |
-| `doc/` | `design_review.rst` (the review table: every finding, its fix and the run that covers it), `failures.md`, `blocks/` (block notes), `results.py` |
+| `doc/` | `design_review.rst` (the review table: every finding, its fix and the run that covers it), `failures.md`, `blocks/` (block notes, the top level in `blocks/mapump.md`), `crossings.md` (generated), `results.py`, the layout picture |
 
 ## Status
 

@@ -25,7 +25,10 @@ body and deep n-well all on its anode node. The body-source junction then conduc
 pump direction and clamps the stage drop VD, and the forward body bias lowers Vt. The p-well to
 deep n-well junction is shorted. The deep n-well to substrate junction sits on the anode node,
 which must stay at or above VSS. In the drawn cell it is the extraction's capacitance, not a
-schematic instance (design review, R15).
+schematic instance (design review, R15). CD, a 1 pF MIM from vin_sw to VSS, holds vin_sw (and
+with it the pockets of DB and both D0) when the head switch's gate edge at EN kicks it: at the
+crossing sf, 3.6 V, 125 C its dip went from -0.092 V to -0.014 V with 1 pF (an ideal capacitor
+in a copy of the reg run, extracted core, 0 uA; review table, X3).
 
 Ladder A has C1 and C3 on pa and C2 on pb; ladder B has C1 and C3 on pb and C2 on pa. Each
 phase drives three capacitors, so pa and pb see equal loads, and VOUT takes a packet every half
@@ -39,7 +42,10 @@ onto the capacitor's bottom plate.
 - **C2 and C3 (2.5 pF each).** Each is a stacked series pair of 5 pF, cap_mim_m3_2 over
   cap_mim_m3_1, so that no MIM holds more than 5 V (see the design review of the plan, second
   round).
-- **Area.** The six pump capacitors take 2 x (1250 + 2 x 2500) = 12,500 um^2 of footprint.
+- **CD (~1 pF).** One cap_mim_m3_1, 16 x 32 um, bottom plate (M3) on vin_sw, top plate (M4) on
+  VSS, on the core's axis between the two pocket columns.
+- **Area.** The six pump capacitors take 2 x (1250 + 2 x 2500) = 12,500 um^2 of footprint; CD
+  512 um^2 more, in space that was free.
 - **Stacks.** The upper MIM of a stack (cap_mim_m3_2, M4 to M5) lies over the lower one
   (cap_mim_m3_1, M3 to M4). The shared M4 plate is the lower MIM's top contact and the upper one's
   bottom plate. That node, m2 or m3, has no DC path except through the two dielectrics, which are
@@ -78,13 +84,14 @@ ps2dn diodes of the deep n-wells.
   outward, each half holds its pocket column (D0 at the bottom, D3 at the top), its capacitor
   column (C1, C2, C3 from the bottom), and its driver column with one driver beside each
   capacitor. DB sits on the axis at D3's height; the head switch sits on the axis under the
-  pockets.
+  pockets, and CD on the axis between D0 and D1's height, its bottom plate reached by via2 from
+  DB's anode line that runs under it.
 - **Pockets.** Each transfer device sits in its own pocket. The nfet (one 20 um finger) is
   ringed by a p-tap ring in the isolated p-well. Around that is the n-well ring of the deep
   n-well, with its n-tap ring. Both rings are tied on metal to the anode: the p-tap ring through
   the drain strip, the n-tap ring through the anode's met2 line. The deep n-well is 6.3 x 25.92
-  um. The constant D2_BODY in the script straps D2's p-well ring to its source instead, for the
-  circuit fault that moves D2's body.
+  um. The circuit fault that moves D2's body (tests/faults) patches the script so that D2's
+  p-well ring is strapped to its source.
 - **Stacks.** The lower MIM's top contact is one via3 column along its inner edge. The upper MIM
   is shifted 0.8 um outward to stay clear of that column (Magic's rule cap2m.8).
 - **Phases.** Each driver column has two phase tracks: the outer one carries the ladder's own
