@@ -11,7 +11,8 @@ at a crossing of the ranges or a plan budget is missed; **low**, margin, tooling
 Unless a row says otherwise, figures come from ``signoff run signoff/mapump.toml`` (tt, slow,
 fast; 10 mismatch seeds on the mismatch row) with the pump core **drawn and extracted**
 (parasitic capacitance) and the other blocks as schematics: the run of this landing, whose
-figures the README's results table gives row by row (RUN_NOTE). Each run's ``post.log`` under
+figures the README's results table gives row by row (``signoff run signoff/mapump.toml -j 4``, 2026-12-25: 20 of 23 spec items passed, the
+three misses on the pending list). Each run's ``post.log`` under
 ``build/signoff/mapump/spec/`` names the worst device of every stress figure.
 
 .. list-table::
@@ -31,7 +32,7 @@ figures the README's results table gives row by row (RUN_NOTE). Each run's ``pos
        until its bias-ready timer fires; en_h follows en_hb, so the head switch closes before
        the clock is enabled
      - rows dnw_run, dnw_off at every corner
-     - met: dnw_run worst DNW_RUN; dnw_off worst DNW_OFF (limit -0.05 V)
+     - met: dnw_run worst +0.0019 V (slow); dnw_off worst +0.091 V (fast) (limit -0.05 V)
    * - R2
      - the first move at enable is a falling phase (a NOR generator parks pb high)
      - high
@@ -45,7 +46,7 @@ figures the README's results table gives row by row (RUN_NOTE). Each run's ``pos
      - two antiphase half-ladders of 2.5 pF a capacitor; four-term ripple budget
        (first-cut sizing)
      - row ripple
-     - met: RIPPLE mV at tt / slow / fast, 20 uA (limit 250)
+     - met: 111.5 / 112.6 / 131.0 mV at tt / slow / fast, 20 uA (limit 250)
    * - R4
      - 0 uA: a limit cycle of 25-40 us, so no burst in the window
      - high
@@ -58,7 +59,7 @@ figures the README's results table gives row by row (RUN_NOTE). Each run's ``pos
      - budget widened in the plan (<= 15 uA, <= 80 ns at slow, sigma <= 3 mV); the block
        still misses it (design failures, item 2)
      - comparator block bench; row vout_mean_mismatch
-     - row met (MISMATCH); block budget open (pending: comparator_budget)
+     - row met (mean +/- 3 sigma within 5.959-6.080 V at every corner); block budget open (pending: comparator_budget)
    * - R6
      - the model's wake-up error at fast and slow
      - high
@@ -83,13 +84,13 @@ figures the README's results table gives row by row (RUN_NOTE). Each run's ``pos
      - medium
      - input-current budget <= 0.14 mA
      - rows input_current, efficiency (stretch)
-     - met: IIN mA, EFF % at tt, 20 uA
+     - met: 0.124 mA, 29.3% at tt, 20 uA
    * - R10
      - D2 at every burst start: 2 dV - VD ~ 5.7 V unloaded at tt
      - high
      - none needed: in regulation the bursts load every stage
      - rows oxide_run, oxide_off, worst device printed
-     - met: worst OXIDE V (limit 5.5)
+     - met: worst 4.25 V in regulation, 3.94 V at EN falling, 4.25 V on rewake (fast; limit 5.5)
    * - M1
      - MIM capacitors above the kit's 5 V rating (no row checked a capacitor)
      - high
@@ -110,7 +111,8 @@ figures the README's results table gives row by row (RUN_NOTE). Each run's ``pos
      - ``benches/rewake.sp``: EN falls inside the bias-ready window and rises 1 us later, then
        falls while regulating and rises 0.3 us later with VOUT part-discharged
      - rows rewake_function, rewake_oxide, rewake_dnw, rewake_mim at every corner, 0 and 20 uA
-     - met: REWAKE
+     - met: regulated after both re-enables at every corner, 0 and 20 uA; worst oxide 4.25 V,
+       deep n-well +0.0019 V, MIM 3.67 V
    * - R13
      - clkdrv's feedback nodes pan, pbn at VIN + 0.85 V and VSS - 0.2 V (fast): drain
        junctions forward-biased beside the core
@@ -118,8 +120,8 @@ figures the README's results table gives row by row (RUN_NOTE). Each run's ``pos
      - clkdrv's feedback through a delay node that drives only a two-inverter buffer (design
        failures, item 10); junction figure vjn_max_v over every rail-bodied device
      - clkdrv block bench (jn_max_v); rows jn_run, jn_off
-     - pan and pbn mended (block bench 0.10-0.11 V); rows **unmet**: jn_run JN_RUN, jn_off
-       JN_OFF, from other devices (C1-C3, X1); pending
+     - pan and pbn mended (block bench 0.10-0.11 V); rows **unmet**: jn_run 0.66 V (tt; 0.54 slow, 0.65 fast), jn_off
+       0.58 V (slow; 0.46 tt, 0.34 fast), from other devices (C1-C3, X1); pending
    * - R14
      - the stacked C2/C3 MIMs' shared plate has no DC path: over seconds its level is set by
        leakage, not by the capacitive split of a 31 us run
@@ -191,8 +193,9 @@ figures the README's results table gives row by row (RUN_NOTE). Each run's ``pos
      - every pump start: the stage-2 bottom plates k2 dip to -0.64/-0.66 V (F2's NMOS drain
        junction) while D2 empties C2 into C3 in the non-overlap gap
      - medium
-     - two attempts recorded (design failures, item 12); next, q rising before p falls at the
-       stage boundaries, or a soft start (a change of plan)
+     - three attempts recorded (design failures, item 12), none kept: the drivers' widths stage
+       by stage reach 0.27 V at tt but 0.33 V at fast (schematic); next, a final driver with a
+       slow NMOS turn-on and a strong hold, or q rising before p falls (a change of plan)
      - row jn_run (worst device: F2's NMOS in the extracted core)
      - open: jn_run unmet (pending)
    * - X3
@@ -204,7 +207,8 @@ figures the README's results table gives row by row (RUN_NOTE). Each run's ``pos
      - CD, a 1 pF MIM from vin_sw to VSS on the core's axis (drawn, LVS clean); the benches'
        load draws its current only while VOUT is above VSS, as a gate's load does
      - reg at the crossings (``make crossings``); rows dnw_run, rewake_dnw
-     - X3_STATUS
+     - met: deep n-well at least -0.013 V at every crossing (sf, 3.6 V, 125 C) and +0.0019 V in
+       the signoff run
    * - X4
      - reg at ff, 3.6 V, -40 C, high res and cap, 40 uA: vox_max_v 6.26 V on clkdrv's XMNA2, its
        floating stack node sa at 5.6 V after a runt

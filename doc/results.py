@@ -35,6 +35,11 @@ def limit(r):
 def main():
     src = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else
                        ROOT / "build/signoff/mapump/spec/values.csv")
+    # Cells that the run simulated from their extracted layout (netlists/CELL.spice, where the
+    # others are netlists/CELL.schematic.spice); signoff calls a run "schematic" until every cell
+    # is drawn, so the table names the extracted ones.
+    nets = src.parent.parent / "netlists"
+    drawn = sorted(f.stem for f in nets.glob("*.spice") if not f.stem.endswith(".schematic"))
     vals = collections.defaultdict(list)
     with open(src) as f:
         for r in csv.DictReader(f):
@@ -64,6 +69,8 @@ def main():
             elif not cells[c]:
                 cells[c] = "not measured"
         source = ", ".join(sorted({x[3] for x in got})) or "not built"
+        if source == "schematic" and drawn:
+            source = "schematic, " + ", ".join(drawn) + " extracted"
         name = r["name"] + (" (stretch)" if r.get("stretch") else "")
         if r.get("statistic") == "3sigma":
             name += f" (mean +/- 3 sigma, {r.get('samples')} samples)"

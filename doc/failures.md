@@ -68,10 +68,19 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
    held only by F2's NMOS, follows the top plate down until the NMOS drain junction clamps it.
    Attempt 1: F2's NMOS at 16 um instead of 8 (every final driver, schematic, first 6 us):
    0.61 V. Attempt 2: 24 um: 0.55 V. The dip is a capacitive kick that the junction clamps, so a
-   wider NMOS barely moves it. Not fixed: the row stays on the pending list with its figure.
-   Next: order the edges so that q rises before p falls at the stage boundaries (the diode
-   transfer devices allow an overlap; the non-overlap gap does not protect anything here), or
-   limit the drive during the first cycles; either is a change of plan, to be reviewed first.
+   wider NMOS barely moves it. Attempt 3: the plan's lever, the final drivers' edge rate, stage
+   by stage (schematic, first 6 us of the same run; core figure of vjn_max_v): the kick on a
+   stage's bottom plate comes from the next stage's falling edge, so F3's NMOS at 3 um (slow
+   fall of k3) takes k2 to 0.32 V at tt but leaves k1 (kicked through D1 by k2's fall) as the
+   worst; F1's NMOS at 16 um besides: 0.27 V at tt, 0.22 V at slow, 0.33 V at fast (F2's NMOS);
+   F3 at 2 um instead: 0.33 V at fast, now F3's own NMOS, too weak to hold k3; F2 at 16 um as
+   well: 0.42 V at fast (F1's NMOS). A narrow NMOS slows a fall and weakens the hold on the
+   same node, so widths alone leave about 0.33 V at fast. Not fixed, and not drawn: the row
+   stays pending with its figure (0.66 V, extracted core, tt). The clock driver's runts (item
+   13) alone hold jn_run at 0.50-0.53 V in the same runs, so the row needs both. Next: a final
+   driver whose NMOS gate rises slowly from its own weak pre-driver while its PMOS gate is
+   driven hard (a slow fall with a strong hold, and no shoot-through), or q rising before p
+   falls at the stage boundaries; the second is a change of plan, to be reviewed first.
 13. **A runt of the gated clock drives clkdrv's NAND2 stack node below VSS.** pump_on (or en_h)
    falling within ~3 ns after CLK's rise, while pb is active, leaves g high for ~3 ns; g then
    falls while pbn is still low, so the stack node sa floats and XMNA2's channel charge takes it

@@ -74,6 +74,19 @@ Centroid: mean -0.31 mV, sigma 3.95 mV, against a budget of <= 3 mV (FAIL). Hyst
 Their windows are so small or off-centre that the bench's step from the "centre" already crosses
 a threshold.
 
+## At the crossings of the ranges
+
+Command, for each crossing C of the table "Crossings of the ranges" (design review R11): `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --corner C`, run by `python3 sweeps/crossings.py -j 3` (`make crossings`) on 2026-12-25, schematic of this block. Range over the ten crossings (each figure by crossing in that table):
+
+- hysteresis 2.44-4.22 mV (budget 5-8 mV: missed everywhere, as at the three corners);
+- delay at 5 mV overdrive up to 109.5 ns (ss, 3.6 V, -40 C; budget 80 ns), missed also at ss 3.0 V
+  125 C and fs 3.0 V -40 C; on-current 7.0-11.2 uA (budget 15);
+- off-current up to 11.1 nA (sf, 3.6 V, 125 C; budget 10 nA);
+- bias ready 0.23-0.57 us: 0.23 us at ff, 3.0 V, 125 C (budget 0.3-0.8 us).
+
+The misses join the comparator's open budget (pending: comparator_budget); the locked rows are
+met at every crossing regardless.
+
 ## Why it falls short, and what to try next
 - Delay and hysteresis pull against each other. Once vfb passes a threshold, the low load node
   (b ~ 0.65 V) must climb to the trip point with only the overdrive current,

@@ -50,3 +50,12 @@ at 5.8 V and then stepped to 6.2 V through 10 ohm. The comparator's input device
 - **Ratio sigma.** Computed from the kit's mismatch coefficient, 2.06% / sqrt(w l) per unit:
   about 0.09%. This is not simulated on the block. The vout_mean_mismatch row covers it in the
   whole circuit.
+
+## At the crossings of the ranges
+
+Command, for each crossing C of the table "Crossings of the ranges" (design review R11): `python3 benches/blocks/run.py benches/blocks/divider_step.sp --corner C`, run by `python3 sweeps/crossings.py -j 3` (`make crossings`) on 2026-12-25, schematic of this block. Range over the ten crossings (each figure by crossing in that table):
+
+- ratio 0.2000-0.2001; current 4.13-5.21 uA;
+- error 50 ns after the 5.8-6.2 V step 0.14-0.70 mV (budget 1 mV); at the end 0.04-0.31 mV.
+
+Every budget holds at every crossing.

@@ -72,6 +72,16 @@ ps2dn diodes of the deep n-wells.
   R_out of about 55 kohm. The bench is within 5% of the Vout_oc prediction and within 20% of the
   R_out prediction.
 
+## At the crossings of the ranges
+
+Command, for each crossing C of the table "Crossings of the ranges" (design review R11): `python3 benches/blocks/run.py benches/blocks/core_vout.sp --corner C`, run by `python3 sweeps/crossings.py -j 3` (`make crossings`) on 2026-12-25, schematic of this block. Range over the ten crossings (each figure by crossing in that table):
+
+- open-loop VOUT 9.36 V (fs, 3.0 V, -40 C) to 13.02 V (sf, 3.6 V, 125 C);
+- D0's drop 0.38-0.72 V; input current 20.5-44.8 uA.
+
+The whole circuit with this core drawn and extracted regulated at every crossing at 0, 20 and
+40 uA (same table).
+
 ## Layout
 
 `make layout` runs `layout/pump_core.py` (gdstk), which writes build/layout/pump_core.gds;
@@ -103,9 +113,11 @@ ps2dn diodes of the deep n-wells.
 - **Pins.** VIN, VSS, pa and pb are labelled on their met3 buses along the bottom edge, en_hb on
   met2 at the bottom edge, and VOUT on its met2 bus along the top edge. Only VSS taps the
   substrate (the drivers' tap rows).
-- **Sign-off** (`signoff run signoff/pump_core.toml --only drc,lvs,pex`). DRC: zero errors in
-  the kit's KLayout deck and in Magic's full rules. LVS: match. The extraction holds 2672 fF of
-  wiring capacitance (pump_core.wiring_fF). Magic also extracts the metal-to-metal overlap over
+- **Sign-off** (`signoff run signoff/pump_core.toml -j 3`, 2026-12-25, with CD: SIGNOFF PASS).
+  DRC: zero errors in the kit's KLayout deck and in Magic's full rules. LVS: match. The
+  extraction holds 2730 fF of wiring capacitance (pump_core.wiring_fF; 2672 fF before CD). The
+  core's own row, open-loop VOUT at 40 uA on the extracted core: 7.22 V at slow (worst) to
+  10.03 V (limit: at least 6.24 V). Magic also extracts the metal-to-metal overlap over
   each MIM's area as a plain capacitor across that MIM: 214 fF (M3-M4) across each 5 pF lower
   MIM, 175 fF (M4-M5) across each upper one, and 107 fF across C1. That is about 4% more than the
   kit's MIM value alone.

@@ -105,6 +105,16 @@ EN's falling edge couples ~0.3 V below VSS through MN1's overlap capacitance (ha
 Mismatch (`--corner slow --param vdd=3.6 --seed 1|2|3`): t_ls_rise_ns 4.53-4.55,
 t_ls_fall_ns 4.66-4.70, t_wake_order_ns 0.58-0.59.
 
+## At the crossings of the ranges
+
+Command, for each crossing C of the table "Crossings of the ranges" (design review R11): `python3 benches/blocks/run.py benches/blocks/pwrdown_ls.sp --corner C`, run by `python3 sweeps/crossings.py -j 3` (`make crossings`) on 2026-12-25, schematic of this block. Range over the ten crossings (each figure by crossing in that table):
+
+- level-shifter delays 3.3-6.7 ns rising and 3.9-9.1 ns falling (budget < 50 ns);
+- wake order (en_hb before en_h) 0.51-1.01 ns, positive everywhere;
+- sleep current at most 0.96 nA (sf, 3.6 V, 125 C; budget 10 nA); enabled 0.10-0.58 uA.
+
+Every budget holds at every crossing.
+
 ## Open points
 
 - The enabled state draws 0.1-0.9 uA through MPI (the brief allows a few uA).
