@@ -217,7 +217,10 @@ three misses on the pending list). Each run's ``post.log`` under
        keeps sa at or below 3.07 V; the benches keep the default tolerances (run time), and
        the floating node goes with X1's fix
      - the crossing run, repeated with the tighter tolerances (not kept)
-     - X4_STATUS
+     - listed (pending: crossing_oxide). The rerun of 2026-12-25 gives 5.98 V at 0 uA and
+       5.62 V at 40 uA on the same device at default tolerances; the 0 uA case with
+       reltol = 1e-4 (``signoff sim`` on the crossing, a configuration adding only that option,
+       not kept) gives 4.28 V, on a core transfer device, and meets oxide_run
 
 R14: the stacked plate
 ----------------------
