@@ -15,6 +15,7 @@ XMNCL s0b enl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=
 XMPEL enl en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ enl = not en_h, static: small
 XMNEL enl en_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep
 Cw_s0a s0a VSS 1f $ diffusion-shared stack node
+XMCS0A VIN s0a VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gate capacitor, ~35 fF while s0a is low: en_h falling with pump_on low dumps XMN0E's channel into s0a, floating between two off devices (review C2: 0.61 V below VSS at slow without it); ng's fall ~0.3 ns later
 Cw_s0b s0b VSS 1f $ diffusion-shared stack node
 Cw_enl enl VSS 2f $ local net
 Cw_ng ng VSS 4f $ local net to the inverter and the NAND4
@@ -30,6 +31,7 @@ XMPA2 na pbn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 
 XMNA1 na pbn sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2-high stack, 2 um: na falls in < 0.5 ns
 XMNA2 sa g VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ L = 1: off across VIN in sleep
 Cw_sa sa VSS 1f $ diffusion-shared stack node
+XMCSA VIN sa VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gate capacitor for the runt of g (design failures, item 13)
 Cw_na na VSS 3f $ local net
 
 * --- branch b: nb = NAND4(pan, ng, pump_on, en_h); the enables enter here directly (R2)
@@ -44,6 +46,7 @@ XMNB4 sb3 en_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6
 Cw_sb1 sb1 VSS 1f $ diffusion-shared stack node
 Cw_sb2 sb2 VSS 1f $ diffusion-shared stack node
 Cw_sb3 sb3 VSS 1f $ diffusion-shared stack node
+XMCSB3 VIN sb3 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gate capacitor, ~47 fF while sb3 is low: as XMCS0A, for XMNB4's channel (review C3); sb3 sits at VSS while enabled, so no edge waits on it
 Cw_nb nb VSS 3f $ local net
 
 * --- pre-drivers into ~60 fF (three final-driver inputs of the core + wire)

@@ -61,6 +61,7 @@ XMP12 cc cb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.
 * NAND(cc, rdy) then INV3: pump_on low until rdy; INV3 drives the clkdrv gating inverter + 10 fF
 XMN13 nd cc ns13 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMN14 ns13 rdy VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMCN VIN ns13 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gate capacitor, ~18 fF while ns13 is low: rdy falling at EN's fall with cc low dumps XMN14's channel into ns13, floating between two off devices (0.34 V below VSS at tt without it)
 XMP13 nd cc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMP14 nd rdy VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMN15 pump_on nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58

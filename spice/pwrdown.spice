@@ -11,6 +11,9 @@ XMPI enb EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 as=0.1218 ad=0.1218 
 * sleep, so L = 1 (nfet_g5v0d10v5 leaks ~1.2 nA/um at L = 0.5, ~0.08 nA/um at L = 1, ff 125 C).
 XMNI enb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Cw_enb enb VSS 3f  $ local net, ~15 um + two gates' contacts
+* MCE: PMOS gate capacitor on enb (~12 fF while enb is low): at EN's fall MPI's channel forms
+* and MNI's empties, both drawing enb below VSS while it is held only by MPI (design review R13).
+XMCE VIN enb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * --- cross-coupled PMOS latch level shifter
 * MN1: gate sees only EN (1.62 V at slow): wide, so that at Vgs 1.62 V it still sinks
@@ -23,6 +26,10 @@ XMN2 y enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.5
 XMP1 x y VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMP2 y x VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Cw_x x VSS 3f  $ local net
+* MCX: PMOS gate capacitor on x (source, drain and body on VIN; inverted, ~35 fF, while x is
+* low): at EN's fall MN1's channel charge lands on x, which floats until enb has risen and y
+* fallen; with x's own ~7 fF it went 0.50 V below VSS (slow, block bench; design review R13).
+XMCX VIN x VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Cw_y y VSS 3f  $ local net
 
 * --- output inverters

@@ -23,6 +23,11 @@ clkdrv block bench: park states, first edge, non-overlap gap, stop delay, edges,
 *   5.252       pump_on rises (CLK high)
 *   5.413       en_h falls 3 ns after CLK's rise starts (pb active): the same runt at EN falling
 *   5.552       en_h rises (CLK high)
+*   5.680       pump_on falls (CLK low) and stays low: the comparator idle
+*   5.800       en_h falls with pump_on low, CLK low (design review C2: the NAND3 stack node s0a)
+*   5.900       en_h rises (pump_on low: no edge)
+*   6.030       en_h falls with pump_on low, CLK high
+*   6.150       en_h rises
 * ovl_max_v: the largest min(pa, pb) over the whole run (both high together).
 * jn_max_v: the largest forward bias of any drain/source junction in the block over the whole
 * run: V(node) - V(VIN) on every node that a PMOS (body on VIN) touches, V(VSS) - V(node) on
@@ -36,12 +41,13 @@ Vvinl vinl 0 {vdd}
 Vclk clk_s 0 PULSE(0 {vdd} 10n 2n 2n 48n 100n)
 Rclk clk_s clk 1k
 Ven en_s 0 PWL(0 0 1.030u 0 1.032u {vdd} 3.030u {vdd} 3.032u 0 3.300u 0 3.302u {vdd}
-+ 3.585u {vdd} 3.587u 0 3.800u 0 3.802u {vdd} 5.413u {vdd} 5.415u 0 5.55u 0 5.552u {vdd})
++ 3.585u {vdd} 3.587u 0 3.800u 0 3.802u {vdd} 5.413u {vdd} 5.415u 0 5.55u 0 5.552u {vdd}
++ 5.800u {vdd} 5.802u 0 5.900u 0 5.902u {vdd} 6.030u {vdd} 6.032u 0 6.150u 0 6.152u {vdd})
 Ren en_s en_h 1k
 Vpon pon_s 0 PWL(0 0 0.5u 0 0.502u {vdd} 2.030u {vdd} 2.032u 0 2.585u 0 2.587u {vdd}
 + 2.785u {vdd} 2.787u 0 2.930u 0 2.932u {vdd} 4.060u {vdd} 4.062u 0 4.210u 0 4.212u {vdd}
 + 4.360u {vdd} 4.362u 0 4.510u 0 4.512u {vdd} 4.750u {vdd} 4.770u 0 4.900u 0 4.920u {vdd}
-+ 5.113u {vdd} 5.115u 0 5.25u 0 5.252u {vdd})
++ 5.113u {vdd} 5.115u 0 5.25u 0 5.252u {vdd} 5.680u {vdd} 5.682u 0)
 Rpon pon_s pump_on 1k
 Vpvdd pvdd 0 {vdd}
 
@@ -75,7 +81,7 @@ save v(clk) v(pump_on) v(en_h) v(pa) v(pb) v(pvdd) v(vin)
 save v(xdut.ng) v(xdut.s0a) v(xdut.s0b) v(xdut.enl) v(xdut.g) v(xdut.na) v(xdut.sa) v(xdut.nb)
 save v(xdut.sb1) v(xdut.sb2) v(xdut.sb3) v(xdut.pan) v(xdut.pbn) v(xdut.pa_x) v(xdut.pb_x)
 save v(xdut.pa_d) v(xdut.pb_d) v(xdut.pa_db) v(xdut.pb_db)
-tran 0.05n 5.7u 0 0.1n
+tran 0.05n 6.25u 0 0.1n
 let vdd = v(pvdd)[0]
 let vh = vdd/2
 let v10 = 0.1*vdd
@@ -275,6 +281,18 @@ if jn_n_max_v > jn_max_v
 end
 print jn_max_v jn_p_max_v jn_n_max_v
 echo jn_p_node: $jn_p_node, jn_n_node: $jn_n_node
+* the same over the enable falls with pump_on low only (5.66-6.25 us, review C2)
+let jn_c2_max_v = -10
+foreach nd xdut.ng xdut.s0a xdut.s0b xdut.enl xdut.g xdut.na xdut.sa xdut.nb xdut.sb1 xdut.sb2 xdut.sb3 pa pb xdut.pan xdut.pbn xdut.pa_d xdut.pb_d xdut.pa_db xdut.pb_db
+  let vlo = 10
+  meas tran vlo min v($nd) from=5.66u to=6.25u
+  if -vlo > jn_c2_max_v
+    let jn_c2_max_v = -vlo
+    set jn_c2_node = $nd
+  end
+end
+print jn_c2_max_v
+echo jn_c2_node: $jn_c2_node
 if jn_max_v < -1
   echo FAIL: no junction measured
 end

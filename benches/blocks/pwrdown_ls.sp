@@ -3,6 +3,8 @@ pwrdown block bench: level shifter delays, sleep and enabled current
 * Sleep current: mean VIN current over 1.0-1.9 us (EN low, VOUT at 0).
 * Enabled current: mean VIN current over 3.0-3.9 us (EN high, static).
 * t_wake_order_ns: en_h rising minus en_hb falling (> 0: head switch on first, R1).
+* jn_max_v: the largest forward bias of any drain/source junction in the block (design review
+* R13): V(node) - V(VIN) where a PMOS (body on VIN) touches it, -V(node) where an NMOS does.
 * Loads: en_h 50 fF (clkdrv, comparator, divider enables), en_hb 250 fF (head switch gate).
 .include ../../spice/pwrdown.spice
 
@@ -22,8 +24,9 @@ Cl_hb en_hb 0 250f
 
 .control
 set num_threads=1
-save v(en) v(en_h) v(en_hb) i(vvin) v(pvdd) v(pven)
-tran 0.5n 5u 0 0.5n
+save v(en) v(en_h) v(en_hb) i(vvin) v(pvdd) v(pven) v(vin)
+save v(xdut.enb) v(xdut.x) v(xdut.y) v(xdut.mid) v(vout)
+tran 0.05n 5u 0 0.1n
 let vh = v(pvdd)[0]/2
 let eh = v(pven)[0]/2
 let ivin = -i(vvin)
@@ -81,5 +84,23 @@ meas tran v_en_h_sleep find v(en_h) at=1.9u
 meas tran v_en_hb_sleep find v(en_hb) at=1.9u
 meas tran v_en_h_on find v(en_h) at=3.9u
 meas tran v_en_hb_on find v(en_hb) at=3.9u
+* --- forward junction bias of the block's rail-bodied devices
+let jn_max_v = -10
+foreach nd xdut.enb xdut.x xdut.y en_hb en_h
+  let jtmp = vecmax(v($nd) - v(vin))
+  if jtmp > jn_max_v
+    let jn_max_v = jtmp
+    set jn_node = $nd
+  end
+end
+foreach nd xdut.enb xdut.x xdut.y en_hb en_h xdut.mid vout
+  let jtmp = vecmax(-v($nd))
+  if jtmp > jn_max_v
+    let jn_max_v = jtmp
+    set jn_node = $nd
+  end
+end
+print jn_max_v
+echo jn_node: $jn_node
 .endc
 .end

@@ -81,6 +81,14 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
    driver whose NMOS gate rises slowly from its own weak pre-driver while its PMOS gate is
    driven hard (a slow fall with a strong hold, and no shoot-through), or q rising before p
    falls at the stage boundaries; the second is a change of plan, to be reviewed first.
+   Attempt 4, that split-gate driver (MN2's gate from a 0.42/4 pull-up, MP2's from the 4/0.5
+   one; schematic, tt, first 6 us): 0.66 V, unchanged. A probe of ladder B at 1.41 us
+   (`ngspice` on the run's deck with k1-k3, n1-n3 and the driver gates saved) shows where the
+   dip sits: at q's rise, when F2's NMOS has just turned off and its PMOS is not yet on, while
+   D2 still empties C2 into C3 (n3 is still falling with k3); k2, held by nothing for ~1 ns,
+   follows the top plate down. So the dip is a hand-over of F2 during D2's conduction, not a
+   weak hold; the slower fall of k3 made it longer. The remedy is in the edge order (q's rise
+   after D2 has stopped, or F2 making before it breaks), a change of plan.
 13. **A runt of the gated clock drives clkdrv's NAND2 stack node below VSS.** pump_on (or en_h)
    falling within ~3 ns after CLK's rise, while pb is active, leaves g high for ~3 ns; g then
    falls while pbn is still low, so the stack node sa floats and XMNA2's channel charge takes it
@@ -94,7 +102,11 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
    from 0.03 to 0.22 V at fast (block bench). Attempt 3: the NAND2 pull-down to ng instead of
    through a second device (no stack node): overlap 0.29 V at tt. Both dropped. Not fixed: the
    row stays pending. Next: synchronise pump_on to CLK's fall in clkdrv, so that no runt exists
-   (a change of plan, to be reviewed first).
+   (a change of plan, to be reviewed first). Attempt 4 (with item 15): a ~35 fF PMOS gate
+   capacitor on sa. The runt's charge now spreads over a larger node: 0.24 V at tt, 0.26 V at
+   slow on the block bench with both runt cases (from 0.45-0.51 V), gap and overlap unchanged,
+   stop delay 0.25 ns longer. Kept. In the whole circuit the clock driver's worst node moves to
+   sb2 (0.22-0.39 V at 20 uA), which a capacitor cannot take without an overlap (item 15).
 14. **Overlap of pa and pb at a crossing (R11).** pump_on rising slowly (20 ns) across CLK's
    rise gives min(pa, pb) = 1.05 V at ss, 3.0 V, 125 C with low res and cap (clkdrv block bench
    at the crossing ss_3v0_125_rclow; 0.03 V at fast; the plan's budget is 0.1 V). Cause: pb
@@ -102,6 +114,24 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
    still high. The pump's transfer devices are diodes, so an overlap costs a little charge and
    no shoot-through; no row of the specification misses. Listed, not fixed (the same
    synchronisation as item 13 would remove it).
+
+15. **Stack nodes and floating nodes below VSS at EN's fall (junction row jn_off).** The off
+   bench missed jn_off at every corner (0.34-0.58 V; `signoff run signoff/mapump.toml`, core
+   extracted): in clkdrv, en_h falling with pump_on low left the NAND3 stack node s0a between
+   two off devices with XMN0E's channel charge on it (0.61 V at slow; review C2); in pwrdown,
+   MN1's channel charge landed on x, floating until the latch flips (0.50 V at slow); once those
+   were mended, the comparator's NAND node ns13 (MN14's charge as rdy falls with cc low,
+   0.34 V at tt) and pwrdown's enb (MPI's channel forming, 0.32 V at slow) were next. Attempt 1:
+   an NMOS clamp on s0a gated by not pump_on: 0.31-0.39 V, and an overlap of 0.95 V at fast,
+   as the clamp bypassed CLK while pump_on rose; dropped. Attempt 2: XMN0E at 1/0.5 (the same
+   W/L, a quarter of the channel charge): 0.31-0.40 V; dropped for attempt 3. Attempt 3: PMOS
+   gate capacitors (source, drain and body on VIN, gate on the node, inverted while the node is
+   low): clkdrv s0a and sa 4/3 (~35 fF), sb3 4/4; pwrdown x 4/3, enb 2/2; comparator ns13 2/3.
+   The off bench then gives jn_off 0.18-0.23 V at tt, slow and fast (`signoff sim
+   signoff/mapump.toml off --corner tt,slow,fast --samples 0`, core extracted), worst the
+   divider's switch at slow (0.23 V). The same capacitors on clkdrv's sb1 and sb2 gave an
+   overlap of 0.77-0.97 V at tt and slow (branch b's pull-down slowed) and were dropped. Costs:
+   clkdrv's stop delay +0.25 ns, pwrdown's sleep entry +4 ns at slow (11.1 ns, budget 50).
 
 ## Drawn core (layout)
 

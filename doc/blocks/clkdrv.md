@@ -79,6 +79,16 @@ circuit, R13): every device of the block has its body on VIN or VSS.
   at pa's fall with < 0.1 V. The NAND inputs pan and pbn are driven by a 3/1.5 inverter and stay
   within 0.1 V of the rails. The NAND stacks are as before (reordering them was tried: see Design
   failures).
+- **Stack-node capacitors (R13, review C2, C3; design failures, items 13 and 15).** A NAND
+  stack node between two devices that are both off floats, and the device that turns off last
+  leaves half its channel charge on it: en_h falling with pump_on low took s0a to 0.61 V below
+  VSS (slow), a runt of g took sa to 0.51 V below (whole circuit), both forward-biasing a drain
+  junction. A PMOS gate capacitor (source, drain and body on VIN, gate on the node, inverted
+  while the node is low) adds ~35 fF on s0a and sa (4/3) and ~47 fF on sb3 (4/4, the NAND4's
+  en_h device 3/1 has the most charge): 0.22-0.26 V at most on the block bench. s0a and sa are
+  recharged each cycle, so ng and na fall ~0.25 ns later (t_stop 1.32-1.48 ns, from
+  1.08-1.21); sb3 sits at VSS while enabled. The same capacitors on sb1 and sb2 slowed nb enough
+  to give a 0.77-0.97 V overlap at tt and slow and were dropped.
 - **Pre-drivers.** One inverter per phase, 1.5/3 um (L 0.5) into ~60 fF: 0.4-0.75 ns edges.
 - **Leakage rule.** An nfet_g5v0d10v5 at L = 0.5 leaks ~1.2 nA/um at ff, 125 C, 3.6 V (L = 1:
   ~0.08 nA/um; pfet at L = 0.5: ~0.06 nA/um). Every NMOS that can sit off alone across VIN in
@@ -86,7 +96,7 @@ circuit, R13): every device of the block has its body on VIN or VSS.
   the NAND4, enl's NMOS, the delay nodes' pull-downs, and the NMOS of the inverters that drive pan
   and pbn). The first cut's three-inverter buffers (L 0.5) and plain gates drew 7.7-16 nA at fast.
 
-Wire loads: stack nodes 1 fF, Cw_ng 4 fF, Cw_g/na/nb 3 fF, Cw_enl 2 fF, Cw_pa_d/pb_d and
+Wire loads (besides the stack-node capacitors): stack nodes 1 fF, Cw_ng 4 fF, Cw_g/na/nb 3 fF, Cw_enl 2 fF, Cw_pa_d/pb_d and
 Cw_pa_db/pb_db 1 fF, Cw_pan/pbn 5 fF (they cross between the branches). The output nets' 20 fF is
 in the bench load.
 
@@ -97,14 +107,18 @@ in the bench load.
   their own VIN copy) + 20 fF. Sequence: gated by en_h (with pump_on low then high), enable
   with CLK high, run, pump_on off in pa, on with CLK low, off in pb, on with CLK high, en_h off
   in pa, on with CLK low, off in pb, on with CLK low; then pump_on edges on CLK edges and 20 ns
-  pump_on edges centred on a CLK fall and a CLK rise. Figures: park_en_v / park_pon_v (highest
+  pump_on edges centred on a CLK fall and a CLK rise; runts: pump_on (5.113 us) and en_h
+  (5.413 us) falling 3 ns after CLK's rise starts, pb active; then pump_on low from 5.68 us and
+  en_h falling with pump_on low, at CLK low (5.80 us) and CLK high (6.03 us) (review C2); 6.25 us
+  in all. Figures: park_en_v / park_pon_v (highest
   pa, pb while gated), first_phase_k / first_rising_k for the five enables and
   first_edges_rising (of 5), t_stop_ns (pump_on falling at VIN/2 -> active phase at VIN/2, the
   worse of pa and pb), t_enoff_*_ns (same from en_h), t_gap_ns (the smaller 50%-50% gap;
   10%-10% gaps also printed), t_edge_ns (10-90%, worst of four edges), ovl_max_v (the largest
   min(pa, pb) over the whole run), jn_max_v (the largest forward bias of any drain or source
   junction of the block over the whole run: V(node) - V(VIN) on every node a PMOS touches,
-  V(VSS) - V(node) on every node an NMOS touches; jn_p_node and jn_n_node name the worst nodes).
+  V(VSS) - V(node) on every node an NMOS touches; jn_p_node and jn_n_node name the worst nodes),
+  jn_c2_max_v (the same over the last two cases only, 5.66-6.25 us).
 - `benches/blocks/clkdrv_sleep.sp` (5 us): en_h low from the operating point, CLK running;
   pump_on = pon * vdd (pon 1: worst case; pon 0: the macro's real sleep, whose comparator
   holds pump_on low). i_sleep_na = the block's mean VIN current over 2-5 us (30 clock
@@ -122,31 +136,32 @@ python3 benches/blocks/run.py benches/blocks/clkdrv_sleep.sp --corner tt|slow|fa
 
 | figure | budget | tt | slow | fast |
 |---|---|---|---|---|
-| park_en_v (pa, pb max while en_h low) | ~0 | 95 uV | 78 uV | 122 uV |
-| park_pon_v (pa, pb max while pump_on low) | ~0 | 1.5 uV | 1.0 uV | 2.5 uV |
+| park_en_v (pa, pb max while en_h low) | ~0 | 0.93 mV | 0.77 mV | 1.18 mV |
+| park_pon_v (pa, pb max while pump_on low) | ~0 | 1.4 uV | 0.9 uV | 2.3 uV |
 | first_edges_rising (of 5 enables; phases 1,2,1,2,2 as expected) | 5 | 5 | 5 | 5 |
-| t_stop_ns (pump_on falling -> phase falling) | <= 15 at slow | 1.11 | 1.21 | 1.08 |
-| t_enoff (en_h falling -> phase falling), pa / pb, ns | | 1.17 / 1.03 | 1.31 / 1.13 | 1.12 / 0.98 |
-| t_gap_ns (50%, min of both) | 2-5 | 3.62 | 3.96 | 3.57 |
-| gaps ab / ba, 50%, ns | | 3.69 / 3.62 | 4.02 / 3.96 | 3.63 / 3.57 |
-| gaps ab / ba, 10%, ns | | 3.22 / 3.18 | 3.58 / 3.54 | 3.12 / 3.08 |
-| t_edge_ns (10-90%, worst) | <= 2 at slow | 0.52 | 0.51 | 0.56 |
-| ovl_max_v (max of min(pa, pb)) | ~0 | 0.011 | 0.004 | 0.030 |
-| jn_max_v (forward junction bias, worst node) | <= 0.3 | 0.100 (ng) | 0.104 (sa) | 0.110 (ng) |
-| jn_max_v of the first cut (same bench) | | 0.825 (pan) | 0.679 (pan) | 0.865 (pan) |
-| i_sleep_na, pump_on high | <= 10 at fast | 0.093 | 0.075 | 1.10 |
+| t_stop_ns (pump_on falling -> phase falling), worse of pa / pb | <= 15 at slow | 1.36 | 1.48 | 1.32 |
+| t_enoff (en_h falling -> phase falling), pa / pb, ns | | 1.71 / 1.26 | 1.87 / 1.38 | 1.63 / 1.18 |
+| t_gap_ns (50%, min of both) | 2-5 | 3.61 | 3.96 | 3.54 |
+| gaps ab / ba, 50%, ns | | 3.67 / 3.61 | 4.01 / 3.96 | 3.61 / 3.54 |
+| gaps ab / ba, 10%, ns | | 3.19 / 3.16 | 3.55 / 3.53 | 3.07 / 3.05 |
+| t_edge_ns (10-90%, worst) | <= 2 at slow | 0.52 | 0.52 | 0.56 |
+| ovl_max_v (max of min(pa, pb)) | ~0 | 0.005 | 0.002 | 0.011 |
+| jn_max_v (forward junction bias, worst node, runts and C2 cases included) | <= 0.3 | 0.240 (s0a) | 0.256 (s0a) | 0.223 (s0a) |
+| jn_c2_max_v (en_h falling with pump_on low) | <= 0.3 | 0.240 | 0.256 | 0.223 |
+| jn_max_v without the stack-node capacitors (same bench) | | 0.557 (s0a) | 0.608 (s0a) | 0.425 (s0a) |
+| jn_max_v of the first cut (bench before its runt and C2 cases) | | 0.825 (pan) | 0.679 (pan) | 0.865 (pan) |
+| i_sleep_na, pump_on high | <= 10 at fast | 0.094 | 0.075 | 1.10 |
 | i_sleep_na, pump_on low (pon=0) | <= 10 at fast | 0.084 | 0.067 | 0.98 |
 | park_sleep_v (pa, pb max in sleep, pump_on high) | ~0 | 1.7 uV | 1.2 uV | 2.5 uV |
 
-The buffered feedback costs 0.2 nA of sleep current at fast (the first cut: 0.90 / 0.77 nA) and
-lengthens the gap by 0.3-0.4 ns; the edges are sharper (0.51-0.56 ns, from 0.63-0.75 ns), as the
-NAND inputs now switch at full strength.
+Run of 2026-12-25 with the stack-node capacitors, schematic. The capacitors raise park_en_v
+from ~0.1 mV to ~1 mV (still far below any threshold) and leave the sleep current unchanged (a
+PMOS with source, drain and body on VIN has no junction across a supply).
 
-The figures above are from the bench before its runt cases. With them (pump_on at 5.113 us and
-en_h at 5.413 us falling 3 ns after CLK's rise starts, pb active), jn_max_v is 0.454 V at tt,
-worst node sa (`python3 benches/blocks/run.py benches/blocks/clkdrv_nov.sp --corner tt`,
-schematic): a runt of g leaves the NAND2 stack node floating as XMNA2 turns off. Not fixed
-(design failures, items 13 and 14; the crossings table gives the figure at each crossing).
+In the whole circuit (`signoff sim signoff/mapump.toml reg --corner tt,slow,fast --at
+iload=20u --samples 0`, core extracted) clkdrv's largest forward bias is 0.22-0.39 V, on sb2
+(XMNB2's source) at tt and fast: pump_on falling while ng is low floats sb2. A capacitor there
+cost the overlap above, so the figure stays with the row jn_run (pending).
 
 ## At the crossings of the ranges
 
@@ -165,9 +180,9 @@ pump_on and en_h to CLK that would remove them is a change of plan.
 ## Open points
 
 - An asynchronous pump_on edge that lands on a CLK edge can leave a ~1 ns runt pulse on one
-  phase. It drives sa to -0.45 V (runt of g, above) and, with pump_on rising slowly just before
-  CLK rises, overlaps pa and pb by 1.05 V at ss, 3.0 V, 125 C, low res and cap (design
-  failures, items 13 and 14). The fix in view is to synchronise pump_on to CLK's fall.
+  phase. The runt's dip of sa is held to 0.24 V by sa's capacitor (item 13); with pump_on
+  rising slowly just before CLK rises, pa and pb overlap by 1.05 V at ss, 3.0 V, 125 C, low res
+  and cap (design failures, item 14). The fix in view is to synchronise pump_on to CLK's fall.
 - The block does not itself wait for the head switch or the comparator bias at enable (R1):
   pwrdown makes en_h rise after en_hb has fallen, and the comparator holds pump_on low until
   its bias is up.

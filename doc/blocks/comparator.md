@@ -37,7 +37,11 @@ after en_h rises, so that the bias is up first (design review R1).
   trips when its current ratio reaches alpha. All four load devices sit in the same model bin.
 - Stage 2: M7 and M8 (0.42/4) copy the two load currents, and the PMOS mirror M9/M10 (2/1) turns
   them into node c, which swings rail to rail (c high = vfb low = pump).
-- Logic: c -> INV -> INV -> NAND(., rdy) -> INV -> pump_on.
+- Logic: c -> INV -> INV -> NAND(., rdy) -> INV -> pump_on. The NAND's stack node ns13 carries a
+  PMOS gate capacitor (MCN, 2/3, ~18 fF while the node is low; source, drain and body on VIN):
+  at EN's fall rdy drops with cc low, both NAND devices turn off, and MN14's channel charge took
+  ns13 0.34 V below VSS (whole circuit, off bench, tt); with MCN, 0.15 V (R13; design failures,
+  item 15). rdy is high whenever the comparator works, so no decision waits on ns13.
 - Ready: MPR charges the MIM CR (12 x 12 um) from 0 V after en_h rises. INVR1 is skewed low, and
   rdy rises when CR passes its threshold: the bias is up and stage 1 has settled. Until then the
   NAND holds pump_on low. MRA, MRB, MRC and MRR (gate en_hb) park a, b, c and CR at 0 V when

@@ -59,11 +59,18 @@ current <= 10 nA at fast; works at EN 1.62 V, VIN 3.6 V, -40 C; VOUT 6.24 V -> 0
   VIN - Vt, so MNB sees at most VIN; MNT sees Vgd = VOUT - VIN (3.3 V at VIN 3.0 V, VOUT 6.3 V)
   and Vgb = VIN. 4/0.5 um each discharges 120 pF from 6.24 V to 0.5 V in ~0.9 us at every
   corner (budget 3 us); off, the stacked pair leaks ~1.8 nA at 6.24 V, fast (budget 50 nA).
+- **Capacitors on x and enb (R13; design failures, item 15).** At EN's fall MN1 turns off with
+  its channel charge (8/1) on x, and MPI's channel forms while MNI's empties on enb; x floats
+  until enb has risen and y fallen, enb is held only by the weak MPI. Both went below VSS and
+  forward-biased an NMOS drain junction: x 0.50 V, enb 0.32 V at slow (block bench). PMOS gate
+  capacitors (source, drain and body on VIN; inverted while the node is low) add ~35 fF on x
+  (MCX 4/3) and ~12 fF on enb (MCE 2/2): 0.21-0.22 V at most. They slow sleep entry
+  (t_ls_fall_ns 6.9 -> 11.1 ns at slow) and leave wake and sleep current unchanged.
 - **Leakage rule.** An nfet_g5v0d10v5 at L = 0.5 leaks ~1.2 nA/um at ff, 125 C, 3.6 V; at
   L = 1, ~0.08 nA/um (pfet at L = 0.5: ~0.06 nA/um). Every NMOS that sits off across VIN in
   sleep (MN1, MNI, MNHB) is L = 1: sleep current 0.63 nA at fast (4.6 nA with L = 0.5).
 
-Wire loads: Cw_enb 3 fF, Cw_x 3 fF, Cw_y 3 fF, Cw_mid 2 fF (local nets). The output nets' wire
+Wire loads (besides MCX and MCE): Cw_enb 3 fF, Cw_x 3 fF, Cw_y 3 fF, Cw_mid 2 fF (local nets). The output nets' wire
 is in the bench loads (en_h 50 fF, en_hb 250 fF).
 
 ## Benches
@@ -71,7 +78,8 @@ is in the bench loads (en_h 50 fF, en_hb 250 fF).
 - `benches/blocks/pwrdown_ls.sp`: EN 0 -> ven at 2 us and back at 4 us through 1 kohm, 2 ns
   edges; loads en_h 50 fF, en_hb 250 fF, VOUT 120 pF. Delays from EN at ven/2 to en_h/en_hb at
   VIN/2 (t_ls_rise_ns / t_ls_fall_ns: the slower of en_h and en_hb); sleep current = mean VIN
-  current over 1.0-1.9 us (EN low), enabled current over 3.0-3.9 us.
+  current over 1.0-1.9 us (EN low), enabled current over 3.0-3.9 us; jn_max_v, the largest
+  forward bias of a drain or source junction of the block (jn_node names the node).
 - `benches/blocks/pwrdown_dis.sp`: VOUT held at vpre (6.24 V) through a bench switch with EN
   high; i_leak_na = mean source current over 3.0-4.9 us; the switch opens at 5.0 us, EN falls
   at 5.1 us; t_dis_us = EN falling (ven/2) -> VOUT 0.5 V. vox_max_v = the largest |Vgs|,
@@ -79,7 +87,7 @@ is in the bench loads (en_h 50 fF, en_hb 250 fF).
 
 ## Figures
 
-Commands, from /work/main:
+Commands, from the project's root (run of 2026-12-25, schematic, with MCX and MCE):
 
 ```
 python3 benches/blocks/run.py benches/blocks/pwrdown_ls.sp  --corner tt|slow|fast
@@ -90,20 +98,21 @@ python3 benches/blocks/run.py benches/blocks/pwrdown_dis.sp --corner slow|fast -
 
 | figure | budget | tt | slow | fast | slow, VIN 3.6 V (EN 1.62 V, -40 C) |
 |---|---|---|---|---|---|
-| t_ls_rise_ns (EN rising -> slower of en_h, en_hb) | < 50 | 4.53 | 5.01 | 4.41 | 4.54 |
-| t_ls_fall_ns | < 50 | 5.89 | 6.88 | 5.35 | 4.66 |
-| t_wake_order_ns (en_h after en_hb) | > 0 | 0.69 | 0.80 | 0.67 | 0.59 |
+| t_ls_rise_ns (EN rising -> slower of en_h, en_hb) | < 50 | 4.92 | 5.38 | 4.89 | 5.11 |
+| t_ls_fall_ns | < 50 | 9.26 | 11.14 | 8.10 | 7.37 |
+| t_wake_order_ns (en_h after en_hb) | > 0 | 0.70 | 0.78 | 0.68 | 0.59 |
 | i_sleep_na (EN low, from VIN) | <= 10 at fast | 0.018 | 0.015 | 0.63 | 0.018 |
 | i_en_ua (EN high, static) | a few uA | 0.29 | 0.11 | 0.58 | 0.85 |
-| t_dis_us (6.24 V -> 0.5 V, 120 pF) | <= 3 | 0.83 | 0.87 | 0.88 | |
+| jn_max_v (worst node enb) | <= 0.3 | 0.224 | 0.222 | 0.210 | 0.216 |
+| jn_max_v without MCX and MCE (worst node x) | | 0.445 | 0.495 | 0.354 | |
+| t_dis_us (6.24 V -> 0.5 V, 120 pF) | <= 3 | 0.83 | 0.88 | 0.88 | |
 | i_leak_na (VOUT 6.24 V, EN high) | <= 50 at fast | 0.017 | 0.011 | 1.77 | |
-| vox_max_v (all devices, whole run) | <= 5.5 | 3.70 | 3.46 | 3.92 | |
+| vox_max_v (all devices, whole run) | <= 5.5 | 3.54 | 3.24 | 3.78 | |
 
-With vpre = 6.3 V: vox_max_v 3.46 V (slow), 3.92 V (fast); MNT's Vgd 3.30 V at slow
-(VIN 3.0 V). The largest oxide figures come from the VIN-wide gates, and from node x, which
-EN's falling edge couples ~0.3 V below VSS through MN1's overlap capacitance (harmless).
-Mismatch (`--corner slow --param vdd=3.6 --seed 1|2|3`): t_ls_rise_ns 4.53-4.55,
-t_ls_fall_ns 4.66-4.70, t_wake_order_ns 0.58-0.59.
+With vpre = 6.3 V: vox_max_v 3.30 V (slow), 3.78 V (fast); MNT's Vgd 3.30 V at slow
+(VIN 3.0 V). The largest oxide figures come from the VIN-wide gates. The mismatch figures
+(`--corner slow --param vdd=3.6 --seed 1|2|3`: t_ls_rise_ns 4.53-4.55, t_ls_fall_ns 4.66-4.70,
+t_wake_order_ns 0.58-0.59) are from before MCX and MCE and were not rerun.
 
 ## At the crossings of the ranges
 
