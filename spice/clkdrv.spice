@@ -9,13 +9,13 @@ XMP0C ng CLK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 
 XMP0P ng pump_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMP0C
 XMP0E ng en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMP0C
 XMN0P ng pump_on s0a VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: ng falls in < 1 ns
-XMN0E s0a en_h s0b VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ L = 1: off across ~VIN - Vt in sleep with pump_on high
+XMN0E s0a en_h s0b VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ the W/L of a 2/1 at a quarter of its channel charge, which en_h's fall leaves on s0a (review C2); off alone across VIN - Vt only with pump_on high in sleep, which the macro never has (+0.9 nA at fast, block bench pon = 1)
 XMN0C s0b CLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ CLK at the bottom: in sleep CLK moves only s0b
 XMNCL s0b enl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clamps s0b to VSS in sleep: CLK's fall would pull it 0.3 V below VSS
 XMPEL enl en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ enl = not en_h, static: small
 XMNEL enl en_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep
 Cw_s0a s0a VSS 1f $ diffusion-shared stack node
-XMCS0A VIN s0a VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gate capacitor, ~35 fF while s0a is low: en_h falling with pump_on low dumps XMN0E's channel into s0a, floating between two off devices (review C2: 0.61 V below VSS at slow without it); ng's fall ~0.3 ns later
+XMCS0A VIN s0a VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gate capacitor, ~12 fF while s0a is low: en_h falling with pump_on low leaves XMN0E's channel charge on s0a, floating between two off devices (review C2: 0.61 V below VSS at slow with neither this nor the smaller XMN0E)
 Cw_s0b s0b VSS 1f $ diffusion-shared stack node
 Cw_enl enl VSS 2f $ local net
 Cw_ng ng VSS 4f $ local net to the inverter and the NAND4
