@@ -130,8 +130,15 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
    The off bench then gives jn_off 0.18-0.23 V at tt, slow and fast (`signoff sim
    signoff/mapump.toml off --corner tt,slow,fast --samples 0`, core extracted), worst the
    divider's switch at slow (0.23 V). The same capacitors on clkdrv's sb1 and sb2 gave an
-   overlap of 0.77-0.97 V at tt and slow (branch b's pull-down slowed) and were dropped. Costs:
-   clkdrv's stop delay +0.25 ns, pwrdown's sleep entry +4 ns at slow (11.1 ns, budget 50).
+   overlap of 0.77-0.97 V at tt and slow (branch b's pull-down slowed) and were dropped. The
+   35 fF on s0a delays ng on a re-enable with pump_on high, and the review case of a 5 ns low
+   pulse of en_h in mid-pa then overlapped pa and pb by 0.80 V at tt (0.03 V before); a sweep
+   of six variants (`benches/blocks/rv_glitch.sp`, `rv_enfall.sp` and the block bench at tt,
+   slow and fast) kept XMN0E at 1/0.5 with 12 fF on s0a: C2 0.17-0.19 V, that overlap 0.55 V at
+   tt, 0.01 V at slow, 0.32 V at fast. The case is a race of the asynchronous enable (review
+   C1) and moves with any change of the NAND3's timing. Costs: clkdrv's stop delay +0.25 ns,
+   its block sleep current +0.9 nA at fast with pump_on high (a case the macro never has),
+   pwrdown's sleep entry +4 ns at slow (11.1 ns, budget 50).
 
 ## Drawn core (layout)
 

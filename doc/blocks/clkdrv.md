@@ -83,18 +83,26 @@ circuit, R13): every device of the block has its body on VIN or VSS.
   stack node between two devices that are both off floats, and the device that turns off last
   leaves half its channel charge on it: en_h falling with pump_on low took s0a to 0.61 V below
   VSS (slow), a runt of g took sa to 0.51 V below (whole circuit), both forward-biasing a drain
-  junction. A PMOS gate capacitor (source, drain and body on VIN, gate on the node, inverted
-  while the node is low) adds ~35 fF on s0a and sa (4/3) and ~47 fF on sb3 (4/4, the NAND4's
-  en_h device 3/1 has the most charge): 0.22-0.26 V at most on the block bench. s0a and sa are
-  recharged each cycle, so ng and na fall ~0.25 ns later (t_stop 1.32-1.48 ns, from
-  1.08-1.21); sb3 sits at VSS while enabled. The same capacitors on sb1 and sb2 slowed nb enough
-  to give a 0.77-0.97 V overlap at tt and slow and were dropped.
+  junction. XMN0E, the en_h device above s0b, is 1/0.5 (the W/L of the former 2/1 with a quarter
+  of its channel charge), and PMOS gate capacitors (source, drain and body on VIN, gate on the
+  node, inverted while the node is low) add ~12 fF on s0a (2/2), ~35 fF on sa (4/3) and ~47 fF on
+  sb3 (4/4, for the NAND4's 3/1 en_h device): at most 0.17-0.19 V on the block bench. s0a and sa
+  are recharged each cycle, so ng and na fall ~0.25 ns later (t_stop 1.32-1.48 ns, from
+  1.08-1.21); sb3 sits at VSS while enabled. XMN0E at L = 0.5 sits off alone across VIN only
+  with pump_on high in sleep, which the macro never has (its comparator holds pump_on low): 0.9
+  nA more at fast on the block bench's pon = 1 case. Capacitors on sb1 and sb2 slowed nb enough
+  to give a 0.77-0.97 V overlap at tt and slow and were dropped. The review case of a 5 ns low
+  pulse of en_h in mid-pa (rv_glitch) is a race of ng's fall against the NAND4's direct enable:
+  its overlap moved between 0.03 and 0.86 V over six variants of these capacitors (0.03 V with
+  none, 0.55 V at tt and 0.32 V at fast as built), so it stays with review C1 (pending:
+  clkdrv_async_enable).
 - **Pre-drivers.** One inverter per phase, 1.5/3 um (L 0.5) into ~60 fF: 0.4-0.75 ns edges.
 - **Leakage rule.** An nfet_g5v0d10v5 at L = 0.5 leaks ~1.2 nA/um at ff, 125 C, 3.6 V (L = 1:
   ~0.08 nA/um; pfet at L = 0.5: ~0.06 nA/um). Every NMOS that can sit off alone across VIN in
-  sleep is L = 1 (en_h device of the NAND3, g device of the NAND2, pump_on and en_h devices of
+  sleep is L = 1 (g device of the NAND2, pump_on and en_h devices of
   the NAND4, enl's NMOS, the delay nodes' pull-downs, and the NMOS of the inverters that drive pan
-  and pbn). The first cut's three-inverter buffers (L 0.5) and plain gates drew 7.7-16 nA at fast.
+  and pbn), except the NAND3's en_h device, off alone only with pump_on high in sleep (see the
+  stack-node capacitors). The first cut's three-inverter buffers (L 0.5) and plain gates drew 7.7-16 nA at fast.
 
 Wire loads (besides the stack-node capacitors): stack nodes 1 fF, Cw_ng 4 fF, Cw_g/na/nb 3 fF, Cw_enl 2 fF, Cw_pa_d/pb_d and
 Cw_pa_db/pb_db 1 fF, Cw_pan/pbn 5 fF (they cross between the branches). The output nets' 20 fF is
@@ -136,27 +144,28 @@ python3 benches/blocks/run.py benches/blocks/clkdrv_sleep.sp --corner tt|slow|fa
 
 | figure | budget | tt | slow | fast |
 |---|---|---|---|---|
-| park_en_v (pa, pb max while en_h low) | ~0 | 0.93 mV | 0.77 mV | 1.18 mV |
+| park_en_v (pa, pb max while en_h low) | ~0 | 1.04 mV | 0.87 mV | 1.29 mV |
 | park_pon_v (pa, pb max while pump_on low) | ~0 | 1.4 uV | 0.9 uV | 2.3 uV |
 | first_edges_rising (of 5 enables; phases 1,2,1,2,2 as expected) | 5 | 5 | 5 | 5 |
-| t_stop_ns (pump_on falling -> phase falling), worse of pa / pb | <= 15 at slow | 1.36 | 1.48 | 1.32 |
-| t_enoff (en_h falling -> phase falling), pa / pb, ns | | 1.71 / 1.26 | 1.87 / 1.38 | 1.63 / 1.18 |
-| t_gap_ns (50%, min of both) | 2-5 | 3.61 | 3.96 | 3.54 |
-| gaps ab / ba, 50%, ns | | 3.67 / 3.61 | 4.01 / 3.96 | 3.61 / 3.54 |
-| gaps ab / ba, 10%, ns | | 3.19 / 3.16 | 3.55 / 3.53 | 3.07 / 3.05 |
-| t_edge_ns (10-90%, worst) | <= 2 at slow | 0.52 | 0.52 | 0.56 |
-| ovl_max_v (max of min(pa, pb)) | ~0 | 0.005 | 0.002 | 0.011 |
-| jn_max_v (forward junction bias, worst node, runts and C2 cases included) | <= 0.3 | 0.240 (s0a) | 0.256 (s0a) | 0.223 (s0a) |
-| jn_c2_max_v (en_h falling with pump_on low) | <= 0.3 | 0.240 | 0.256 | 0.223 |
-| jn_max_v without the stack-node capacitors (same bench) | | 0.557 (s0a) | 0.608 (s0a) | 0.425 (s0a) |
+| t_stop_ns (pump_on falling -> phase falling), worse of pa / pb | <= 15 at slow | 1.36 | 1.47 | 1.32 |
+| t_enoff (en_h falling -> phase falling), pa / pb, ns | | 1.52 / 1.26 | 1.66 / 1.38 | 1.47 / 1.18 |
+| t_gap_ns (50%, min of both) | 2-5 | 3.62 | 3.94 | 3.55 |
+| gaps ab / ba, 50%, ns | | 3.67 / 3.62 | 4.02 / 3.94 | 3.61 / 3.55 |
+| gaps ab / ba, 10%, ns | | 3.19 / 3.17 | 3.55 / 3.51 | 3.07 / 3.06 |
+| t_edge_ns (10-90%, worst) | <= 2 at slow | 0.52 | 0.51 | 0.56 |
+| ovl_max_v (max of min(pa, pb)) | ~0 | 0.006 | 0.001 | 0.016 |
+| jn_max_v (forward junction bias, worst node, runts and C2 cases included) | <= 0.3 | 0.192 (s0a) | 0.194 (s0a) | 0.169 (sa) |
+| jn_c2_max_v (en_h falling with pump_on low) | <= 0.3 | 0.192 | 0.194 | 0.166 |
+| jn_max_v without the stack-node measures (XMN0E 2/1, no capacitors; same bench) | | 0.557 (s0a) | 0.608 (s0a) | 0.425 (s0a) |
 | jn_max_v of the first cut (bench before its runt and C2 cases) | | 0.825 (pan) | 0.679 (pan) | 0.865 (pan) |
-| i_sleep_na, pump_on high | <= 10 at fast | 0.094 | 0.075 | 1.10 |
-| i_sleep_na, pump_on low (pon=0) | <= 10 at fast | 0.084 | 0.067 | 0.98 |
-| park_sleep_v (pa, pb max in sleep, pump_on high) | ~0 | 1.7 uV | 1.2 uV | 2.5 uV |
+| i_sleep_na, pump_on high | <= 10 at fast | 0.097 | 0.075 | 1.97 |
+| i_sleep_na, pump_on low (pon=0) | <= 10 at fast | 0.085 | 0.068 | 1.08 |
+| park_sleep_v (pa, pb max in sleep, pump_on high) | ~0 | 1.7 uV | 1.2 uV | 2.4 uV |
 
-Run of 2026-12-25 with the stack-node capacitors, schematic. The capacitors raise park_en_v
-from ~0.1 mV to ~1 mV (still far below any threshold) and leave the sleep current unchanged (a
-PMOS with source, drain and body on VIN has no junction across a supply).
+Run of 2026-12-25 with XMN0E at 1/0.5 and the stack-node capacitors, schematic. They raise
+park_en_v from ~0.1 mV to ~1 mV (still far below any threshold); the capacitors add no sleep
+current (a PMOS with source, drain and body on VIN has no junction across a supply), and XMN0E at
+L = 0.5 adds 0.9 nA at fast with pump_on high, 0.1 nA in the macro's sleep (pon = 0).
 
 In the whole circuit (`signoff sim signoff/mapump.toml reg --corner tt,slow,fast --at
 iload=20u --samples 0`, core extracted) clkdrv's largest forward bias is 0.22-0.39 V, on sb2
