@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Judge a review run's rv.dat: overlap, gaps, pulse widths, junctions, per window.
 
-The review cases of clkdrv (design review C1-C5): rv_mk1.py .. rv_mk6.py write the decks
+The review cases of clkdrv (design review C1-C5): rv_mk_rise.py, rv_mk3.py, rv_mk4.py and rv_mk6.py write the decks
 rv_*.sp (and the case labels rv_glitch.json, rv_enfall.json) through rv_gen.py. Run a deck with
 `python3 benches/blocks/run.py benches/blocks/rv_glitch.sp --corner tt`; it leaves rv.dat in
 build/blocks/rv_glitch_tt/, which rv_sum2.py (labelled decks) or rv_sum.py (offset sweeps)
