@@ -113,7 +113,8 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
    starts just before CLK rises, and pbn has not fallen when g rises, so pa starts while pb is
    still high. The pump's transfer devices are diodes, so an overlap costs a little charge and
    no shoot-through; no row of the specification misses. Listed, not fixed (the same
-   synchronisation as item 13 would remove it).
+   synchronisation as item 13 would remove it). With the stack-node capacitors of item 15 the
+   overlap at the hot crossings is 0.49-0.62 V (`make crossings`, 2026-12-25).
 
 15. **Stack nodes and floating nodes below VSS at EN's fall (junction row jn_off).** The off
    bench missed jn_off at every corner (0.34-0.58 V; `signoff run signoff/mapump.toml`, core

@@ -176,12 +176,12 @@ cost the overlap above, so the figure stays with the row jn_run (pending).
 
 Command, for each crossing C of the table "Crossings of the ranges" (design review R11): `python3 benches/blocks/run.py benches/blocks/clkdrv_nov.sp --corner C`, run by `python3 sweeps/crossings.py -j 3` (`make crossings`) on 2026-12-25, schematic of this block. Range over the ten crossings (each figure by crossing in that table):
 
-- first edges: 5 of 5 rising at every crossing; stop 0.91-1.43 ns; edges 0.39-0.74 ns;
-- gap 2.41-5.59 ns: **5.59 ns at ss, 3.0 V, 125 C, low res and cap** (budget 2-5 ns);
-- overlap of the slow pump_on rise across CLK's rise: 0.004-0.04 V at seven crossings, **0.91 V
-  (ff, 3.0 V, 125 C), 0.96 V (fs, 3.6 V, 125 C), 1.05 V (ss, 3.0 V, 125 C, low res and cap)**
-  (budget 0.1 V; design failures, item 14);
-- park levels below 0.13 mV.
+- first edges: 5 of 5 rising at every crossing; stop 1.09-1.76 ns; edges 0.39-0.74 ns;
+- gap 2.40-5.56 ns: **5.56 ns at ss, 3.0 V, 125 C, low res and cap** (budget 2-5 ns);
+- overlap of the slow pump_on rise across CLK's rise: 0.001-0.03 V at seven crossings, **0.49 V
+  (ff, 3.0 V, 125 C), 0.62 V (fs, 3.6 V, 125 C), 0.58 V (ss, 3.0 V, 125 C, low res and cap)**
+  (budget 0.1 V; design failures, item 14; 0.91-1.05 V before the stack-node capacitors);
+- park levels below 1.4 mV.
 
 The misses are listed (pending: clkdrv_async_enable), not mended: the synchronisation of
 pump_on and en_h to CLK that would remove them is a change of plan.

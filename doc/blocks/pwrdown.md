@@ -118,8 +118,9 @@ t_wake_order_ns 0.58-0.59) are from before MCX and MCE and were not rerun.
 
 Command, for each crossing C of the table "Crossings of the ranges" (design review R11): `python3 benches/blocks/run.py benches/blocks/pwrdown_ls.sp --corner C`, run by `python3 sweeps/crossings.py -j 3` (`make crossings`) on 2026-12-25, schematic of this block. Range over the ten crossings (each figure by crossing in that table):
 
-- level-shifter delays 3.3-6.7 ns rising and 3.9-9.1 ns falling (budget < 50 ns);
-- wake order (en_hb before en_h) 0.51-1.01 ns, positive everywhere;
+- level-shifter delays 3.5-7.3 ns rising and 5.9-14.7 ns falling (budget < 50 ns; with MCX and
+  MCE, which lengthen the fall by 2-6 ns);
+- wake order (en_hb before en_h) 0.51-1.00 ns, positive everywhere;
 - sleep current at most 0.96 nA (sf, 3.6 V, 125 C; budget 10 nA); enabled 0.10-0.58 uA.
 
 Every budget holds at every crossing.
