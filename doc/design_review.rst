@@ -11,8 +11,8 @@ at a crossing of the ranges or a plan budget is missed; **low**, margin, tooling
 Unless a row says otherwise, figures come from ``signoff run signoff/mapump.toml`` (tt, slow,
 fast; 10 mismatch seeds on the mismatch row) with the pump core **drawn and extracted**
 (parasitic capacitance) and the other blocks as schematics: the run of this landing, whose
-figures the README's results table gives row by row (``signoff run signoff/mapump.toml -j 4``, 2026-12-25: 20 of 23 spec items passed, the
-three misses on the pending list). Each run's ``post.log`` under
+figures the README's results table gives row by row (``signoff run signoff/mapump.toml -j 4``, 2026-12-25, with the stack-node capacitors: 21
+spec items passed; jn_run and model_wake on the pending list). Each run's ``post.log`` under
 ``build/signoff/mapump/spec/`` names the worst device of every stress figure.
 
 .. list-table::
@@ -46,7 +46,7 @@ three misses on the pending list). Each run's ``post.log`` under
      - two antiphase half-ladders of 2.5 pF a capacitor; four-term ripple budget
        (first-cut sizing)
      - row ripple
-     - met: 111.5 / 112.6 / 131.0 mV at tt / slow / fast, 20 uA (limit 250)
+     - met: 111.5 / 113.8 / 138.0 mV at tt / slow / fast, 20 uA (limit 250)
    * - R4
      - 0 uA: a limit cycle of 25-40 us, so no burst in the window
      - high
@@ -59,7 +59,7 @@ three misses on the pending list). Each run's ``post.log`` under
      - budget widened in the plan (<= 15 uA, <= 80 ns at slow, sigma <= 3 mV); the block
        still misses it (design failures, item 2)
      - comparator block bench; row vout_mean_mismatch
-     - row met (mean +/- 3 sigma within 5.959-6.080 V at every corner); block budget open (pending: comparator_budget)
+     - row met (mean +/- 3 sigma within 5.966-6.077 V at every corner); block budget open (pending: comparator_budget)
    * - R6
      - the model's wake-up error at fast and slow
      - high
@@ -84,13 +84,13 @@ three misses on the pending list). Each run's ``post.log`` under
      - medium
      - input-current budget <= 0.14 mA
      - rows input_current, efficiency (stretch)
-     - met: 0.124 mA, 29.3% at tt, 20 uA
+     - met: 0.125 mA, 29.1% at tt, 20 uA
    * - R10
      - D2 at every burst start: 2 dV - VD ~ 5.7 V unloaded at tt
      - high
      - none needed: in regulation the bursts load every stage
      - rows oxide_run, oxide_off, worst device printed
-     - met: worst 4.25 V in regulation, 3.94 V at EN falling, 4.25 V on rewake (fast; limit 5.5)
+     - met: worst 4.25 V in regulation, 3.78 V at EN falling, 4.25 V on rewake (fast; limit 5.5)
    * - M1
      - MIM capacitors above the kit's 5 V rating (no row checked a capacitor)
      - high
@@ -104,7 +104,8 @@ three misses on the pending list). Each run's ``post.log`` under
      - every block's shortest bench, and reg (0, 20, 40 uA) and off, at ten crossings
        (``make crossings``: the table "Crossings of the ranges"); what they found is X1-X4
      - ``python3 sweeps/crossings.py`` (not signed off)
-     - run; findings X1-X4
+     - run; findings X1-X4. Rerun of 2026-12-25 after the R13 mend: regulated at every
+       crossing and load, every row met but jn_run (0.53-0.68 V)
    * - R12
      - no bench re-enables mapump
      - medium
@@ -112,16 +113,20 @@ three misses on the pending list). Each run's ``post.log`` under
        falls while regulating and rises 0.3 us later with VOUT part-discharged
      - rows rewake_function, rewake_oxide, rewake_dnw, rewake_mim at every corner, 0 and 20 uA
      - met: regulated after both re-enables at every corner, 0 and 20 uA; worst oxide 4.25 V,
-       deep n-well +0.0019 V, MIM 3.67 V
+       deep n-well +0.0019 V, MIM 3.65 V
    * - R13
      - clkdrv's feedback nodes pan, pbn at VIN + 0.85 V and VSS - 0.2 V (fast): drain
        junctions forward-biased beside the core
      - high
      - clkdrv's feedback through a delay node that drives only a two-inverter buffer (design
-       failures, item 10); junction figure vjn_max_v over every rail-bodied device
-     - clkdrv block bench (jn_max_v); rows jn_run, jn_off
-     - pan and pbn mended (block bench 0.10-0.11 V); rows **unmet**: jn_run 0.66 V (tt; 0.54 slow, 0.65 fast), jn_off
-       0.58 V (slow; 0.46 tt, 0.34 fast), from other devices (C1-C3, X1); pending
+       failures, item 10); junction figure vjn_max_v over every rail-bodied device; then the
+       floating stack and latch nodes that the rows found: PMOS gate capacitors on clkdrv's s0a,
+       sa, sb3, pwrdown's x and enb, the comparator's ns13, XMN0E at 1/0.5 (item 15)
+     - clkdrv and pwrdown block benches (jn_max_v); rows jn_run, jn_off
+     - pan and pbn mended (block bench 0.10-0.11 V); jn_off **met**: 0.20 / 0.24 / 0.18 V at
+       tt / slow / fast, mismatch included, and 0.17-0.26 V at every crossing; jn_run
+       **unmet**: 0.667 V (tt; 0.53 slow, 0.66 fast) from the core (X2) and clkdrv's sb1/sb2
+       (0.36-0.40 V, X1); pending
    * - R14
      - the stacked C2/C3 MIMs' shared plate has no DC path: over seconds its level is set by
        leakage, not by the capacitive split of a 31 us run
@@ -145,57 +150,68 @@ three misses on the pending list). Each run's ``post.log`` under
    * - C1
      - clkdrv: pump_on or en_h rising 0.4-1.0 ns before CLK falls (or 0.75-1.0 ns before it
        rises) gives a phase runt and an overlap of 1.4-2.1 V, gap down to -1.5 ns (tt, slow,
-       fast)
+       fast); a 5 ns low pulse of en_h in mid-pa races ng's fall against the NAND4's direct
+       enable
      - medium
      - not fixed: the non-overlap feedback cannot block a phase that was high for less than
        its delay; next, synchronise pump_on and en_h to CLK (a change of plan, to be reviewed
        first)
-     - review decks (clkdrv review); the clkdrv block bench's slow pump_on rise at CLK's rise
-       (4.91 us)
-     - open (pending: clkdrv_async_enable). Diode transfer devices: an overlap costs charge,
+     - review decks ``benches/blocks/rv_rise_clkfall_fine.sp``, ``rv_rise_clkrise_fine.sp``,
+       ``rv_glitch.sp`` (``rv_sum.py``, ``rv_sum2.py``); the clkdrv block bench's slow pump_on
+       rise at CLK's rise (4.91 us)
+     - open (pending: clkdrv_async_enable). With the stack-node capacitors (R13): up to
+       2.5-2.7 V before CLK's fall, 1.0 V before its rise (tt, slow, fast); the 5 ns pulse
+       0.55 / 0.01 / 0.32 V (0.03 V before). Diode transfer devices: an overlap costs charge,
        no shoot-through; no row of the specification fails
    * - C2
      - clkdrv: en_h falling while pump_on is low (shutdown while the comparator is idle) takes
        the NAND3 stack node s0a to -0.56 V (tt), -0.64 V (ss, 3.6 V, -40 C)
      - medium
-     - not fixed; the same synchronisation, or a clamp on s0a as on s0b
-     - row jn_off (worst device XMN0P of clkdrv at EN falling)
-     - open: jn_off unmet (pending)
+     - XMN0E at 1/0.5 (a quarter of the channel charge) and a 12 fF PMOS gate capacitor on s0a
+       (design failures, item 15); a clamp gated by not pump_on was tried and bypassed CLK
+     - clkdrv block bench (jn_c2_max_v, en_h falling with pump_on low at CLK low and high);
+       ``rv_enfall.sp``; row jn_off
+     - met: 0.19 / 0.19 / 0.17 V (block bench, tt / slow / fast); jn_off met
    * - C3
      - clkdrv: en_h and pump_on falling together: NAND4 stack node sb3 at -0.53 V (slow)
      - medium
-     - not fixed (as C2)
-     - review decks
-     - open (pending: clkdrv_async_enable)
+     - a 47 fF PMOS gate capacitor on sb3 (item 15)
+     - ``benches/blocks/rv_enfall.sp``, ``rv_glitch.sp``
+     - met: 0.09-0.17 V (tt, slow, fast)
    * - C4
      - clkdrv: non-overlap gap 5.59 ns at ss, 3.0 V, 125 C, low res and cap (budget 2-5 ns)
      - low
      - not fixed: the delay PMOS loses mobility with no overdrive gain at that crossing; no row
        is affected
      - clkdrv block bench at the crossing
-     - open, listed (pending: clkdrv_async_enable)
+     - open, listed (pending: clkdrv_async_enable): 5.56 ns in the rerun
    * - C5
      - clkdrv: a 1 ns low glitch of pump_on or en_h during pa takes sb1 to -0.31/-0.34 V (tt,
        slow)
      - low
-     - not fixed (as C2)
-     - review decks
-     - open
+     - not fixed: a capacitor on sb1 slowed nb and overlapped the phases (item 15)
+     - ``benches/blocks/rv_glitch.sp``
+     - open (pending: clkdrv_async_enable): 0.30 / 0.32 / 0.24 V (tt / slow / fast)
    * - X1
      - a runt of the gated clock (pump_on or en_h falling within ~3 ns after CLK's rise, pb
        active) floats clkdrv's NAND2 stack node sa: -0.45 V (block bench, tt), -0.51 V (whole
        circuit)
      - medium
-     - three attempts recorded (design failures, item 13), none kept
+     - four attempts recorded (design failures, item 13); the fourth kept: a 35 fF PMOS gate
+       capacitor on sa
      - clkdrv block bench, runt cases at 5.11 and 5.41 us; row jn_run
-     - open: jn_run unmet (pending)
+     - sa mended (block bench 0.17-0.19 V with the runts). In the whole circuit the NAND4's
+       sb1/sb2 remain at 0.36-0.40 V (tt, fast) when pump_on falls with ng low: jn_run unmet
+       (pending)
    * - X2
      - every pump start: the stage-2 bottom plates k2 dip to -0.64/-0.66 V (F2's NMOS drain
-       junction) while D2 empties C2 into C3 in the non-overlap gap
+       junction) while D2 empties C2 into C3
      - medium
-     - three attempts recorded (design failures, item 12), none kept: the drivers' widths stage
-       by stage reach 0.27 V at tt but 0.33 V at fast (schematic); next, a final driver with a
-       slow NMOS turn-on and a strong hold, or q rising before p falls (a change of plan)
+     - four attempts recorded (design failures, item 12), none kept: the drivers' widths stage
+       by stage reach 0.27 V at tt but 0.33 V at fast; a split-gate driver leaves 0.66 V. A
+       probe places the dip at q's rise, while F2 hands over from NMOS to PMOS and D2 still
+       conducts; next, q rising after D2 has stopped, or F2 making before it breaks (a change
+       of plan)
      - row jn_run (worst device: F2's NMOS in the extracted core)
      - open: jn_run unmet (pending)
    * - X3
@@ -207,20 +223,19 @@ three misses on the pending list). Each run's ``post.log`` under
      - CD, a 1 pF MIM from vin_sw to VSS on the core's axis (drawn, LVS clean); the benches'
        load draws its current only while VOUT is above VSS, as a gate's load does
      - reg at the crossings (``make crossings``); rows dnw_run, rewake_dnw
-     - met: deep n-well at least -0.013 V at every crossing (sf, 3.6 V, 125 C) and +0.0019 V in
+     - met: deep n-well at least -0.0045 V at every crossing (sf, 3.6 V, 125 C) and +0.0019 V in
        the signoff run
    * - X4
      - reg at ff, 3.6 V, -40 C, high res and cap, 40 uA: vox_max_v 6.26 V on clkdrv's XMNA2, its
        floating stack node sa at 5.6 V after a runt
      - low
-     - a numerical artefact: the same run with reltol = 1e-4, or with a 0.1 ns step limit,
-       keeps sa at or below 3.07 V; the benches keep the default tolerances (run time), and
-       the floating node goes with X1's fix
-     - the crossing run, repeated with the tighter tolerances (not kept)
-     - listed (pending: crossing_oxide). The rerun of 2026-12-25 gives 5.98 V at 0 uA and
-       5.62 V at 40 uA on the same device at default tolerances; the 0 uA case with
-       reltol = 1e-4 (``signoff sim`` on the crossing, a configuration adding only that option,
-       not kept) gives 4.28 V, on a core transfer device, and meets oxide_run
+     - a numerical artefact of the floating node: the same run with reltol = 1e-4, or with a
+       0.1 ns step limit, keeps sa at or below 3.07 V (0 uA with reltol = 1e-4: 4.28 V, on a
+       core transfer device); sa's capacitor (X1) removes the floating node
+     - the crossing run (``make crossings``)
+     - met: oxide at most 4.28 V at every crossing in the rerun of 2026-12-25, default
+       tolerances
+
 
 R14: the stacked plate
 ----------------------

@@ -137,7 +137,9 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
    of six variants (`benches/blocks/rv_glitch.sp`, `rv_enfall.sp` and the block bench at tt,
    slow and fast) kept XMN0E at 1/0.5 with 12 fF on s0a: C2 0.17-0.19 V, that overlap 0.55 V at
    tt, 0.01 V at slow, 0.32 V at fast. The case is a race of the asynchronous enable (review
-   C1) and moves with any change of the NAND3's timing. Costs: clkdrv's stop delay +0.25 ns,
+   C1) and moves with any change of the NAND3's timing. Built so, the whole run (`signoff run
+   signoff/mapump.toml -j 4`, core extracted, mismatch included) meets jn_off: 0.20 / 0.24 /
+   0.18 V at tt / slow / fast, and the crossings 0.17-0.26 V. Costs: clkdrv's stop delay +0.25 ns,
    its block sleep current +0.9 nA at fast with pump_on high (a case the macro never has),
    pwrdown's sleep entry +4 ns at slow (11.1 ns, budget 50).
 
