@@ -78,7 +78,7 @@ spec items passed; jn_run and model_wake on the pending list). Each run's ``post
      - low
      - one ngspice thread a run, saved nodes on a 0.5 ns grid
      - ``.ci/run`` on a clean clone
-     - met: CI_TIME (README)
+     - met: ``.ci/run`` 17.4 min on a clean clone, 8 cores, empty HOME (2026-12-25; README)
    * - R9
      - efficiency at tt with 0.15 mA: 24.2%
      - medium

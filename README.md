@@ -88,7 +88,9 @@ first (`.ci/install`: Debian packages, then the Python requirements in a virtual
 
 The project needs `signoff`, its sign-off command (`signoff help`). Only a run that ends
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list (`signoff/pending`). CI (`.ci/run`) runs `make test` and prints that list.
+list (`signoff/pending`). CI (`.ci/run`) runs `make test` and prints that list. Measured on 2026-12-25:
+`.ci/run` on a clean clone with an empty HOME, 8 cores, took 17.4 minutes (1045 s; layout,
+pytest, `signoff run` on both configurations: mapump SIGNOFF OPEN, pump_core SIGNOFF PASS).
 
 Other targets:
 - `make blocks` runs the block benches at tt, slow and fast. These are design benches, not
