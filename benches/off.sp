@@ -3,9 +3,7 @@
 .include ../spice/mapump.spice
 .param iload=0 t_en_on=1u t_en_width=30u
 .include pins.inc
-* the load switch's gate current: iload while VOUT is above 0.1 V, falling to zero at VSS (an
-* ideal sink would hold VOUT, and through the body diodes every pump node, below VSS in sleep)
-BIL vout 0 I={iload}*min(1,max(0,v(vout))/0.1)
+.include load.inc
 .options interp
 .control
 set num_threads=1

@@ -16,9 +16,7 @@
 VEN en_s 0 pwl(0 0 1u 0 1.002u {ven} 1.15u {ven} 1.152u 0 2.15u 0 2.152u {ven} 8.15u {ven}
 + 8.152u 0 8.45u 0 8.452u {ven})
 .include fixture.inc
-* the load switch's gate current: iload while VOUT is above 0.1 V, falling to zero at VSS (an
-* ideal sink would hold VOUT, and through the body diodes every pump node, below VSS in sleep)
-BIL vout 0 I={iload}*min(1,max(0,v(vout))/0.1)
+.include load.inc
 * output sampled on a 0.5 ns grid; every node is kept for the stress figures
 .options interp
 .control

@@ -52,7 +52,8 @@ spec items passed; jn_run and model_wake on the pending list). Each run's ``post
      - high
      - the divider's 4.3-5.0 uA is the loop's minimum load
      - reg at iload = 0 (regulated, vout_mean)
-     - met: the 0 uA limit cycle is 1.5-2.8 us at every corner (post.log)
+     - met: the 0 uA limit cycle is 1.6-3.5 us at every corner and seed (post.log of the run
+       above)
    * - R5
      - comparator: sigma <= 2 mV, <= 60 ns and <= 6 uA cannot all hold
      - medium

@@ -44,7 +44,7 @@ Cw_b b VSS 3f
 
 * --- stage 2: differential to single ended
 * M7/M8: copies of the load currents (W/L 0.105 vs 0.27: ~0.4x), small gates (1.7 um^2) on a, b;
-* M9/M10: PMOS mirror 2/2, c swings rail to rail
+* M9/M10: PMOS mirror 2/1, c swings rail to rail
 XM7 d7 a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XM8 c b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XM9 d7 d7 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -24,16 +24,16 @@ XLB vin_sw pb pa VOUT VIN VSS pump_ladder
 
 * --- transfer devices: gate = drain = body = deep n-well on the anode
 XD0 vin_sw vin_sw n1 vin_sw sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ within 20 mV of the best VOUT at 45 uA, slow (first-cut sizing)
-XD1 n1 n1 n2 n1 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XD1 n1 n1 n2 n1 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as D0: one drawn pocket for all four
 XD2 n2 n2 n3 n2 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ sees 2 dV - VD in reverse (R10)
-XD3 n3 n3 VOUT n3 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XD3 n3 n3 VOUT n3 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ as D0: carries the load current at the highest stage
 
 * --- pump capacitors: 2.5 pF each (R_out ~ 3/(f 5 pF) = 60 kohm); top plate on the pump node
 XC1 n1 k1 sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4 $ holds at most ~3.4 V: one MIM
 XC2H n2 m2 sky130_fd_pr__cap_mim_m3_2 w=50 l=50 $ C2 would hold up to 5.2 V: two 5 pF in series, each within 5 V
 XC2L m2 k2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ lower half of the C2 stack, sharing the M4 plate m2
 XC3H n3 m3 sky130_fd_pr__cap_mim_m3_2 w=50 l=50 $ C3 would hold up to 5.9 V: stacked as C2
-XC3L m3 k3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC3L m3 k3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ lower half of the C3 stack, sharing the M4 plate m3
 
 * --- final drivers, each beside the capacitor it drives
 XF1 p k1 VIN VSS pump_driver
@@ -45,7 +45,7 @@ XF3 p k3 VIN VSS pump_driver
 * Final driver of one pump capacitor: a buffer (phase high -> bottom plate high).
 .subckt pump_driver in out VIN VSS
 XMP1 m in VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives the 24 um output gates in ~1 ns
-XMN1 m in VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN1 m in VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half the PMOS: equal edges on m
 XMP2 out m VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58 $ 4.0 ns rise into 2.65 pF at slow (sizing/tables/driver.csv)
 XMN2 out m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ 3.1 ns fall
 .ends pump_driver

@@ -6,7 +6,7 @@
 .include ../../spice/mapump.spice
 .param iload=0 t_en_on=1u t_en_width=100u
 .include ../pins.inc
-IL vout 0 {iload}
+.include ../load.inc
 .save v(vout) v(xdut.xcore.xla.n2) v(xdut.xcore.xla.k2) v(xdut.xcore.xla.m2)
 + v(xdut.xcore.xla.n3) v(xdut.xcore.xla.k3) v(xdut.xcore.xla.m3)
 + v(xdut.xcore.xlb.n2) v(xdut.xcore.xlb.k2) v(xdut.xcore.xlb.m2)

@@ -106,7 +106,7 @@ Other targets:
 | path | what |
 |---|---|
 | `spice/` | one block a file: `pwrdown`, `clkdrv`, `pump_core`, `divider`, `comparator`; `mapump.spice` wires them; `CONVENTIONS.md` |
-| `benches/` | `reg`, `off`, `sleep`, `rewake`: plain ngspice decks run by signoff; `core`: the drawn core open-loop; `blocks/`: block benches and their runner |
+| `benches/` | `reg`, `off`, `sleep`, `rewake`: plain ngspice decks run by signoff; `core`: the drawn core open-loop; `pins.inc`, `fixture.inc`, `load.inc`: the shared pin drive and VOUT load; `blocks/`: block benches, the clkdrv review decks (`rv_*`) and their runner |
 | `meas/` | figures from the runs (numpy): waveform figures, stress over every device, the post-script |
 | `sizing/` | ngspice sweeps to gm/ID, transfer-device and delay tables; first-cut sizing (`tables/first_cut.md`) |
 | `layout/` | `pump_core.py` (gdstk) draws the pump core; `plot.py` draws a GDS's picture |

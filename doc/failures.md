@@ -143,6 +143,14 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
    its block sleep current +0.9 nA at fast with pump_on high (a case the macro never has),
    pwrdown's sleep entry +4 ns at slow (11.1 ns, budget 50).
 
+16. **Deep n-wells of DB and both D0 below VSS at EN's rise, hot crossings (R11, review X3).**
+   At sf 3.6 V 125 C, ss 3.0 V 125 C with low res and cap, and ff 3.0 V with 0.8 uA, the reg
+   bench at 0 uA gave vdnw_min_v -0.09 V on vin_sw (`python3 sweeps/crossings.py`, core
+   extracted). Cause: the head switch's gate edge at EN couples through its 100 um gate into
+   vin_sw, which has no capacitance of its own to hold it. Fix: CD, a 1 pF MIM from vin_sw to
+   VSS on the core's axis (drawn, LVS clean): -0.014 V with an ideal 1 pF in a copy of that run,
+   and at least -0.0045 V at every crossing with CD drawn and extracted.
+
 ## Drawn core (layout)
 
 - **li.5 at the well rings' corners.** The first tap rings, drawn as four strips each with its
@@ -175,5 +183,13 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
   supply currents are taken from a first run only.
 - Sizing: `@m[...]` device values read only the last sweep point unless saved before the
   analysis.
+- The reg, off and rewake benches loaded VOUT with an ideal current sink. In sleep at 40 uA it
+  held VOUT, and through the body diodes every pump node, 0.05 V below VSS (-0.14 V on the
+  deep n-wells in all at one crossing), which no gate load does. The load (benches/load.inc)
+  now draws iload only while VOUT is above VSS, falling to zero at 0 V.
+- At default tolerances a floating clkdrv stack node (sa, after a runt) went to 5.6 V in the
+  crossing ff 3.6 V -40 C high res and cap, giving oxide figures of 5.98-6.26 V; with
+  reltol = 1e-4 or a 0.1 ns step limit it stayed at or below 3.07 V (review X4). The node no
+  longer floats (sa's capacitor, item 15): 4.28 V at most at every crossing.
 - The stacked-plate bench's `.meas` lines print `name = value from=...`, which the block runner's
   figure pattern does not read; its figures are read from the run's log.

@@ -48,8 +48,9 @@ onto the capacitor's bottom plate.
   512 um^2 more, in space that was free.
 - **Stacks.** The upper MIM of a stack (cap_mim_m3_2, M4 to M5) lies over the lower one
   (cap_mim_m3_1, M3 to M4). The shared M4 plate is the lower MIM's top contact and the upper one's
-  bottom plate. That node, m2 or m3, has no DC path except through the two dielectrics, which are
-  equal in area and kind, so it rests at the middle.
+  bottom plate. That node, m2 or m3, has no DC path except through the two dielectrics, so over
+  seconds its level is set by their leakage, not by the capacitive split; the design review
+  (R14) bounds the leakage ratio at which one MIM would pass 5 V (9.9:1) and keeps the stacks.
 
 ## Block bench
 
@@ -67,7 +68,8 @@ ps2dn diodes of the deep n-wells.
 - **VD of D0.** Measured as vin_sw minus the lowest n1 over the window: the drop at the end of
   each refill, at that stage's peak current.
 - **VIN current at 0 uA.** It is the full-speed switching cost of the drivers and the
-  parasitics. In regulation the clock is gated most of the time (README: 0.13 mA at tt, 20 uA).
+  parasitics. In regulation the clock is gated most of the time (0.125 mA at tt, 20 uA, from VIN in all:
+  `signoff run signoff/mapump.toml` of 2026-12-25, core extracted).
 - **Against the sizing.** The first-cut sizing predicted a Vout_oc of 10.5 / 8.9 / 12.3 V and an
   R_out of about 55 kohm. The bench is within 5% of the Vout_oc prediction and within 20% of the
   R_out prediction.
