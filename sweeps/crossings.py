@@ -78,32 +78,40 @@ BUDGET = {
                    "i_on_ua": (None, 15), "i_off_na": (None, 10), "t_ready_us": (0.3, 0.8)},
 }
 
-# the rows of the locked limits and the project's own, as they bear on each bench and load
-REG_ROWS = [  # (row, figure, min, max, loads)
-    ("function", "regulated", 1, None, ("0", "20u")),
-    ("vout_mean", "vout_mean_v", 5.76, 6.24, ("0", "20u")),
-    ("wake", "wake_us", None, 20, ("0", "20u")),
-    ("ripple", "ripple_mv", None, 250, ("20u",)),
-    ("oxide_run", "vox_max_v", None, 5.5, ("0", "20u")),
-    ("dnw_run", "vdnw_min_v", -0.05, None, ("0", "20u")),
-    ("mim_run", "vmim_max_v", None, 5.0, ("0", "20u")),
-    ("jn_run", "vjn_max_v", None, 0.3, ("0", "20u")),
-    ("dnw_pockets", "dnw_pockets", 9, 9, ("0", "20u", "40u")),
-    # 40 uA: the stretch row's band (the specification names slow alone), and the stress
-    # limits, which hold through any operation
-    ("vout_40u (stretch)", "vout_mean_v", 5.76, 6.24, ("40u",)),
-    ("function at 40u", "regulated", 1, None, ("40u",)),
-    ("oxide_run at 40u", "vox_max_v", None, 5.5, ("40u",)),
-    ("dnw_run at 40u", "vdnw_min_v", -0.05, None, ("40u",)),
-    ("mim_run at 40u", "vmim_max_v", None, 5.0, ("40u",)),
+# the rows of the locked limits and the project's own, as they bear on each bench and load; each
+# limit is read from signoff/mapump.limits.toml and signoff/mapump.toml (row_limits), never copied
+def row_limits(name):
+    """(min, max) of the row `name` as the locked limits or the project's configuration give it."""
+    for f in ("signoff/mapump.limits.toml", "signoff/mapump.toml"):
+        for r in tomllib.loads((ROOT / f).read_text()).get("spec", []):
+            if r["name"] == name:
+                return r.get("min"), r.get("max")
+    raise KeyError(f"no row {name} in signoff/mapump.limits.toml or signoff/mapump.toml")
+
+
+REG_ROWS = [  # (label, figure, min, max, loads) from (label, row, figure, loads)
+    (label, fig, *row_limits(row), loads) for label, row, fig, loads in (
+        ("function", "function", "regulated", ("0", "20u")),
+        ("vout_mean", "vout_mean", "vout_mean_v", ("0", "20u")),
+        ("wake", "wake", "wake_us", ("0", "20u")),
+        ("ripple", "ripple", "ripple_mv", ("20u",)),
+        ("oxide_run", "oxide_run", "vox_max_v", ("0", "20u")),
+        ("dnw_run", "dnw_run", "vdnw_min_v", ("0", "20u")),
+        ("mim_run", "mim_run", "vmim_max_v", ("0", "20u")),
+        ("jn_run", "jn_run", "vjn_max_v", ("0", "20u")),
+        ("dnw_pockets", "dnw_pockets", "dnw_pockets", ("0", "20u", "40u")),
+        # 40 uA: the stretch row's band (the specification names slow alone), and the stress
+        # limits, which hold through any operation
+        ("vout_40u (stretch)", "vout_40u_slow", "vout_mean_v", ("40u",)),
+        ("function at 40u", "function", "regulated", ("40u",)),
+        ("oxide_run at 40u", "oxide_run", "vox_max_v", ("40u",)),
+        ("dnw_run at 40u", "dnw_run", "vdnw_min_v", ("40u",)),
+        ("mim_run at 40u", "mim_run", "vmim_max_v", ("40u",)),
+    )
 ]
-OFF_ROWS = [
-    ("discharge", "discharge_us", None, 10),
-    ("oxide_off", "vox_max_v", None, 5.5),
-    ("dnw_off", "vdnw_min_v", -0.05, None),
-    ("mim_off", "vmim_max_v", None, 5.0),
-    ("jn_off", "vjn_max_v", None, 0.3),
-]
+OFF_ROWS = [(row, fig, *row_limits(row)) for row, fig in (
+    ("discharge", "discharge_us"), ("oxide_off", "vox_max_v"), ("dnw_off", "vdnw_min_v"),
+    ("mim_off", "vmim_max_v"), ("jn_off", "vjn_max_v"))]
 REG_FIGS = ["regulated", "vout_mean_v", "ripple_mv", "wake_us", "iin_ma", "vox_max_v",
             "vdnw_min_v", "vmim_max_v", "vjn_max_v", "dnw_pockets"]
 OFF_FIGS = ["discharge_us", "vox_max_v", "vdnw_min_v", "vmim_max_v", "vjn_max_v"]
