@@ -48,7 +48,7 @@ after en_h rises, so that the bias is up first (design review R1).
   disabled.
 
 ## Figures
-Command (from /work/main): `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --corner C`
+Command (from the project's root; schematic of this block, with MCN, re-run on 2026-12-25): `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --corner C`
 (add `--seed N` for mismatch). vfb ramps 1.17 -> 1.23 -> 1.17 V at 3 mV/us. The delay is
 measured for a step from the window centre to 5 mV beyond each measured threshold.
 
