@@ -191,5 +191,9 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
   crossing ff 3.6 V -40 C high res and cap, giving oxide figures of 5.98-6.26 V; with
   reltol = 1e-4 or a 0.1 ns step limit it stayed at or below 3.07 V (review X4). The node no
   longer floats (sa's capacitor, item 15): 4.28 V at most at every crossing.
+- Comments added beside D1 and D3 in the core netlist changed the context lines of the planted
+  fault d2_body_at_source, whose patch then failed to apply in CI's fault run (SIGNOFF FAIL,
+  `patch exited with 1`). The patch is rebased; a change to a patched file needs
+  `patch -p1 --dry-run < tests/faults/NAME.patch` before it lands.
 - The stacked-plate bench's `.meas` lines print `name = value from=...`, which the block runner's
   figure pattern does not read; its figures are read from the run's log.
