@@ -1,7 +1,8 @@
 # mapump: make sim (the reg bench at typical, 20 uA and 0 uA), make test (pytest, then signoff on every
 # configuration in signoff/), make blocks (the block benches at tt, slow and fast), make crossings
 # (block benches, reg and off at the crossings of the ranges: doc/crossings.md), make layout (the
-# drawn pump core, build/layout/pump_core.gds) and make layout-png (its picture in doc/).
+# drawn pump core, build/layout/pump_core.gds), make layout-png (its picture in doc/) and make datasheet
+# (doc/datasheet.md and its curves doc/datasheet_*.png, from the last make signoff's runs).
 VENV ?= $(HOME)/.cache/mapump/venv
 export VENV
 PYTHON := $(VENV)/bin/python3
@@ -10,7 +11,7 @@ export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test pytest signoff blocks crossings sizing cases layout layout-png clean
+.PHONY: all setup sim test pytest signoff blocks crossings sizing cases layout layout-png datasheet clean
 
 all: test
 
@@ -57,6 +58,12 @@ layout: setup
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/pump_core.gds doc/pump_core_layout.png
+
+# the datasheet from what the last runs left: build/signoff/mapump/ (make signoff: values.csv,
+# report.json, the model bench's runs in spec/model/CORNER/) and build/signoff/pump_core/ (the core's
+# area); runs nothing itself, and stops naming the command of any input that is missing
+datasheet: setup
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build
