@@ -18,8 +18,9 @@ MIM = re.compile(r"sky130_fd_pr__cap_mim_m", re.I)
 DNW = re.compile(r"sky130_fd_pr__model__parasitic__diode_ps2dn$", re.I)
 
 # kind: 'mos', 'mim' or 'dnw'; nets in the kit's terminal order (d g s b / c0 c1 / a c);
-# model: the kit's model name as written (lower case)
-Device = namedtuple("Device", "kind name nets model")
+# model: the kit's model name as written (lower case); params: the instance's parameters as
+# written (lower-case names, values as strings), for benches that copy or size a device
+Device = namedtuple("Device", "kind name nets model params", defaults=(None,))
 
 
 def polarity(dev):
@@ -92,7 +93,7 @@ def parse(path):
 
 
 def devices(path):
-    """Flattened kit devices: a list of Device(kind, name, nets, model)."""
+    """Flattened kit devices: a list of Device(kind, name, nets, model, params)."""
     subckts, top = parse(path)
     found = []
 
@@ -106,6 +107,7 @@ def devices(path):
             return prefix + n
         for e in elems:
             tok = [t for t in e.split() if "=" not in t]
+            par = dict(t.lower().split("=", 1) for t in e.split() if "=" in t)
             name = tok[0].lower()
             if name.startswith("x"):
                 model = tok[-1].lower()
@@ -124,11 +126,11 @@ def devices(path):
             elif MOS.search(model):
                 if len(nets) != 4:
                     raise ValueError(f"{inst}: a MOS with {len(nets)} terminals")
-                found.append(Device("mos", inst, [net(n) for n in nets], model))
+                found.append(Device("mos", inst, [net(n) for n in nets], model, par))
             elif MIM.search(model):
-                found.append(Device("mim", inst, [net(n) for n in nets], model))
+                found.append(Device("mim", inst, [net(n) for n in nets], model, par))
             elif DNW.search(model):
-                found.append(Device("dnw", inst, [net(n) for n in nets], model))
+                found.append(Device("dnw", inst, [net(n) for n in nets], model, par))
     expand(top, "", {})
     return found
 

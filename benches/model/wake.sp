@@ -1,0 +1,15 @@
+* model bench: the whole circuit's wake-up as transistors, at 20 uA (the reg bench's stimulus:
+* EN rises at 1 us, 31 us into 100 pF + 20 uA), run by the model bench itself (benches share no
+* results). The model's wake-up is compared with this one by the same function.
+.include model_inc.spice
+.param iload=20u t_en_on=1u t_en_width=100u
+.include pins.inc
+.include load.inc
+.options interp
+.control
+set num_threads=1
+tran 0.5n 31u
+set filetype=binary
+write wake.raw v(en) v(vout) v(vin) v(xdut.pump_on) i(VVIN)
+.endc
+.end
