@@ -1,7 +1,8 @@
 # mapump: make sim (the reg bench at typical, 20 uA and 0 uA), make test (pytest, then signoff on every
 # configuration in signoff/), make blocks (the block benches at tt, slow and fast), make crossings
 # (block benches, reg and off at the crossings of the ranges: doc/crossings.md), make layout (the
-# drawn pump core, build/layout/pump_core.gds) and make layout-png (its picture in doc/).
+# drawn pump core, build/layout/pump_core.gds), make layout-png (its picture in doc/) and make model
+# (the real-number model in Verilator, build/model/Vmapump_model).
 VENV ?= $(HOME)/.cache/mapump/venv
 export VENV
 PYTHON := $(VENV)/bin/python3
@@ -10,7 +11,7 @@ export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test pytest signoff blocks crossings sizing cases layout layout-png clean
+.PHONY: all setup sim test pytest signoff blocks crossings sizing cases layout layout-png model clean
 
 all: test
 
@@ -57,6 +58,22 @@ layout: setup
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/pump_core.gds doc/pump_core_layout.png
+
+# the real-number model (model/*.sv) as a Verilator binary: build/model/Vmapump_model. verilator
+# --binary compiles with its own flags (-Os, -std=gnu++17, -fcoroutines: the c++ lines of
+# build/model/build.log); CXXFLAGS, CPPFLAGS and LDFLAGS are emptied so that nothing reaches the
+# compiler from the environment, and the build fails if -march appears in its log (gcc 12
+# miscompiles under -march=native)
+MODEL_SV := model/divider.sv model/comparator.sv model/ladder.sv model/mapump_model.sv
+model: build/model/Vmapump_model
+
+build/model/Vmapump_model: $(MODEL_SV)
+	@mkdir -p build/model
+	CXXFLAGS= CPPFLAGS= LDFLAGS= verilator --binary -Wall -j 2 --top-module mapump_model \
+	  --Mdir build/model/obj -o Vmapump_model $(MODEL_SV) > build/model/build.log 2>&1 \
+	  || { cat build/model/build.log; exit 1; }
+	@! grep -n -e '-march' build/model/build.log || { echo "model: -march in the build" >&2; exit 1; }
+	cp build/model/obj/Vmapump_model $@
 
 clean:
 	rm -rf build

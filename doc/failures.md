@@ -168,6 +168,17 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
   found from the isolated-body nfets (body not on VSS), and a row (dnw_pockets) fails unless
   all 9 are found; a flat extracted netlist is a test case of the measurement tests.
 
+## Model
+
+- **VOUT's window mean wrong with a very large divider resistance.** The first model wrote VOUT's
+  exact decay between edges as vinf + (v - vinf) e^(-dt/tau), vinf = -i_load r_div. With
+  r_div = 1e15 (no divider, the open-ladder cases of the model's own test), tau is 1e5 s, and
+  1 - e^(-x) at x = 5e-13 kept four digits. Over the last 10 us the mean read 10.1009 V against
+  the closed form's 10.100 V unloaded, and 1.8e6 V at 20 uA (model runs on variants of
+  tests/cases/model_params.txt, before they became tests/test_model.py). Fix: the solution is
+  written in phi(x) = (1 - e^-x)/x and psi(x) = (x - 1 + e^-x)/x^2, each by its series for small
+  x. The same runs then read 10.100 V and 9.004 V (closed form 9.009 V).
+
 ## Bench faults met (not circuit failures, kept for the record)
 - The stacked pump capacitors' shared M4 plates float at DC, so ngspice's operating point
   failed ("singular matrix: check node xdut.xcore.xlb.m3") and fell back to a transient one
