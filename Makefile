@@ -1,7 +1,8 @@
 # mapump: make sim (the reg bench at typical, 20 uA and 0 uA), make test (pytest, then signoff on every
 # configuration in signoff/), make blocks (the block benches at tt, slow and fast), make crossings
 # (block benches, reg and off at the crossings of the ranges: doc/crossings.md), make layout (the
-# drawn pump core, build/layout/pump_core.gds), make layout-png (its picture in doc/) and make datasheet
+# drawn pump core, build/layout/pump_core.gds), make layout-png (its picture in doc/), make model
+# (the real-number model in Verilator, build/model/Vmapump_model) and make datasheet
 # (doc/datasheet.md and its curves doc/datasheet_*.png, from the last make signoff's runs).
 VENV ?= $(HOME)/.cache/mapump/venv
 export VENV
@@ -11,7 +12,7 @@ export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test pytest signoff blocks crossings sizing cases layout layout-png datasheet clean
+.PHONY: all setup sim test pytest signoff blocks crossings sizing cases layout layout-png model datasheet clean
 
 all: test
 
@@ -64,6 +65,22 @@ layout-png: layout
 # area); runs nothing itself, and stops naming the command of any input that is missing
 datasheet: setup
 	$(PYTHON) doc/datasheet.py
+
+# the real-number model (model/*.sv) as a Verilator binary: build/model/Vmapump_model. verilator
+# --binary compiles with its own flags (-Os, -std=gnu++17, -fcoroutines: the c++ lines of
+# build/model/build.log); CXXFLAGS, CPPFLAGS and LDFLAGS are emptied so that nothing reaches the
+# compiler from the environment, and the build fails if -march appears in its log (gcc 12
+# miscompiles under -march=native)
+MODEL_SV := model/divider.sv model/comparator.sv model/ladder.sv model/mapump_model.sv
+model: build/model/Vmapump_model
+
+build/model/Vmapump_model: $(MODEL_SV)
+	@mkdir -p build/model
+	CXXFLAGS= CPPFLAGS= LDFLAGS= verilator --binary -Wall -j 2 --top-module mapump_model \
+	  --Mdir build/model/obj -o Vmapump_model $(MODEL_SV) > build/model/build.log 2>&1 \
+	  || { cat build/model/build.log; exit 1; }
+	@! grep -n -e '-march' build/model/build.log || { echo "model: -march in the build" >&2; exit 1; }
+	cp build/model/obj/Vmapump_model $@
 
 clean:
 	rm -rf build
