@@ -90,7 +90,7 @@ def core_devices(netlist, d):
     """The pump core's kit devices as simulated, flattened under the instance name xcore."""
     probe = d / "core_flat.sp"
     probe.write_text(f"* flattening probe\n.include {netlist}\nXCORE vin en_hb pa pb vout 0 pump_core\n")
-    return devices(str(probe))
+    return devices(str(probe), capacitors=True)
 
 
 def transfer_device(devs):
@@ -122,10 +122,11 @@ def stage_nodes(devs):
 
 
 def stage_mims(devs, nodes):
-    """The MIMs between each stage's top node and bottom plate (a chain through plates that
-    hold only MIMs, as the stacked pairs)."""
+    """Each stage's capacitor as drawn: the MIMs between its top node and bottom plate (a chain
+    through plates that hold only MIMs, as the stacked pairs), and the wiring capacitance between
+    those plates."""
     mims = [dv for dv in devs if dv.kind == "mim"]
-    other = {n for dv in devs if dv.kind != "mim" for n in dv.nets}
+    other = {n for dv in devs if dv.kind in ("mos", "dnw") for n in dv.nets}
     chains = {}
     for k in (1, 2, 3):
         top, bot = nodes[f"n{k}"], nodes[f"k{k}"]
@@ -142,6 +143,10 @@ def stage_mims(devs, nodes):
                 fail(f"stage {k}: the MIM path reaches {at}, which is not a plate of MIMs only")
             if len(chain) > 4:
                 fail(f"stage {k}: no MIM path from {top} to {bot}")
+        # the wiring capacitance between the chain's own plates is part of the stage's capacitor
+        # (an extraction adds it beside each MIM); to anything else it is Cpar
+        plates = {top, bot} | {n for m in chain for n in m.nets}
+        chain += [c for c in devs if c.kind == "c" and set(c.nets) <= plates and len(set(c.nets)) == 2]
         chains[k] = chain
     return chains
 
@@ -196,15 +201,15 @@ def main():
     lines = []
     for k, chain in chains.items():
         lines.append(f".subckt stage{k} t b")
-        at = nodes[f"n{k}"]
+        pin = {nodes[f"n{k}"]: "t", nodes[f"k{k}"]: "b"}
+        for m in chain:
+            for n in m.nets:
+                pin.setdefault(n, f"p{len(pin) - 1}")
         for i, m in enumerate(chain):
-            nxt = m.nets[1] if m.nets[0] == at else m.nets[0]
-            a = "t" if i == 0 else f"p{i}"
-            b = "b" if i == len(chain) - 1 else f"p{i + 1}"
-            # keep each MIM's orientation (c0 = its lower plate as drawn)
-            pins = (a, b) if m.nets[0] == at else (b, a)
-            lines.append(f"XC{i} {pins[0]} {pins[1]} {m.model} {params_text(m)}")
-            at = nxt
+            if m.kind == "mim":   # each MIM as drawn, c0 and c1 kept
+                lines.append(f"XC{i} {pin[m.nets[0]]} {pin[m.nets[1]]} {m.model} {params_text(m)}")
+            else:                 # wiring capacitance between the stage's plates
+                lines.append(f"C{i} {pin[m.nets[0]]} {pin[m.nets[1]]} {m.params['c']}")
         lines.append(f".ends stage{k}")
     (d / "stages.spice").write_text("* the stage capacitors of ladder A as simulated\n" + "\n".join(lines) + "\n")
     (d / "probes.spice").write_text(

@@ -92,8 +92,10 @@ def parse(path):
     return subckts, top
 
 
-def devices(path):
-    """Flattened kit devices: a list of Device(kind, name, nets, model, params)."""
+def devices(path, capacitors=False):
+    """Flattened kit devices: a list of Device(kind, name, nets, model, params). With
+    capacitors, plain C elements too (kind 'c', model 'c', params {'c': value as written}), as
+    an extraction writes its wiring capacitance."""
     subckts, top = parse(path)
     found = []
 
@@ -115,6 +117,9 @@ def devices(path):
             elif name.startswith("m") and len(tok) >= 6:
                 model = tok[5].lower()
                 nets = tok[1:5]
+            elif capacitors and name.startswith("c") and len(tok) >= 4:
+                found.append(Device("c", prefix + name, [net(n) for n in tok[1:3]], "c", {"c": tok[3]}))
+                continue
             else:
                 continue  # R, C, V, I ...: not kit devices
             inst = prefix + name

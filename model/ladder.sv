@@ -10,27 +10,34 @@
 // Devices, anode -> cathode: DB: VIN -> VOUT; in each half-ladder D0: VIN -> n1, D1: n1 -> n2,
 // D2: n2 -> n3, D3: n3 -> VOUT.
 //
-// Drop. A device conducts only forward, and then until its drop is VD at its stage current I,
-// the charge q it has moved in this half period divided by the half period t_half:
-//     VD(I) = vd_v1 + (vd_v2 - vd_v1) ln(I / vd_i1) / ln(vd_i2 / vd_i1)   for I > vd_i1,
-//     VD(I) = vd_v1                                                     for I <= vd_i1,
-// a log-linear law through the two measured points (vd_i1, vd_v1) and (vd_i2, vd_v2), held at
-// vd_v1 below the floor I = vd_i1 (no extrapolation below the lower measured current, where
-// ln() would run away), extrapolated log-linearly above vd_i2.
+// Drop. A device conducts only forward. Its current follows the law through the two measured
+// points (vd_i1, vd_v1) and (vd_i2, vd_v2), exponential in the drop V:
+//     I(V) = vd_i1 exp((V - vd_v1) / a),   a = (vd_v2 - vd_v1) / ln(vd_i2 / vd_i1),
+// and it discharges the pair of nodes it joins, C_eff = 1 / (1/C_an + 1/C_ca), for the half
+// period t_half: C_eff dV/dt = -I(V). Integrated from the drop V0 at the edge:
+//     exp(-(V - vd_v1)/a) = exp(-(V0 - vd_v1)/a) + vd_i1 t / (a C_eff),
+// so that the drop at the end of the half period, where the transfer stops, is
+//     VD = vd_v1 - a ln(exp(-(V0 - vd_v1)/a) + vd_i1 t_half / (a C_eff)).
+// This is VD at the stage current as the transfer leaves it: the device's current when the half
+// period ends. From a large V0 it is V_floor = vd_v1 - a ln(vd_i1 t_half / (a C_eff)), where the
+// current has fallen to a C_eff / t_half (about 1 uA in mapump), whatever the charge moved.
+// (Taking VD at the charge moved divided by the half period, an average current, gave 0.3-0.6 V
+// less at rest and a wake-up 22-25 % slower than the transistors': doc/failures.md, Model.)
+// With vd_v1 = vd_v2 (a = 0) every transfer ends at VD = vd_v1 exactly.
 //
 // Step (a clock edge, or a settle with the plates unchanged). A plate that moves by dVb moves
 // its node by the capacitive divider of Cp and Cpar_k:
 //     dv_k = dVb Cp / (Cp + Cpar_k) = dVb / (1 + cpar_ratio_k),
 // then each forward-biased device moves the charge dq from its anode to its cathode that ends
 // its conduction:
-//     (v_an - dq / C_an) - (v_ca + dq / C_ca) = VD((q + dq) / t_half)   (1/C = 0 for VIN),
-// solved by a safeguarded Newton iteration; the devices are visited again until none moves
-// charge (with the phases pumping each conducting device is an isolated pair, so one pass
-// moves everything and the second finds nothing).
+//     (v_an - dq / C_an) - (v_ca + dq / C_ca) = VD(V0, C_eff)   (1/C = 0 for VIN).
+// The devices are visited again until none moves charge; on a second visit (a neighbour moved
+// its node in the same half period) a device conducts down to V_floor. With the phases pumping,
+// each conducting device is an isolated pair, so one pass moves everything.
 //
 // At rest this is the specification's ladder. Each half-ladder moves Q = Io / (2 f) through
-// each of its devices once a clock period, in the half period 1 / (2 f) in which it conducts, so
-// each stage current is I = Q / (1 / (2 f)) = Io, and each stage gains
+// each of its devices once a clock period, in the half period 1 / (2 f) in which it conducts,
+// each ending at its VD as above, and each stage gains
 //     dV_k = Vclk Cp / (Cp + Cpar_k) - Q / (Cp + Cpar_k)
 //          = Vclk / (1 + cpar_ratio_k) - Io / (f 2 c_stage (1 + cpar_ratio_k)),
 // so that Vout = (VIN - VD) + sum_k (dV_k - VD), n = 3 (k = 1..3). The specification's Cp in
@@ -78,7 +85,7 @@ module ladder (
   localparam int OUT = 6;  // VOUT in the working arrays
   localparam int SRC = 7;  // VIN in the working arrays
   localparam int ND = 9;  // devices: DB, D0a..D3a, D0b..D3b
-  localparam int MAXPASS = 50;
+  localparam int MAXPASS = 5000;  // a chain of conducting devices settles geometrically
   localparam real VTOL = 1e-12;  // V: a device's drop within this of VD has ended its conduction
   localparam real QTOL = 1e-21;  // C: a pass that moves less than this through every device ends
 
@@ -140,40 +147,18 @@ module ladder (
     return (i == 0 || i == 2 || i == 4) ? la : lb;
   endfunction
 
-  // VD(I): log-linear through the two measured points, held at vd_v1 for I <= vd_i1
-  function automatic real vd_at(input real i);
-    if (i <= vd_i1) return vd_v1;
-    return vd_v1 + (vd_v2 - vd_v1) * $ln(i / vd_i1) / $ln(vd_i2 / vd_i1);
+  // a of the law I(V) = vd_i1 exp((V - vd_v1) / a) (0: a constant VD = vd_v1)
+  function automatic real slope_a();
+    return (vd_v2 - vd_v1) / $ln(vd_i2 / vd_i1);
   endfunction
 
-  // d VD((q)/t_half) / d q  (zero on the floor)
-  function automatic real vd_slope(input real q);
-    if (q / t_half <= vd_i1) return 0.0;
-    return (vd_v2 - vd_v1) / $ln(vd_i2 / vd_i1) / q;
-  endfunction
-
-  // The charge x >= 0 that a device moves before its conduction ends:
-  //   f(x) = (va - vk) - x inv_c - VD((q0 + x) / t_half) = 0,   inv_c = 1/C_an + 1/C_ca,
-  // with q0 the charge it has already moved in this half period. f falls with x, f(0) > 0 when
-  // it conducts, and f(hi) <= 0 at hi = (va - vk - vd_v1) / inv_c since VD >= vd_v1: Newton
-  // steps, replaced by bisection whenever they leave the bracket [lo, hi].
-  function automatic real transfer(input real va, input real vk, input real inv_c,
-                                   input real q0);
-    real lo, hi, x, f, fp, xn;
-    if (va - vk - vd_at(q0 / t_half) <= VTOL) return 0.0;  // reverse-biased or at VD: off
-    lo = 0.0;
-    hi = (va - vk - vd_v1) / inv_c;
-    x  = 0.0;
-    for (int it = 0; it < 200; it++) begin
-      f = (va - vk) - x * inv_c - vd_at((q0 + x) / t_half);
-      if (f > 0.0) lo = x;
-      else hi = x;
-      if ((f < VTOL && f > -VTOL) || hi - lo <= 1e-14 * hi) break;
-      fp = -inv_c - vd_slope(q0 + x);  // df/dx
-      xn = x - f / fp;
-      x  = (xn > lo && xn < hi) ? xn : 0.5 * (lo + hi);
-    end
-    return x;
+  // The drop at which a device's conduction ends, from the drop v0 at which it starts, over t_half:
+  //   VD = vd_v1 - a ln(exp(-(v0 - vd_v1)/a) + vd_i1 t_half inv_c / a),   inv_c = 1/C_an + 1/C_ca
+  function automatic real vd_end(input real v0, input real inv_c);
+    real a;
+    a = slope_a();
+    if (a <= 0.0) return vd_v1;
+    return vd_v1 - a * $ln($exp(-(v0 - vd_v1) / a) + vd_i1 * t_half * inv_c / a);
   endfunction
 
   always_ff @(posedge tick) begin : command
@@ -181,6 +166,9 @@ module ladder (
     real inv_c[8];  // 1 / capacitance of each (1/F; 0 for the stiff VIN)
     real vb[NN];  // plate levels after this command (V)
     real q[ND];  // charge moved through each device in this command (C)
+    real vend[ND];  // the drop at which each device's conduction ends in this command (V)
+    logic on[ND];  // whether it has conducted (vend set)
+    real v0;
     real dq, qv, qs, ck;
     int np;
     logic moved;
@@ -194,7 +182,11 @@ module ladder (
     inv_c[SRC] = 0.0;
     w[OUT] = vout_in;
     w[SRC] = vin;
-    for (int d = 0; d < ND; d++) q[d] = 0.0;
+    for (int d = 0; d < ND; d++) begin
+      q[d] = 0.0;
+      vend[d] = 0.0;
+      on[d] = 1'b0;
+    end
     qv = 0.0;
     case (cmd)
       CMD_SLEEP: begin  // discharged and asleep: every node at 0 V, the phases parked low
@@ -223,16 +215,25 @@ module ladder (
           vb[i] = plate_of(i, pa, pb);
           w[i]  = w[i] + (vb[i] - plate[i]) / (1.0 + cpar_ratio(i));
         end
-        // every forward-biased device conducts until its drop is VD at its stage current
+        // every forward-biased device conducts until its drop is VD, set when it starts to conduct
+        // (from the drop then); a later visit in the same half period, after a neighbour moved
+        // one of its nodes, takes it down to the same VD
         for (np = 0; np < MAXPASS; np++) begin
           moved = 1'b0;
           for (int d = 0; d < ND; d++) begin
-            dq = transfer(w[anode(d)], w[cathode(d)], inv_c[anode(d)] + inv_c[cathode(d)], q[d]);
-            if (dq > 0.0) begin
-              w[anode(d)]   = w[anode(d)] - dq * inv_c[anode(d)];  // the anode gives dq
-              w[cathode(d)] = w[cathode(d)] + dq * inv_c[cathode(d)];  // the cathode takes it
-              q[d] = q[d] + dq;
-              if (dq > QTOL) moved = 1'b1;
+            v0 = w[anode(d)] - w[cathode(d)];
+            if (v0 > 0.0) begin
+              if (!on[d]) begin
+                vend[d] = vd_end(v0, inv_c[anode(d)] + inv_c[cathode(d)]);
+                on[d] = 1'b1;
+              end
+              if (v0 - vend[d] > VTOL) begin
+                dq = (v0 - vend[d]) / (inv_c[anode(d)] + inv_c[cathode(d)]);
+                w[anode(d)]   = w[anode(d)] - dq * inv_c[anode(d)];  // the anode gives dq
+                w[cathode(d)] = w[cathode(d)] + dq * inv_c[cathode(d)];  // the cathode takes it
+                q[d] = q[d] + dq;
+                if (dq > QTOL) moved = 1'b1;
+              end
             end
           end
           if (!moved) break;

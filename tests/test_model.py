@@ -83,11 +83,18 @@ def closed_form(p, io, vd):
     return (p["vin"] - vd) + sum(d - vd for d in dv)
 
 
-def vd_at(p, i):
-    if i <= p["vd_i1"]:
-        return p["vd_v1"]
-    return p["vd_v1"] + (p["vd_v2"] - p["vd_v1"]) * math.log(i / p["vd_i1"]) / math.log(
-        p["vd_i2"] / p["vd_i1"])
+def vd_end(p, io, inv_c):
+    """The drop at which a transfer ends under the exponential law through the two measured
+    points, I(V) = vd_i1 exp((V - vd_v1)/a), when it moves Q = Io/(2 f) a half period into
+    C_eff = 1/inv_c over t_half = 1/(2 f): the fixed point of
+    VD = vd_v1 - a ln(exp(-(VD + Q inv_c - vd_v1)/a) + vd_i1 t_half inv_c / a)."""
+    a = (p["vd_v2"] - p["vd_v1"]) / math.log(p["vd_i2"] / p["vd_i1"])
+    q, th = io / (2 * p["f_clk"]), 1 / (2 * p["f_clk"])
+    vd = p["vd_v1"]
+    for _ in range(200):
+        vd = p["vd_v1"] - a * math.log(math.exp(-(vd + q * inv_c - p["vd_v1"]) / a)
+                                       + p["vd_i1"] * th * inv_c / a)
+    return vd
 
 
 def test_unloaded_rest_level(model, tmp_path):
@@ -108,10 +115,16 @@ def test_loaded_droop(model, tmp_path, vd_curve):
         over["vd_v2"] = BASE["vd_v2"]
     p = dict(BASE, **over)
     fig = run(model, tmp_path, **over)
-    # at rest each device moves Io/(2 f) in the half period 1/(2 f) in which it conducts: its
-    # stage current is Io
-    vd = vd_at(p, io)
-    want = closed_form(p, io, vd)  # 8.81 V at VD = 0.55 V; 8.39 V with VD(20 uA) = 0.70 V
+    if vd_curve:
+        # each device's drop at the end of its half period (ladder.sv, "Drop"): D0 from the stiff
+        # VIN into C_1, D1 and D2 between two stage nodes, D3 into C_3 and c_load
+        c = [p["c_stage"] * (1 + p[f"cpar_ratio_{k}"]) for k in (1, 2, 3)]
+        inv = [1 / c[0], 1 / c[0] + 1 / c[1], 1 / c[1] + 1 / c[2], 1 / c[2] + 1 / p["c_load"]]
+        vds = [vd_end(p, io, x) for x in inv]
+        # (VIN - VD0) + sum_k (dV_k - VD_k): the closed form with each device's own VD
+        want = closed_form(p, io, 0.0) - sum(vds)  # 8.94 V (VD 0.54-0.59 V)
+    else:
+        want = closed_form(p, io, p["vd_v1"])  # 8.81 V at VD = 0.55 V
     # within 2 %: the droop with one half-ladder's c_stage as the spec's Cp (twice the droop)
     # gives 7.72 V (-12 %), no droop 9.90 V (+12 %); the mean sits ~5 mV (half the 10 mV
     # sawtooth Io/(2 f c_load)) under the closed form's level right after each packet

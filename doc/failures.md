@@ -179,6 +179,23 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
   written in phi(x) = (1 - e^-x)/x and psi(x) = (x - 1 + e^-x)/x^2, each by its series for small
   x. The same runs then read 10.100 V and 9.004 V (closed form 9.009 V).
 
+- **The model woke 22-25 % slower than the transistors (row model_wake).** The first ladder
+  ended each transfer at VD of the charge moved divided by the half period, an average current
+  (VD at 10 and 100 uA from the model bench's device run). A diode that empties one capacitor
+  into another stops at a much lower current: its current has fallen to about a C_eff / t_half
+  (~1 uA) when the half period ends, whatever it carried at first. With measured inputs the
+  model gave 4.46 / 6.25 us against the transistors' 3.57 / 5.12 us at tt / slow, and at fast
+  its pass loop did not settle at all (model bench, `signoff sim` of the bench at each corner,
+  2026-12-25). Fix: the transfer integrates the device's law through the two measured points,
+  I = vd_i1 exp((V - vd_v1)/a), over the half period, which gives the drop at which it ends in
+  closed form (model/ladder.sv, "Drop"); the 40 uA open-ladder level then reads 8.575 V against
+  the transistors' 8.573 V (tt) and the wake-up 3.86 / 5.25 / 2.76 us against 3.57 / 5.12 /
+  2.42 us (8.3 / 2.6 / 14.1 %).
+- **The stage capacitors were measured without the extraction's wiring capacitance between
+  their plates.** The bench's capacitor run first took each stage's MIMs alone; Magic extracts
+  a further ~4 % of each MIM between the same plates (107 fF beside C1's 2.5 pF), which is part
+  of Cp, not Cpar. The run now takes the wiring capacitance between a stage's own plates too.
+
 ## Bench faults met (not circuit failures, kept for the record)
 - The stacked pump capacitors' shared M4 plates float at DC, so ngspice's operating point
   failed ("singular matrix: check node xdut.xcore.xlb.m3") and fell back to a transient one
