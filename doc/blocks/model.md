@@ -22,12 +22,19 @@ gathers them.
   C1 and C3 on pb and C2 on pa.
 - **Plate step.** A plate moving by dVb moves its node by dVb Cp/(Cp + Cpar_k).
 - **Transfer.** Each forward-biased device (DB: VIN to VOUT; D0: VIN to n1, D1, D2, D3: n3 to
-  VOUT) moves charge until its drop equals VD at its stage current I, the charge it moved in the
-  half period divided by the half period. This is solved by a safeguarded Newton iteration.
-  VD(I) = vd_v1 + (vd_v2 - vd_v1) ln(I/vd_i1)/ln(vd_i2/vd_i1). Below the floor I = vd_i1 it is
-  held at vd_v1, and above vd_i2 it is extrapolated on the same law.
-- **At rest** each half-ladder moves Q = Io/(2f) through each device once a period. The stage
-  current is then Io, and each stage gains dV_k = Vclk/(1 + cpar_ratio_k) - Io/(f 2 c_stage
+  VOUT) follows the law through the two measured points, exponential in its drop V:
+  I(V) = vd_i1 exp((V - vd_v1)/a), a = (vd_v2 - vd_v1)/ln(vd_i2/vd_i1). It discharges the pair
+  of nodes that it joins, C_eff = 1/(1/C_an + 1/C_ca), over the half period t_half, so that from
+  the drop V0 at the edge its conduction ends at
+  VD = vd_v1 - a ln(exp(-(V0 - vd_v1)/a) + vd_i1 t_half/(a C_eff)),
+  its VD at the stage current as the half period leaves it. From a large V0 that current is
+  a C_eff/t_half, about 1 uA in mapump, whatever charge the transfer moved. The device moves
+  the charge (V0 - VD) C_eff. A chain of devices conducting at once (only at the start) is
+  visited again until none moves charge. With vd_v1 = vd_v2 every transfer ends at vd_v1.
+  (The first model took VD at the charge moved divided by the half period: its wake-up was
+  22-25 % slower than the transistors'; design failures, "Model".)
+- **At rest** each half-ladder moves Q = Io/(2f) through each device once a period, each
+  ending at its VD as above, and each stage gains dV_k = Vclk/(1 + cpar_ratio_k) - Io/(f 2 c_stage
   (1 + cpar_ratio_k)), so Vout = (VIN - VD) + sum_k (dV_k - VD) with n = 3. The
   specification's Cp is one stage of both half-ladders together, 2 c_stage (5 pF in mapump):
   the two half-ladders in antiphase halve the droop.
@@ -60,18 +67,29 @@ with `model: FILE:LINE: what` on stderr and exit status 1. So does a bad value: 
 one where it must be positive, a negative one, or n_stages other than 3.
 
 Except for the bench's own settings (the last row), every key is measured by the model bench
-from block runs at the same corner.
+(`meas/model_bench.py`, decks `benches/model/*.sp`) from block runs at the same corner, on the
+cells as signoff simulates them (the drawn core extracted, the other blocks schematic):
 
-| keys | what | block run |
+| keys | what | block run (deck) |
 |---|---|---|
-| vd_i1, vd_v1, vd_i2, vd_v2 | transfer drop at two stage currents | pump_core |
-| cpar_ratio_1..3 | Cpar/Cp of each stage node | pump_core |
-| vclk, q_halfper | plate swing; drivers' and clock driver's charge per half period | pump_core, clkdrv |
-| t_en | EN to the first pa edge | pwrdown, clkdrv, comparator (start sequence) |
-| vth_rise, vth_fall, t_cmp | comparator thresholds at vfb and delay to the clock gate | comparator |
-| div_ratio, r_div | divider ratio and string resistance | divider |
-| i_q, i_sleep | VIN current enabled (not pumping) and asleep | whole circuit |
-| vin, ven, f_clk, n_stages, c_stage, c_load, i_load, t_en_on, t_stop, period | the corner, the load and the run | the bench's settings |
+| vd_i1, vd_v1, vd_i2, vd_v2 | drop of one ladder transfer device, copied with its sizes from the simulated core, at 10 and 100 uA | the device alone (vd.sp) |
+| c_stage | one stage's capacitor as drawn: its MIMs (a stacked pair in series) and the wiring capacitance between their plates, mean of the three stages | those capacitors alone, a 1 V/us ramp (cap.sp) |
+| cpar_ratio_1..3, vclk | swing of each bottom plate over that of its top node, less one, at rest with no load; the plates' swing | clock driver and pump core, open loop (core.sp at 0 uA) |
+| q_halfper | VIN charge a half period at rest, less the ladder's own Cp Cpar/(Cp+Cpar) Vclk for the three plates that rise | the same run |
+| vth_rise, vth_fall | vfb where pump_on falls and rises on a 3 mV/us ramp | comparator with the clock driver as its load (cmp_ramp.sp) |
+| t_cmp | mean of the two delays at 5 mV overdrive, vfb's step to pump_on (the clock driver's few ns to the phases are left out) | the same blocks (cmp_step.sp) |
+| t_en | EN (50 %) to the first rising edge of pa | pwrdown, comparator, clock driver and core, vfb held at 0.55 V (ten.sp) |
+| div_ratio, r_div, c_load | vfb/VOUT and VOUT/I with VOUT held at 6.3 V; c_load = 100 pF plus the capacitance that the macro adds to VOUT (a 0.1 V ramp) | the whole macro enabled, clock gated (gated.sp) |
+| i_q | VIN current enabled, clock gated | the same run |
+| i_sleep | VIN current asleep, CLK running | the whole macro, EN low (sleep.sp) |
+| vin, ven, f_clk, n_stages, i_load, t_en_on, t_stop, period | the corner, the load (20 uA), the run (EN at 1 us, 31 us, as the reg bench) and the duty-cycle period (10 ms) | the bench's settings |
+
+The bench also runs the core at 40 uA (core.sp) for its open-loop level and R_out, printed
+beside the model's closed form, and the whole circuit's wake-up at 20 uA as transistors
+(wake.sp, the reg bench's stimulus), which it writes as wake_sch.csv beside the model's
+wake_model.csv. Both wake-ups are measured by meas.wave.wake_us. It prints model_wake_us,
+sch_wake_us, wake_err_pct (row model_wake), the regulation levels and currents of both, every
+input (in_*) and the duty-cycle table, and stops with exit 1 when any run fails.
 
 ## Outputs
 
@@ -95,9 +113,12 @@ t_stop.
 
 ## Limits (what the model leaves out)
 
-- **Transfers.** Each transfer ends within the half period in which it starts. Its time course
-  and the device's resistance enter only through VD(I). All transfer devices and DB share one
-  VD law, with no body effect by stage.
+- **Transfers.** Each transfer ends within the half period in which it starts, and conducts for
+  the whole half period (the non-overlap gap and the edges are not taken off). The device's law
+  is exponential through the two measured points: above them (the first nanoseconds of a
+  transfer) it overstates the current, which only makes the start of the transfer faster; below
+  them (the ~1 uA where a transfer ends) it is extrapolated. All transfer devices and DB share
+  one law, with no body effect by stage.
 - **Capacitors and supply.** Cpar is linear to ground. The bottom plates' own parasitics are in
   q_halfper. The head switch's drop (vin_sw = VIN) is left out.
 - **Phases.** The phases are ideal steps of height vclk, with no non-overlap gap and no edge
@@ -133,7 +154,9 @@ t_stop.
 ## Figures
 
 These come from the model on the hand-written parameter set, not from a measured corner, as
-runs of 2026-12-25 in this worktree. `P=tests/cases/model_params.txt`, `M=build/model/Vmapump_model`.
+runs of 2026-12-25 after the transfer law of "Equations". `P=tests/cases/model_params.txt`,
+`M=build/model/Vmapump_model`. The model against the transistors at each corner is the model
+bench's (its section in the README's results and the datasheet).
 
 - **Open ladder** (thresholds 100/99 V, r_div 1e15, t_stop 150 us, period 1e-4). Each command is
   `sed -e s/^vth_rise.*/vth_rise=100/ -e s/^vth_fall.*/vth_fall=99/ -e s/^r_div.*/r_div=1e15/ -e s/^t_stop.*/t_stop=150e-6/ -e s/^period.*/period=1e-4/ [more -e] $P > F; $M +params=F`.
@@ -142,15 +165,13 @@ runs of 2026-12-25 in this worktree. `P=tests/cases/model_params.txt`, `M=build/
   |---|---|---|---|---|
   | `s/^vd_v2.*/vd_v2=0.55/`, `s/^i_load.*/i_load=0/` | 10.100 V | 10.100 V | | |
   | `s/^vd_v2.*/vd_v2=0.55/` (20 uA) | 9.004 V | 9.009 V | 164.545 uA | 164.545 uA |
-  | none (20 uA, VD(20 uA) = 0.704 V) | 8.389 V | 8.394 V | 164.545 uA | 164.545 uA |
+  | none (20 uA, each device's VD from the law: 0.54-0.59 V) | 8.937 V | 8.942 V | 164.545 uA | 164.545 uA |
 
 - **The set as written** (`$M +params=$P +trace=build/model/run/wake.csv`):
-  - model_vout_oc_v 10.1, model_vout_final_v 6.0015, model_iin_reg_ua 138.84;
-  - model_q_wake_nc 1.813, model_q_discharge_nc 0.655;
-  - duty 0.1 / 1 / 10 / 100 % of 1 ms: 0.653 / 3.20 / 15.83 / 141.9 uA;
-  - 0.09 s wall time. With period 10 ms: 0.338 / 1.60 / 14.21 / 140.3 uA in 0.42 s.
-- **From that trace with meas.wave:** wake_us 5.495, ripple_mv 82.8, vout_mean_v 6.0021,
-  regulated 1. This is a model figure from guessed inputs, not a prediction of the transistor
-  wake (3.57 us at tt and 20 uA in the README's results).
-- **Tests:** `pytest -q tests/test_model.py` gives 20 passed in 0.9 s with the model built, and
-  `HOME=$(mktemp -d) pytest -q tests` gives 42 passed in 19.4 s from a clean build/.
+  - model_vout_oc_v 10.1, model_vout_final_v 6.0084, model_iin_reg_ua 130.42;
+  - model_q_wake_nc 1.826, model_q_discharge_nc 0.654;
+  - duty 0.1 / 1 / 10 / 100 % of 1 ms: 0.696 / 3.12 / 15.05 / 134.4 uA; with period 10 ms
+    (`sed s/^period.*/period=10e-3/`): 0.330 / 1.52 / 13.46 / 132.9 uA.
+- **From that trace with meas.wave:** wake_us 4.346, ripple_mv 101.2, vout_mean_v 6.0090. This is
+  a model figure from hand-written inputs, not a prediction of the transistors.
+- **Tests:** `pytest -q tests/test_model.py`: 20 passed in 1.1 s with the model built.
