@@ -441,10 +441,14 @@ def main(argv=None):
     L += ["## Rows: limit, worst figure, met", "",
           "Every row of the specification's locked limits and of the project's configuration. The "
           "worst figure is the one nearest to the limit across the corners and the `at` values; "
-          "\"met\" is run A's status of the row. Figures of run A.", "",
+          "\"met\" is run A's status of the row (a stretch row, which gates nothing, is judged here "
+          "against its limit). Figures of run A.", "",
           "| row | what | limit | unit | worst | at | met | from |", "|---|---|---|---|---|---|---|---|"]
     for r, got, x in row_figures(rws, vals, names):
         st = status.get(r["name"])
+        if st is None and r.get("stretch"):
+            # a stretch row is printed among run A's notes and gates nothing: no status item
+            st = "pass" if margin(r, x.value) >= 0 else "fail"
         if st is None:
             raise SystemExit(f"report.json has no status of row {r['name']}: rerun {SIGNOFF}")
         if (st == "pass") != (margin(r, x.value) >= 0):
@@ -513,9 +517,29 @@ def main(argv=None):
     periods = {c: runs_[c]["figs"]["duty_period_us"] for c in names}
     per = (f"{next(iter(periods.values())):g} us at every corner" if len(set(periods.values())) == 1
            else ", ".join(f"{v:g} us at {c}" for c, v in periods.items()))
+    for c in names:
+        for k in ("model_q_wake_nc", "model_q_discharge_nc", "model_iin_reg_ua", "sch_iin_reg_ua", "in_i_sleep_na"):
+            if k not in runs_[c]["figs"]:
+                raise SystemExit(f"run M at {c} prints no {k}: rerun {MODEL_RUN}")
     L += ["## Duty-cycled input current (model)", "",
           "Average VIN current of a system that enables the pump for the given share of the time, "
-          f"from the model (run M); the enable period is {per} (duty_period_us).", "",
+          f"from the model (run M); the enable period is {per} (duty_period_us). While enabled the "
+          "load is 20 uA (the wake-up row's); each enable starts from a discharged, sleeping macro, "
+          "so its wake-up charge includes rebuilding what the previous discharge threw away; the "
+          "rest of the on-time is regulation, and the macro draws its sleep current through the "
+          "discharge and the off-time. The model's inputs are measured by run M's block runs at "
+          "each corner (their figures in_* in its command.log).", "",
+          "| per corner | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|",
+          "| wake-up charge from VIN, nC (model_q_wake_nc) | " + " | ".join(
+              f"{runs_[c]['figs']['model_q_wake_nc']:.3g}" for c in names) + " |",
+          "| charge a discharge throws away, nC (model_q_discharge_nc) | " + " | ".join(
+              f"{runs_[c]['figs']['model_q_discharge_nc']:.3g}" for c in names) + " |",
+          "| VIN current regulating at 20 uA, model, uA | " + " | ".join(
+              f"{runs_[c]['figs']['model_iin_reg_ua']:.4g}" for c in names) + " |",
+          "| the same, transistors (run M's wake-up run), uA | " + " | ".join(
+              f"{runs_[c]['figs']['sch_iin_reg_ua']:.4g}" for c in names) + " |",
+          "| sleep current (block run), nA | " + " | ".join(
+              f"{runs_[c]['figs']['in_i_sleep_na']:.3g}" for c in names) + " |", "",
           "| enabled, % | " + " | ".join(f"{c}, uA" for c in names) + " |",
           "|---" * (len(names) + 1) + "|"]
     for k in duty:

@@ -4,8 +4,11 @@ usage (from the project's root, as signoff runs it): python3 -m meas.post reg|of
 
 Reads $SIGNOFF_DIR/<bench>.raw (written by the deck) and the netlist that ran
 ($SIGNOFF_DIR/run.sp), prints each figure as 'name = value', and deletes the raw file.
-A figure that does not exist is not printed: its reason goes to stderr and the script
-exits 1, so that the row fails rather than reading a number.
+A figure that does not exist (a wake-up that never settles, say) is not printed: its reason goes
+to stderr and to the log as a comment, and signoff fails its row as giving no value. The run's
+other figures stand, so that a run in which VOUT never settles still reports that it did not
+regulate. A raw file, vector or netlist that is missing stops the script with exit 1, which
+voids the whole run.
 """
 import os
 import re
@@ -101,7 +104,9 @@ class Run:
 
     def finish(self):
         os.remove(self.raw_path)
-        return 1 if self.failed else 0
+        if self.failed:
+            print(f"# figures with no value (their rows fail): {', '.join(self.failed)}")
+        return 0
 
 
 def reg():

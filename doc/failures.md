@@ -223,5 +223,13 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
   fault d2_body_at_source, whose patch then failed to apply in CI's fault run (SIGNOFF FAIL,
   `patch exited with 1`). The patch is rebased; a change to a patched file needs
   `patch -p1 --dry-run < tests/faults/NAME.patch` before it lands.
+- The divider fault (tests/faults/div_bottom_unit_twice.patch) was reported as not caught: at
+  0 uA its VOUT never settles within the reg bench's 31 us, so wake_us had no value, and the
+  post-script then exited 1, which voided the whole run; signoff counted function_tt as an
+  error, not a fail (`signoff run signoff/mapump.toml -j 4`, 2026-12-25). A figure with no value
+  now leaves only its own row failing ("gave no value"); the post-script exits 1 only when the
+  run itself cannot be read (raw file, vector, netlist). The same patched run then reads
+  regulated 0 and VOUT 4.20 V at 0 uA, and 3.62 V at 20 uA (`signoff sim signoff/mapump.toml reg
+  --corner tt --at iload=0`, on a patched copy).
 - The stacked-plate bench's `.meas` lines print `name = value from=...`, which the block runner's
   figure pattern does not read; its figures are read from the run's log.
