@@ -2,7 +2,7 @@
 * EN (0/ven, 2 ns edges, through 1 kohm):
 *   1.00 us  rises: wake from sleep; DB starts the precharge of VOUT
 *   1.15 us  falls inside the bias-ready window (the comparator holds pump_on low for
-*            0.22-0.57 us after EN rises, block bench): the wake is cut before pumping
+*            0.32-0.68 us after EN rises, block bench): the wake is cut before pumping
 *   2.15 us  rises again 1 us later: wake, regulation
 *   8.15 us  falls while regulating (the slowest locked corner settles 5.4 us after EN)
 *   8.45 us  rises again with VOUT part-discharged (~3.4 V: 1 us after EN falls the stack has

@@ -1,61 +1,118 @@
 * comparator: hysteretic comparator that gates the pump clock. vfb below the window (centred
 * on VREF) sets pump_on, which asks for pumping; vfb above the window clears it.
-* Ports, topology, budget and figures: block note "comparator: first cut".
+* Ports, topology, budget and figures: block note "comparator: second cut".
 .subckt comparator vfb VREF IBIAS en_h pump_on VIN VSS
 
 * --- enable inverter: en_hb = not en_h, for the park devices
-XMNEI en_hb en_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* MNEI at L = 1: off across VIN in sleep (L = 0.5 leaks ~2.5 nA/um at sf, 3.6 V, 125 C)
+XMNEI en_hb en_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPEI en_hb en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Cw_en_hb en_hb VSS 5f
 
-* --- bias: IBIAS sink, enable switch, PMOS mirror
-* MNB0: the IBIAS sink, never switched (the bench current always has a path); L=4 for a good copy
-XMNB0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMNB1 nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* MNE1: enable switch in series with the mirror; MPE0 parks pbias at VIN when disabled
-XMNE1 pbias en_h nsw VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* --- bias: IBIAS sink (6 NMOS units), its 1:1 copy into the PMOS mirror, the hysteresis sink
+* NMOS bias unit 2/8 wherever a current ratio matters: the kit's corner shift of Vt scales with
+* 1/W and 1/L, so a ratio drawn from unequal sizes moves between ss and ff; equal units keep it a
+* count. 16 um^2 and W/L = 1/4 (strong inversion): ~1% current sigma per unit pair
+* MNB0a-f: the IBIAS diode, never switched (the bench current always has a path)
+XMNB0a IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNB0b IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNB0c IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNB0d IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNB0e IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNB0f IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* MNB1a-f: 6 units, 1 x IBIAS into MPB0 through the enable switch MNE1
+XMNB1a nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNB1b nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNB1c nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNB1d nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNB1e nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNB1f nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* MNE1: enable switch, L = 1 (off across VIN in sleep); MPE0 parks pbias at VIN when disabled
+XMNE1 pbias en_h nsw VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPE0 pbias en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* MPB0 / MPT / MPR: PMOS mirror, L=2 so the tail keeps its ratio at Vsd ~0.5 V (slow: 3.0 V, -40 C;
-* L=1 lost half of the tail there)
-XMPB0 pbias pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* MPB0: PMOS bias unit 2/4 (diode); the tail is 8 of these units, the timer 1 (ratio = count).
+* W/L = 1/2 puts it in strong inversion (gm/I ~6/V): the tail's ratio error per mV of Vt mismatch
+* is half that of a 4/2 unit, whose tail moved 13% between mismatch seeds and took the window
+* with it; Vdsat ~0.3 V against the tail's Vsd of ~0.55 V at slow (3.0 V, -40 C)
+XMPB0 pbias pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Cw_nsw nsw VSS 2f
 Cw_pbias pbias VSS 10f $ pbias runs to the tail and the timer: ~60 um
 
-* --- stage 1: PMOS pair, cross-coupled NMOS load
-* MPT: tail = 8 x IBIAS (6.4 / 8 / 9.6 uA): the delay at slow is set by this current
-XMPT tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 as=9.28 ad=9.28 ps=64.58 pd=64.58
-* M1/M2: input pair, 20/4 (80 um^2: sigma(dVt) = 12 mV um/sqrt(80) x sqrt(2) = 1.9 mV), moderate
-* inversion (|Vgs| ~ 1.3 V at slow, leaves ~0.5 V for the tail at VIN = 3.0 V); bodies on the tail
-XM1 a vfb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XM2 b VREF tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
-* M3/M4 diodes, M5/M6 cross-coupled: W5/W3 = 0.82/0.8 = 1.025 = alpha sets the hysteresis; W/L = 0.27
-* (strong inversion, I/gm ~ 3x that of the pair, so their mismatch is divided by ~3 at the input);
-* all four in the same model bin (W 0.75-1, L 2-4): a ratio across bins is not a ratio
-XM3 a a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=3 as=0.232 ad=0.232 ps=2.18 pd=2.18
-XM4 b b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=3 as=0.232 ad=0.232 ps=2.18 pd=2.18
-XM5 a b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.82 l=3 as=0.2378 ad=0.2378 ps=2.22 pd=2.22
-XM6 b a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.82 l=3 as=0.2378 ad=0.2378 ps=2.22 pd=2.22
+* --- stage 1: PMOS pair, cross-coupled NMOS load (alpha = 3/4, below the latch point)
+* MPTa-h: tail = 8 x IBIAS (6.4 / 8 / 9.6 uA), eight MPB0 units; the delay at slow rests on it
+XMPTa tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPTb tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPTc tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPTd tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPTe tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPTf tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPTg tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPTh tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* M1/M2: input pair 64/2 (128 um^2: sigma(dVt) = 12 mV um x sqrt(2)/sqrt(128) = 1.5 mV); at
+* 4 x IBIAS each, I/gm = 53 / 64 / 77 mV at slow / tt / fast, the flattest over the corners and
+* crossings of the sizes swept (1.45x; 24/4: 1.55x, 96/1: 1.64x; moderate inversion sits between
+* the weak-inversion n kT/q, 1.9x, and the mobility and IBIAS of strong inversion): the window is
+* ~2 dI x (I/gm) / I; nf = 4 halves the drain sidewall on a and b; bodies on the tail (no body
+* effect: the tail keeps ~0.55 V at 3.0 V, -40 C)
+XM1 a vfb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=64 l=2 nf=4 as=18.56 ad=18.56 ps=98.32 pd=66.32
+XM2 b VREF tail tail sky130_fd_pr__pfet_g5v0d10v5 w=64 l=2 nf=4 as=18.56 ad=18.56 ps=98.32 pd=66.32
+* load: NMOS unit 0.5/4 (strong inversion, I/gm ~2x the pair's, so the loads' Vt mismatch is
+* halved at the input); diodes M3/M4 = 4 units, cross-coupled M5/M6 = 3 units: alpha = 3/4 is a
+* count, below 1 (no latch), and raises the diode-current difference 1/(1 - alpha) = 4x
+XM3a a a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM3b a a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM3c a a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM3d a a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM4a b b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM4b b b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM4c b b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM4d b b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM5a a b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM5b a b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM5c a b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM6a b a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM6b b a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM6c b a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* hysteresis: MNSK (one bias unit: dI = IBIAS/6, 1/48 of the tail) is steered by MSA/MSB into the
+* side that holds the present state (b while c is high, a while c is low): the decision then needs
+* vfb - VREF = +/- ~dI/gm of the pair. dI/I is a count of units, I/gm moves 1.45x over the ranges:
+* window 5.4-7.5 mV. The steering adds 2 dI the moment INV1 flips, which finishes the decision
+XMNSK h IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* MSA/MSB: minimum steering switches, one always on (h never floats); gates from INV1/INV2
+XMSA a cb h VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMSB b cc h VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * MRA/MRB/MRC: park the stage-1 nodes and c at 0 V when disabled (no floating gates in sleep)
 XMRA a en_hb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMRB b en_hb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-Cw_tail tail VSS 3f
-Cw_a a VSS 3f $ short local nets inside the stage (2-5 fF)
-Cw_b b VSS 3f
+Cw_tail tail VSS 5f
+Cw_a a VSS 5f $ local nets across the pair and the 14 load units (~30 um)
+Cw_b b VSS 5f
+Cw_h h VSS 2f
 
 * --- stage 2: differential to single ended
-* M7/M8: copies of the load currents (W/L 0.105 vs 0.27: ~0.4x), small gates (1.7 um^2) on a, b;
-* M9/M10: PMOS mirror 2/1, c swings rail to rail
-XM7 d7 a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XM8 c b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XM9 d7 d7 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM10 c d7 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* M7: 1 load unit (1/4 of M3) into the PMOS diode M9; M10a-d: 4 x M9 back to c; M8a-d: 4 load
+* units (= M4). c compares x with y at full scale while the M9 branch carries x/4 only: the
+* supply stays at 8 x IBIAS + x/4 (<= 15 uA at fast) with twice the drive into c of a 2:2 copy;
+* PMOS unit 1/2 (the d7 pole stays at ~4 ns with five gates on it)
+XM7 d7 a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM8a c b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM8b c b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM8c c b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM8d c b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM9 d7 d7 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM10a c d7 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM10b c d7 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM10c c d7 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM10d c d7 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMRC c en_hb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Cw_d7 d7 VSS 2f
 Cw_c c VSS 2f
 
 * --- logic: c -> INV1 -> INV2 -> NAND(., rdy) -> INV3 -> pump_on
-XMN11 cb c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMP11 cb c VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* INV1: small (c's load sets the stage-2 delay), trip near the middle of c's two rest levels;
+* NMOS at L = 1: off across VIN in sleep
+XMN11 cb c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMP11 cb c VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMN12 cc cb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMP12 cc cb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * NAND(cc, rdy) then INV3: pump_on low until rdy; INV3 drives the clkdrv gating inverter + 10 fF
@@ -72,14 +129,17 @@ Cw_nd nd VSS 2f
 Cw_ns13 ns13 VSS 1f
 
 * --- bias-ready timer
-* MPR (1 x IBIAS) charges CR (MIM 12x12 um, ~0.29 pF) from 0 V once the mirror is up; INVR1 is
-* skewed low (n 2/0.5, p 0.42/2): rdy after ~0.2-0.6 us; t ~ CR Vth/IBIAS tracks the bias
-XMPR rc pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* MPR (one MPB0 unit, 1 x IBIAS) charges CR (MIM 11x11 um, ~0.24 pF) from 0 V once the mirror is
+* up; INVR1 trips near VIN/2, so t ~ t_bias + CR VIN/(2 IBIAS): the higher VIN of the fast corner
+* offsets part of its higher IBIAS (the first cut's low-skewed INVR1 tripped at Vt, 0.5-0.9 V,
+* which added to IBIAS's spread: 0.22-0.57 us). 11x11 centres 0.31-0.70 us in 0.3-0.8
+XMPR rc pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMRR rc en_hb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * CR bottom plate on VSS: its 5% plate parasitic is to VSS itself, so no Cw_ for it
-XCR rc VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XMNR1 rdyb rc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPR1 rdyb rc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCR rc VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* INVR1: near-symmetric (n 1/1, p 2/1); NMOS at L = 1 (off across VIN in sleep)
+XMNR1 rdyb rc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPR1 rdyb rc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMNR2 rdy rdyb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPR2 rdy rdyb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Cw_rc rc VSS 3f

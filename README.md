@@ -128,8 +128,10 @@ Other targets:
   pump_on falls with the clock high (the clock driver's NAND4 stack); design review X1, X2.
 - **Not built yet:** the model and its bench (model_wake), the fault that moves a model figure,
   and the datasheet.
-- **Unmet plan budgets:** the comparator's (hysteresis, delay, offset) and the clock driver's
-  at asynchronous enables; the pending list gives the figures.
+- **Unmet plan budgets:** the clock driver's at asynchronous enables; the pending list gives
+  the figures. The comparator's second cut meets its plan budget on its block bench at the three
+  corners, the ten crossings and 10 mismatch seeds (schematic; block note "comparator: second
+  cut").
 - **Crossings of the ranges** (`make crossings`, not signed off; `doc/crossings.md`): regulated
   at all ten crossings and three loads; every row met there but jn_run.
 - **Planted faults:** `d2_body_at_source` ties D2's body to its source in the schematic and the

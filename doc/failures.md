@@ -21,6 +21,7 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
    speed) add as much mismatch as the pair. Not fixed in this first cut: the whole loop still
    regulates at every corner with ripple within its row (README). Next: clamp the low load
    node's swing, build the ratio from whole unit devices, larger loads (comparator block note).
+   Fixed in the comparator's second cut (item 17).
 3. **Comparator tail collapsed at slow.** The tail mirror at L = 1 lost half its current with
    0.5 V across it. Fix: L = 2.
 4. **Comparator hysteresis moved across corners.** The 1.025 load ratio straddled a model size
@@ -150,6 +151,43 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
    vin_sw, which has no capacitance of its own to hold it. Fix: CD, a 1 pF MIM from vin_sw to
    VSS on the core's axis (drawn, LVS clean): -0.014 V with an ideal 1 pF in a copy of that run,
    and at least -0.0045 V at every crossing with CD drawn and extracted.
+
+## Comparator, second cut
+
+Block bench: `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --corner C`
+(`--seed N` for mismatch), schematic; figures in the block note "comparator: second cut".
+
+17. **One load ratio set both the window and the regeneration (items 2 and 5).** With the
+   cross-coupled load at alpha = 1.025, the window was (alpha - 1) times the load's I/gm and the
+   regeneration ran on (alpha - 1) of the load's gm, so no alpha gave 5 mV and 80 ns together, and
+   the window shrank 1.6x from slow to fast. Fix: the cross-coupled devices stay, at alpha = 3/4
+   (below the latch point: gain only), and the window comes from one NMOS bias unit (IBIAS/6)
+   steered into the side that holds the state, so it is a count ratio times the pair's I/gm. The
+   pair is sized for the flattest I/gm over the ranges (64/2 at 4 x IBIAS: 1.45x; 24/4 1.55x,
+   96/1 1.64x, weak inversion ~1.9x). Hysteresis 5.44 / 6.53 / 7.04 mV at slow / tt / fast,
+   5.27-7.45 mV over the ten crossings; delay 51 ns at slow, at most 71 ns at ss 3.0 V 125 C;
+   offset sigma 1.61 mV (tt and slow, 10 seeds). The same cut mends the two other misses: INVR1
+   tripped at the NMOS Vt (0.5-0.9 V), which added to IBIAS's spread (bias ready 0.22 us at fast);
+   now near VIN/2 with CR 11 x 11 um: 0.32-0.68 us. Sleep current 11.1 nA at sf, 3.6 V, 125 C came
+   from L = 0.5 NMOS off across VIN (2.5 nA/um there); at L = 1: 1.21 nA.
+18. **dI = IBIAS/5 (tried, dropped).** First sizing, five units in MNB0 and MNB1 and one in the
+   sink: 6.21-8.50 mV over corners and crossings (8.50 mV at ff 3.0 V 125 C, 8.11 mV at sf 3.6 V
+   125 C). The bench's window is 1.1-1.3x the first-order 2 dI/gm. Six units (IBIAS/6):
+   5.3-7.3 mV.
+19. **Stage-2 copy 2:2 (tried, dropped).** M7 and M8 two load units each into a 1:1 PMOS mirror:
+   14.57 uA at fast (budget 15), as with vfb far from VREF the M9 branch carries half the tail.
+   M7 at one unit with a 1:2 mirror: 13.07 uA, but the d7 pole at x/4 added 5-8 ns (76.6 ns at
+   ss 3.0 V 125 C, budget 80). Kept: M7 one unit, M10 four PMOS units against M8 four load units
+   (twice the drive into c): 12.46 uA at fast, 71.3 ns there. INV1's NMOS at 0.42/1 tripped at
+   ~1.9 V at that crossing, so c's rise (69.6 ns) took 12 ns longer than its fall; at 0.84/1:
+   62.7 / 68.2 ns.
+20. **Window spread under mismatch from the tail mirror (tried, dropped).** With PMOS bias units
+   of 4/2 (moderate inversion, gm/I ~12/V) and NMOS units of 1/4, the window at slow ran
+   4.95-6.73 mV over the ten seeds (sigma 0.62 mV). NMOS units of 2/8 alone: 4.86-6.56 mV (sigma
+   0.56 mV). Cause: the tail, eight units against the one diode MPB0, read 6.93 and 5.22 uA at
+   seeds 1 and 6 (nominal 6.4 uA), and the window goes with dI over the tail. Fix: PMOS unit 2/4
+   (W/L 1/2, gm/I ~6/V, the same gate area on pbias): sigma 0.35 mV, 5.09-5.94 mV at slow,
+   5.95-6.79 mV at tt.
 
 ## Drawn core (layout)
 

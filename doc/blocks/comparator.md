@@ -1,9 +1,10 @@
-# comparator: first cut (transistors; does not yet meet its budget)
+# comparator: second cut
 
 `.subckt comparator vfb VREF IBIAS en_h pump_on VIN VSS`, in `spice/comparator.spice`.
 Bench: `benches/blocks/comparator_tran.sp`. This is a design bench and is not signed off. The
-netlist keeps the reason for each size beside its device; this note holds its ports, topology
-and budget.
+netlist keeps the reason for each size beside its device; this note holds its ports, topology,
+budget and figures. Every figure below is from the **schematic** of this block (kit models,
+junction areas, estimated wire loads).
 
 ## Ports
 
@@ -26,96 +27,139 @@ design review R5): hysteresis 5-8 mV at vfb; offset sigma <= 3 mV; delay <= 80 n
 after en_h rises, so that the bias is up first (design review R1).
 
 ## Topology
-- Enable: a local inverter makes en_hb = not en_h for the park devices (below).
-- Bias: IBIAS goes into MNB0, an NMOS diode (4/4) that is never switched off. MNB1 copies it 1:1
-  through the enable switch MNE1 into MPB0, a PMOS diode (4/2, node pbias). pbias feeds the tail MPT
-  (32/2, 8 x IBIAS = 6.4 / 8 / 9.6 uA) and the ready timer MPR (4/2, 1 x). When en_h is low, MNE1
-  is open and MPE0 pulls pbias to VIN, so every PMOS mirror is off and no current flows from VIN.
-- Stage 1: PMOS pair M1 (vfb) and M2 (VREF), each 20/4, with their bodies on the tail (no body
-  effect: headroom at 3.0 V, -40 C). The load is the NMOS diodes M3 and M4 (0.8/3) and the
-  cross-coupled M5 and M6 (0.82/3). The ratio alpha = W5/W3 = 1.025 sets the hysteresis: the pair
-  trips when its current ratio reaches alpha. All four load devices sit in the same model bin.
-- Stage 2: M7 and M8 (0.42/4) copy the two load currents, and the PMOS mirror M9/M10 (2/1) turns
-  them into node c, which swings rail to rail (c high = vfb low = pump).
-- Logic: c -> INV -> INV -> NAND(., rdy) -> INV -> pump_on. The NAND's stack node ns13 carries a
-  PMOS gate capacitor (MCN, 2/3, ~18 fF while the node is low; source, drain and body on VIN):
-  at EN's fall rdy drops with cc low, both NAND devices turn off, and MN14's channel charge took
-  ns13 0.34 V below VSS (whole circuit, off bench, tt); with MCN, 0.15 V (R13; design failures,
-  item 15). rdy is high whenever the comparator works, so no decision waits on ns13.
-- Ready: MPR charges the MIM CR (12 x 12 um) from 0 V after en_h rises. INVR1 is skewed low, and
-  rdy rises when CR passes its threshold: the bias is up and stage 1 has settled. Until then the
-  NAND holds pump_on low. MRA, MRB, MRC and MRR (gate en_hb) park a, b, c and CR at 0 V when
-  disabled.
+
+A PMOS-input pair with a cross-coupled NMOS load, as the specification names it, but with the
+two jobs of the first cut's load split: the cross-coupled devices only raise the gain (ratio
+below the latch point), and the hysteresis is a current steered by the output state.
+
+- **Enable:** a local inverter makes en_hb = not en_h for the park devices.
+- **Bias:** IBIAS goes into MNB0, six NMOS bias units (2/8) in parallel, never switched off. MNB1
+  (six units) copies it 1:1 through the enable switch MNE1 into MPB0, one PMOS bias unit (2/4,
+  node pbias). pbias feeds the tail (eight units: 8 x IBIAS) and the ready timer MPR (one unit).
+  Every current ratio is a count of equal units: the kit's corner shift of Vt scales with 1/W
+  and 1/L, so a ratio drawn from unequal sizes moves between ss and ff. When en_h is low, MNE1 is
+  open and MPE0 pulls pbias to VIN, so every PMOS mirror is off and no current flows from VIN.
+- **Stage 1:** PMOS pair M1 (vfb) and M2 (VREF), 64/2 each (nf = 4), bodies on the tail. The
+  load on each side is a diode of four NMOS units (0.5/4) and a cross-coupled device of three:
+  alpha = 3/4, so there is no latch, and the diode-current difference is 1/(1 - alpha) = 4 times
+  the pair's.
+- **Hysteresis:** MNSK, one more NMOS bias unit (dI = IBIAS/6, 1/48 of the tail), sinks from the
+  side that holds the present state: from b while c is high (MSB, gate cc), from a while c is
+  low (MSA, gate cb). One switch is always on, so h never floats. The decision then needs
+  vfb - VREF = +/- dI/gm of the pair (about; the bench reads 1.1-1.3x that), so the window is
+  a count ratio times the pair's I/gm. At 4 x IBIAS in a 64/2 device (moderate inversion), I/gm
+  moves 1.45x over the corners and crossings, against 1.9x in weak inversion (n kT/q, with n
+  rising when hot) and 1.55-1.65x for 24/4 and 96/1 (mobility and IBIAS in strong inversion): a
+  window of 5.3-7.5 mV. When INV1 flips, the steering adds 2 dI, which finishes the decision.
+- **Stage 2:** M7 (one load unit) copies a quarter of the a-side diode current into the PMOS
+  diode M9; M10 (four PMOS units 1/2) returns four times that to c, against M8 (four load units,
+  the full b-side copy). c compares x with y at full scale while the M9 branch carries x/4, which
+  keeps the enabled current under 15 uA at fast and doubles the drive into c of a 2:2 copy.
+- **Logic:** c -> INV1 -> INV2 -> NAND(., rdy) -> INV3 -> pump_on, as in the first cut. INV1
+  (n 0.84/1, p 1/0.5) trips near the middle of c's two rest levels. The NAND's stack node ns13
+  keeps the PMOS gate capacitor MCN (design failures, item 15).
+- **Ready:** MPR charges the MIM CR (11 x 11 um) from 0 V after en_h rises; INVR1 is now
+  near-symmetric (n 1/1, p 2/1) and trips near VIN/2, so t_ready ~ t_bias + CR VIN/(2 IBIAS):
+  the fast corner's higher VIN offsets part of its higher IBIAS. Until rdy the NAND holds pump_on
+  low. MRA, MRB, MRC and MRR (gate en_hb) park a, b, c and CR at 0 V when disabled.
+- **Sleep:** every NMOS that sits off across VIN while disabled (MNEI, MNE1, INV1's and INVR1's
+  NMOS) is at L = 1: at sf, 3.6 V, 125 C an L = 0.5 NMOS leaks ~2.5 nA/um, an L = 1 one 0.13 nA/um.
 
 ## Figures
-Command (from the project's root; schematic of this block, with MCN, re-run on 2026-12-25): `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --corner C`
+
+Command (from the project's root, schematic, 2026-12-25):
+`/root/.cache/mapump/venv/bin/python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --corner C`
 (add `--seed N` for mismatch). vfb ramps 1.17 -> 1.23 -> 1.17 V at 3 mV/us. The delay is
 measured for a step from the window centre to 5 mV beyond each measured threshold.
 
-| figure | tt | slow | fast | budget |
-|---|---|---|---|---|
-| vth_up_mv | +1.70 | +2.10 | +1.24 | |
-| vth_dn_mv | -1.72 | -2.14 | -1.17 | |
-| hyst_mv | 3.42 | 4.25 | 2.41 | 5-8 (FAIL) |
-| t_dly_fall_ns | 80.6 | 108.4 | 31.5 | <= 80 at slow (FAIL) |
-| t_dly_rise_ns | 76.5 | 105.6 | 32.0 | <= 80 at slow (FAIL) |
-| i_on_ua | 9.08 | 6.68 | 11.70 | <= 15 |
-| i_off_na | 0.060 | 0.036 | 5.60 | <= 10 at fast |
-| t_ready_us | 0.374 | 0.567 | 0.223 | 0.3-0.8 (fast FAIL) |
+| figure | tt | slow | fast | budget | first cut (tt / slow / fast) |
+|---|---|---|---|---|---|
+| vth_up_mv | +3.48 | +3.03 | +4.06 | | +1.70 / +2.10 / +1.24 |
+| vth_dn_mv | -3.05 | -2.40 | -2.99 | | -1.72 / -2.14 / -1.17 |
+| hyst_mv | 6.53 | 5.44 | 7.04 | 5-8 | 3.42 / 4.25 / 2.41 |
+| centre_mv | +0.22 | +0.32 | +0.54 | | |
+| t_dly_fall_ns | 47.0 | 45.5 | 50.5 | <= 80 at slow | 80.6 / 108.4 / 31.5 |
+| t_dly_rise_ns | 49.6 | 51.3 | 56.0 | <= 80 at slow | 76.5 / 105.6 / 32.0 |
+| i_on_ua | 10.27 | 8.11 | 12.46 | <= 15 | 9.08 / 6.68 / 11.70 |
+| i_off_na | 0.073 | 0.058 | 0.86 | <= 10 at fast | 0.060 / 0.036 / 5.60 |
+| t_ready_us | 0.462 | 0.598 | 0.369 | 0.3-0.8 | 0.374 / 0.567 / 0.223 |
 
-The ramp thresholds include rate x delay, which is up to 0.3 mV at slow. That error made an
-earlier 5 mV/us ramp read about 1 mV more hysteresis.
+i_on is the larger of the two states (pump_on high, where the M9 branch carries x/4 of a
+fully steered pair; pump_on low: 9.05 / 7.13 / 11.04 uA). The ramp thresholds include
+rate x delay, up to 0.17 mV at slow.
 
-Mismatch at tt, `--seed 1..10` (centre = (vth_up + vth_dn)/2, mV):
+Mismatch, `--seed 1..10` (centre = (vth_up + vth_dn)/2, mV):
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| centre_mv | -2.44 | 4.22 | 5.13 | 0.52 | -5.03 | 1.99 | -2.50 | -6.15 | -2.30 | 3.48 |
-| hyst_mv | 5.41 | 4.99 | 2.37 | 6.19 | 1.40 | 3.41 | 3.06 | 3.13 | 4.00 | 4.71 |
+| centre_mv, tt | -0.67 | -1.91 | -1.83 | +0.58 | -0.05 | +0.10 | -3.14 | +1.82 | -0.06 | +1.87 |
+| hyst_mv, tt | 5.95 | 6.10 | 6.18 | 6.20 | 6.19 | 6.67 | 6.64 | 6.79 | 6.12 | 6.13 |
+| centre_mv, slow | -0.75 | -1.91 | -1.94 | +0.26 | -0.17 | +0.11 | -3.10 | +1.82 | -0.27 | +1.93 |
+| hyst_mv, slow | 5.21 | 5.18 | 5.09 | 5.91 | 5.49 | 5.88 | 5.71 | 5.94 | 5.42 | 5.09 |
 
-Centroid: mean -0.31 mV, sigma 3.95 mV, against a budget of <= 3 mV (FAIL). Hysteresis: mean
-3.9 mV, sigma 1.5 mV, range 1.4 to 6.2 mV. The rise-delay measurement failed at seeds 3 and 5.
-Their windows are so small or off-centre that the bench's step from the "centre" already crosses
-a threshold.
+Centre: sigma 1.61 mV at tt (mean -0.33), 1.61 mV at slow (mean -0.40), against <= 3 mV; the
+first cut had 3.95 mV at tt. Hysteresis with mismatch: tt 5.95-6.79 mV (sigma 0.29), slow
+5.09-5.94 mV (sigma 0.35). Delays with mismatch: 43.6-56.1 ns at both corners. Ten seeds give
+the sigma to about +/-25%.
 
 ## At the crossings of the ranges
 
-Command, for each crossing C of the table "Crossings of the ranges" (design review R11): `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --corner C`, run by `python3 sweeps/crossings.py -j 3` (`make crossings`) on 2026-12-25, schematic of this block. Range over the ten crossings (each figure by crossing in that table):
+Command, for each crossing C of `CROSSINGS` in `benches/blocks/run.py` (design review R11):
+`/root/.cache/mapump/venv/bin/python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --corner C`,
+2026-12-25, schematic of this block.
 
-- hysteresis 2.44-4.22 mV (budget 5-8 mV: missed everywhere, as at the three corners);
-- delay at 5 mV overdrive up to 109.5 ns (ss, 3.6 V, -40 C; budget 80 ns), missed also at ss 3.0 V
-  125 C and fs 3.0 V -40 C; on-current 7.0-11.2 uA (budget 15);
-- off-current up to 11.1 nA (sf, 3.6 V, 125 C; budget 10 nA);
-- bias ready 0.23-0.57 us: 0.23 us at ff, 3.0 V, 125 C (budget 0.3-0.8 us).
+| crossing | hyst_mv | centre_mv | t_dly_fall_ns | t_dly_rise_ns | i_on_ua | i_off_na | t_ready_us |
+|---|---|---|---|---|---|---|---|
+| ss_3v6_m40 | 5.46 | +0.41 | 48.5 | 53.5 | 8.26 | 0.074 | 0.683 |
+| ff_3v0_125 | 7.45 | +0.31 | 47.0 | 51.1 | 12.27 | 0.78 | 0.323 |
+| ff_3v6_m40_rchigh | 5.82 | +0.27 | 37.0 | 39.0 | 12.36 | 0.076 | 0.455 |
+| ss_3v0_125_rclow | 7.23 | +0.45 | 62.3 | 71.3 | 8.18 | 0.31 | 0.485 |
+| sf_3v0_m40 | 6.08 | +0.09 | 40.5 | 40.1 | 10.11 | 0.057 | 0.424 |
+| sf_3v6_125 | 7.10 | +0.46 | 59.6 | 62.5 | 10.38 | 1.21 | 0.480 |
+| fs_3v0_m40 | 5.27 | +0.30 | 37.6 | 45.1 | 10.16 | 0.060 | 0.446 |
+| fs_3v6_125 | 7.16 | +0.54 | 55.6 | 64.5 | 10.39 | 0.60 | 0.508 |
+| ff_ibias0u8 | 6.98 | +0.55 | 63.6 | 70.6 | 8.34 | 0.86 | 0.539 |
+| ss_ibias1u2 | 5.83 | +0.15 | 37.0 | 39.6 | 12.11 | 0.058 | 0.408 |
 
-The misses join the comparator's open budget (pending: comparator_budget); the locked rows are
-met at every crossing regardless.
+Over the three corners and the ten crossings: hysteresis 5.27-7.45 mV (fs 3.0 V -40 C to ff
+3.0 V 125 C), delay <= 71.3 ns (ss 3.0 V 125 C), on-current <= 12.46 uA (fast), off-current
+<= 1.21 nA (sf 3.6 V 125 C; the first cut 11.1 nA), bias ready 0.323-0.683 us. Every figure
+is inside its budget. The closest are the window's lower end (5.27 mV, 5% margin) and, under
+mismatch at slow, seeds 3 and 10 (5.09 mV).
 
-## Why it falls short, and what to try next
-- Delay and hysteresis pull against each other. Once vfb passes a threshold, the low load node
-  (b ~ 0.65 V) must climb to the trip point with only the overdrive current,
-  gm_pair x (overdrive beyond the fold). Near the fold this takes hundreds of ns unless the
-  overdrive is large compared with the half-window. Each 0.5% of alpha added about 0.5 mV of
-  window and about 15-20 ns at slow.
-- The window shrinks from slow to fast by about 1.6x, so both ends of 5-8 mV cannot be met.
-  Likely cause: at hot and fast the loads have a larger Vov, and the cross device is still in
-  triode at the fold, which lowers the effective alpha. The change in the pair's I/gm is
-  smaller and in the other direction.
-- Offset: the loads are small (2.4 um^2, sigma Vt 5.3 mV each) to keep node capacitance low, and
-  they add about as much as the pair. Larger loads (5-10 um^2) bring sigma under 3 mV but slow
-  the slow corner down again.
-- Next steps: (1) clamp the low load node to about 0.2 V below its trip level (source follower
-  from a replica), which cuts the swing about 3x; (2) make alpha from whole unit devices, or
-  strengthen the pair's PTAT, to flatten the window over corners; then (3) enlarge the loads
-  for offset. t_ready at fast (0.22 us): make CR about 1.5x larger, which gives about
-  0.33 / 0.56 / 0.85 us (slow then needs a check).
+## Whole circuit
+
+Commands (from the project's root, 2026-12-25): `make layout`, then
+`signoff sim signoff/mapump.toml reg --corner C --at iload=L --samples 0` and
+`signoff sim signoff/mapump.toml off --corner fast --at iload=0 --samples 0`: the pump core
+drawn and **extracted**, the other blocks **schematic**, no mismatch. "first cut" is the same
+run with the first cut's netlist in place of this one.
+
+| run | vout_mean_v | ripple_mv | wake_us | burst interval us | vjn_max_v, comparator's own | first cut: vout_mean_v / ripple_mv / wake_us / comparator vjn |
+|---|---|---|---|---|---|---|
+| reg tt 20 uA | 6.009 | 109.6 | 3.669 | 0.454 | 0.129 (MP15 drain) | 6.007 / 111.5 / 3.569 / 0.143 |
+| reg slow 20 uA | 6.002 | 78.1 | 5.216 | 0.450 | 0.203 (MP13 drain) | 6.007 / 113.8 / 5.117 / 0.137 |
+| reg fast 20 uA | 6.018 | 120.7 | 2.568 | 0.530 | 0.172 (MP13 drain) | 6.018 / 138.0 / 2.418 / 0.171 |
+| reg tt 0 uA | 6.019 | 83.5 | 3.116 | 1.798 | 0.114 (MP13 drain) | 6.024 / 98.0 / 3.017 / 0.114 |
+| off fast 0 uA | discharge 0.778 us | | | | 0.044 (M8a drain) | discharge 0.775 us / 0.089 |
+
+Limits: VOUT mean 5.76-6.24 V, ripple 250 mV, wake 20 us, junctions 0.3 V. The ripple falls at
+every corner (the loop delay is ~50 ns shorter, which outweighs the wider window); the wake is
+0.1-0.15 us later (bias ready 0.46 us at tt against 0.37). The whole-circuit vjn_max_v
+(0.54-0.67 V) stays the pump core's (row jn_run, pending, unchanged by this block).
+The comparator's own junction figure comes from its output edges meeting the clock's (nd above
+VIN, pump_on below VSS for a nanosecond) and moves with their timing: the same slow deck run by
+hand with ngspice and read by `meas.post reg` gave 0.168 V (MN15, pump_on below VSS) against
+signoff's 0.203 V; the first cut gave 0.11-0.17 V in the same runs. The re-enable bench
+(`signoff sim signoff/mapump.toml rewake --corner tt --samples 0`) gives 0.223 V (MN13, ns13
+below VSS at an EN fall; first cut 0.158-0.184 V); it has no junction row, and MCN still holds
+ns13 inside the 0.3 V rule.
 
 ## Design failures met
-- Tail PMOS at L = 1 lost half its current at slow (Vsd ~ 0.5 V; CLM/DIBL against the diode at
-  Vsd ~ 1.3 V). Fix: the mirror at L = 2.
-- The alpha ratio was drawn across a model-bin edge (W 1.0 vs 1.027). The hysteresis then came
-  out corner-dependent in an unphysical way. Fix: keep diode and cross device in one bin.
-- ngspice `alterparam` + `reset` before a second `tran`: run 2's i(Vvin) read 10 uA where a fresh
-  run reads 4.6 uA, while node voltages and delays agree. Fix: supply current is taken from run 1
-  only.
-- `{vdd}` cannot be used in `.control`. Fix: measure v(vin) and derive VIN/2 from it.
+- First cut (design failures, items 2-5): a cross-coupled load with alpha = 1.025 set both the
+  window and the regeneration; every 0.5% of alpha gave 0.5 mV of window and 15-20 ns at slow,
+  and the window shrank 1.6x from slow to fast. Replaced by the steered current (item 17).
+- Tail and window under mismatch, tail/bias sizes and the stage-2 ratio: items 18-20.
+- ngspice `alterparam` + `reset` before a second `tran`: run 2's i(Vvin) is not trustworthy, so
+  the supply current is taken from run 1 only. `{vdd}` cannot be used in `.control`: the bench
+  measures v(vin) and derives VIN/2 from it.

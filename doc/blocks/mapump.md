@@ -25,7 +25,7 @@ and the whole circuit's figures are in its section "Results"; neither is repeate
 | XCK | clkdrv | "clkdrv: clock gating and non-overlap phases" |
 | XCORE | pump_core | "pump_core: head switch, precharge diode and two antiphase Dickson ladders" |
 | XDIV | divider | "divider: first cut" |
-| XCMP | comparator | "comparator: first cut" |
+| XCMP | comparator | "comparator: second cut" |
 
 | net | driven by | goes to |
 |---|---|---|
