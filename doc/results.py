@@ -45,6 +45,8 @@ def main():
             elif not cells[c]:
                 cells[c] = "not measured"
         src_of = source(got, drawn)
+        if r["figure"].startswith("model.") and got:
+            src_of = f"model against the transistors ({src_of})"
         name = r["name"] + (" (stretch)" if r.get("stretch") else "")
         if r.get("statistic") == "3sigma":
             name += f" (mean +/- 3 sigma, {r.get('samples')} samples)"
