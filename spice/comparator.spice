@@ -105,6 +105,9 @@ XM10b c d7 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 
 XM10c c d7 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XM10d c d7 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMRC c en_hb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* MPD7: parks d7 at VIN when disabled, so that M10 cannot charge c while the bias is down: a
+* 1.5-3 ns low pulse of en_h left d7 at its pump-on level and gave pump_on with no bias (review K1)
+XMPD7 d7 en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Cw_d7 d7 VSS 2f
 Cw_c c VSS 2f
 
@@ -134,7 +137,9 @@ Cw_ns13 ns13 VSS 1f
 * offsets part of its higher IBIAS (the first cut's low-skewed INVR1 tripped at Vt, 0.5-0.9 V,
 * which added to IBIAS's spread: 0.22-0.57 us). 11x11 centres 0.31-0.70 us in 0.3-0.8
 XMPR rc pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMRR rc en_hb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* MRR: 4/0.5 empties CR (0.24 pF from VIN) in ~1 ns, so that even a 1.5 ns low pulse of en_h
+* restarts the ready timer (review K1: at 0.42/0.5, rc fell only to 1.55 V at slow and rdy stayed)
+XMRR rc en_hb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * CR bottom plate on VSS: its 5% plate parasitic is to VSS itself, so no Cw_ for it
 XCR rc VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * INVR1: near-symmetric (n 1/1, p 2/1); NMOS at L = 1 (off across VIN in sleep)

@@ -127,6 +127,28 @@ Over the three corners and the ten crossings: hysteresis 5.27-7.45 mV (fs 3.0 V 
 is inside its budget. The closest are the window's lower end (5.27 mV, 5% margin) and, under
 mismatch at slow, seeds 3 and 10 (5.09 mV).
 
+## Review of the second cut (findings K1-K6)
+
+A review of this cut (design review table, K1-K6) found one mode-change case: a 1.5-3 ns low
+pulse of en_h with pump_on high collapsed the bias but left d7 at its pump-on level and rc above
+INVR1's trip, so M10 charged c and pump_on came back 4 ns later with no bias behind it (slow;
+a false 20 ns pulse at tt). Mended: MPD7 parks d7 at VIN while en_h is low, and MRR at 4/0.5
+(was 0.42/0.5) empties CR within such a pulse, so the ready timer restarts. The reviewer's
+glitch decks (vfb moved 9 mV past the upper threshold after the pulse; not committed, kept in
+the review's run folder) then give pump_on falling at the pulse and staying low at slow and tt
+(3 ns) and tt (1.5 ns); ns13 at -0.11 to -0.13 V. The block bench after the mend
+(`benches/blocks/comparator_tran.sp`, schematic, 2026-12-25): hysteresis 6.47 / 5.45 / 7.08 mV,
+delay fall/rise 47.0/50.1, 45.5/51.1, 50.7/55.6 ns, bias ready 0.470 / 0.608 / 0.376 us, on
+10.27 / 8.11 / 12.46 uA, off 0.061 / 0.051 / 0.82 nA at tt / slow / fast. The tables above are
+from before the mend (MPD7 and MRR moved the window by at most 0.06 mV and the ready time by
++0.01 us); the crossings were not rerun after it.
+
+Open from the review: K2, the window under mismatch at fs 3.0 V -40 C with IBIAS 1.2 uA reads
+4.997-5.77 mV over 10 seeds (one seed below the plan's 5 mV; listed in signoff/pending as
+comparator_window_mismatch); K3, the bias-ready time at ff 3.0 V 125 C with mismatch is
+0.312-0.344 us (4 % above the 0.3 us floor); K5, the delay at ss 3.6 V 125 C reads 74.6 ns and
+at fs 3.6 V 125 C with IBIAS 0.8 uA 73.9 ns (inside 80 ns; not in the crossing table above).
+
 ## Whole circuit
 
 Commands (from the project's root, 2026-12-25): `make layout`, then
