@@ -133,10 +133,12 @@ A review of this cut (design review table, K1-K6) found one mode-change case: a 
 pulse of en_h with pump_on high collapsed the bias but left d7 at its pump-on level and rc above
 INVR1's trip, so M10 charged c and pump_on came back 4 ns later with no bias behind it (slow;
 a false 20 ns pulse at tt). Mended: MPD7 parks d7 at VIN while en_h is low, and MRR at 4/0.5
-(was 0.42/0.5) empties CR within such a pulse, so the ready timer restarts. The reviewer's
-glitch decks (vfb moved 9 mV past the upper threshold after the pulse; not committed, kept in
-the review's run folder) then give pump_on falling at the pulse and staying low at slow and tt
-(3 ns) and tt (1.5 ns); ns13 at -0.11 to -0.13 V. The block bench after the mend
+(was 0.42/0.5) empties CR within such a pulse, so the ready timer restarts. The block bench
+`benches/blocks/comparator_glitch.sp` (the reviewer's case: vfb steps 12 mV above VREF 50 ns
+after the pulse; `run.py benches/blocks/comparator_glitch.sp --corner C --param tw=W`,
+schematic, 2026-12-25) reads pon_after_v 3.02 V and rdy_min_v 3.00 V at slow, 3 ns, with the
+netlist before the mend, and after it pon_after_v below 10 uV with rdy_min_v -0.03 V at tt and
+slow, 1.5 and 3 ns (the ready timer restarts). The block bench after the mend
 (`benches/blocks/comparator_tran.sp`, schematic, 2026-12-25): hysteresis 6.47 / 5.45 / 7.08 mV,
 delay fall/rise 47.0/50.1, 45.5/51.1, 50.7/55.6 ns, bias ready 0.470 / 0.608 / 0.376 us, on
 10.27 / 8.11 / 12.46 uA, off 0.061 / 0.051 / 0.82 nA at tt / slow / fast. The tables above are
