@@ -3,7 +3,8 @@ mapump design review table
 
 One row a finding of every review held on mapump: the plan's review (R1-R10), its second round
 (M1), the review of the first circuit (R11-R15), and the review of the clock driver's changed
-structure (C1-C5), with what the runs of the crossings added (X1-X4). Each row gives the failing
+structure (C1-C5), with what the runs of the crossings added (X1-X4), and the review of the
+comparator's second cut (K1-K6). Each row gives the failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its
 status. Severity: **high**, a locked row fails or a device is damaged; **medium**, a row fails
 at a crossing of the ranges or a plan budget is missed; **low**, margin, tooling or record.
@@ -237,6 +238,51 @@ spec items passed; jn_run and model_wake on the pending list). Each run's ``post
      - met: oxide at most 4.28 V at every crossing in the rerun of 2026-12-25, default
        tolerances
 
+   * - K1
+     - comparator second cut: a 1.5-3 ns low pulse of en_h with pump_on high; pump_on came back
+       4 ns after it with the bias down (slow), a false 20 ns pulse at tt
+     - medium
+     - MPD7 parks d7 at VIN while disabled; MRR 4/0.5 restarts the ready timer within the pulse
+     - ``benches/blocks/comparator_glitch.sp`` (tw = 1.5 and 3 ns)
+     - met: pon_after_v 3.02 V before the mend, below 10 uV after (tt, slow); rdy restarts
+   * - K2
+     - comparator window under mismatch at fs, 3.0 V, -40 C, IBIAS 1.2 uA
+     - medium
+     - none yet: the window's corner spread (1.45x) leaves no room for the mismatch spread
+       (sigma ~0.27 mV) at the low end
+     - comparator block bench, ``--corner fs_3v0_m40 --ibias 1.2e-6 --seed 1..10``
+     - open (pending: comparator_window_mismatch): 4.997-5.77 mV, one seed below 5 mV; no
+       locked row fails (vout_mean_mismatch met)
+   * - K3
+     - comparator bias-ready time at ff, 3.0 V, 125 C with mismatch
+     - low
+     - recorded: the MPR:MPB0 ratio rests on single units
+     - comparator block bench, ``--corner ff_3v0_125 --seed 1..10``
+     - met with 4 % margin: 0.312-0.344 us (floor 0.3 us)
+   * - K4
+     - junctions at ff, 3.6 V, -40 C, high res and cap, through re-enables (schematic core):
+       nd 0.25 V above VIN, pump_on 0.22 V below VSS
+     - low
+     - none: inside 0.3 V; the rewake bench has no junction row (jn_run covers the pump
+       start at every corner on the extracted core)
+     - the reviewer's copy of the rewake bench at that crossing (not committed)
+     - recorded; not rerun on the extracted core
+   * - K5
+     - comparator delay at ss 3.6 V 125 C (74.6 ns) and fs 3.6 V 125 C with IBIAS 0.8 uA
+       (73.9 ns), points missing from the block note's crossing table
+     - low
+     - recorded in the block note
+     - comparator block bench at those points
+     - met (<= 80 ns)
+   * - K6
+     - the plan's comparator row reads "cross-coupled NMOS load for hysteresis"; the second
+       cut takes its window from a steered bias unit, the cross-coupled load (alpha = 3/4)
+       giving gain only
+     - low
+     - recorded below, "Where the design departs from the plan"; the specification's "PMOS-input
+       pair and cross-coupled load" still holds
+     - reading
+     - recorded
 
 R14: the stacked plate
 ----------------------
@@ -274,3 +320,6 @@ Where the design departs from the plan
 - **Transfer devices** are w = 20 um (first-cut sizing for VOUT at 45 uA, slow); the final
   drivers are 8/16 um.
 - **No ps2dn instance** in the drawn core's schematic (R15).
+- **Comparator hysteresis** from one bias unit (IBIAS/6) steered into the side that holds the
+  state, not from the cross-coupled load, which is at alpha = 3/4 for gain only (K6; block note
+  "comparator: second cut").
