@@ -4,10 +4,10 @@ mapump design review table
 One row a finding of every review held on mapump: the plan's review (R1-R10), its second round
 (M1), the review of the first circuit (R11-R15), and the review of the clock driver's changed
 structure (C1-C5), with what the runs of the crossings added (X1-X4), and the review of the
-comparator's second cut (K1-K6). Each row gives the failing
-case, its severity, the fix or the reason for none, the test or run that covers it, and its
-status. Severity: **high**, a locked row fails or a device is damaged; **medium**, a row fails
-at a crossing of the ranges or a plan budget is missed; **low**, margin, tooling or record.
+comparator's second cut (K1-K6). Each row gives the failing case, its severity, the fix or the
+reason for none, the test or run that covers it, and its status. Severity: **high**, a locked
+row fails or a device is damaged; **medium**, a row fails at a crossing of the ranges or a plan
+budget is missed; **low**, margin, tooling or record.
 
 Unless a row says otherwise, figures come from ``signoff run signoff/mapump.toml`` (tt, slow,
 fast; 10 mismatch seeds on the mismatch row) with the pump core **drawn and extracted**
