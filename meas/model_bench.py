@@ -179,7 +179,7 @@ def main():
     if not MODEL.exists():
         fail(f"{MODEL} is missing: `make model` builds it")
     d.mkdir(parents=True, exist_ok=True)
-    for f in DECKS.glob("*.sp"):
+    for f in [*DECKS.glob("*.sp"), *DECKS.glob("*.inc")]:
         shutil.copy(f, d / f.name)
     for f in ("pins.inc", "fixture.inc", "load.inc"):
         shutil.copy(ROOT / "benches" / f, d / f)

@@ -4,20 +4,9 @@
 * pump_on drives the clock driver's gate, its next stage. Thresholds: vfb where pump_on crosses
 * VIN/2 falling (vfb rising: vth_rise) and rising (vfb falling: vth_fall).
 .include model_inc.spice
-VVIN vin 0 {vdd}
-VEN en_h 0 {vdd}
-IIB 0 ibias {ibias}
-VREF vref_s 0 1.2
-RREF vref_s vref 10k
+.include cmp_fixture.inc
 VFB vfb_s 0 pwl(0 1.17 3u 1.17 23u 1.23 25u 1.23 45u 1.17)
 RFB vfb_s vfb 10k
-VCLK clk_s 0 pulse(0 {vdd} 10n 2n 2n 48n 100n)
-RCLK clk_s clk 1k
-XCMP vfb vref ibias en_h pump_on vin 0 comparator
-Cw_pump_on pump_on 0 20f
-XCK clk pump_on en_h pa pb vin 0 clkdrv
-Cw_pa pa 0 30f
-Cw_pb pb 0 30f
 .options interp
 .control
 set num_threads=1
