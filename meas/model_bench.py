@@ -259,8 +259,9 @@ def main():
     fig["core_vout_oc_v"] = core[0.0]["vout"]
     fig["core_rout_kohm"] = (core[0.0]["vout"] - core[40e-6]["vout"]) / 40e-6 / 1e3
     c_stage = float(np.mean(cs))
-    # VIN charge per half period at rest beyond the ladder's own (Cp Cpar/(Cp+Cpar) Vclk for each
-    # of the three bottom plates that rise in a half period): the drivers' and clock driver's
+    # VIN charge per half period at rest, less the ladder's own (Cp Cpar/(Cp+Cpar) Vclk for each
+    # of the three bottom plates that rise in a half period, which the model counts itself): what
+    # remains is the final drivers' and the clock driver's own switching charge
     q_rest = core[0.0]["iin"] / (2 * F_CLK)
     q_ladder = sum(c * fig["vclk"] * fig[f"cpar_ratio_{k}"] / (1 + fig[f"cpar_ratio_{k}"])
                    for k, c in zip((1, 2, 3), cs))
