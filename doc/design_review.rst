@@ -12,8 +12,9 @@ budget is missed; **low**, margin, tooling or record.
 Unless a row says otherwise, figures come from ``signoff run signoff/mapump.toml`` (tt, slow,
 fast; 10 mismatch seeds on the mismatch row) with the pump core **drawn and extracted**
 (parasitic capacitance) and the other blocks as schematics: the run of this landing, whose
-figures the README's results table gives row by row (``signoff run signoff/mapump.toml -j 4``, 2026-12-25, with the stack-node capacitors: 21
-spec items passed; jn_run and model_wake on the pending list). Each run's ``post.log`` under
+figures the README's results table gives row by row (``signoff run signoff/mapump.toml -j 4``,
+2026-12-25, with the model bench and the comparator's second cut: 22 spec items passed; jn_run
+on the pending list; both circuit faults caught). Each run's ``post.log`` under
 ``build/signoff/mapump/spec/`` names the worst device of every stress figure.
 
 .. list-table::
@@ -47,28 +48,37 @@ spec items passed; jn_run and model_wake on the pending list). Each run's ``post
      - two antiphase half-ladders of 2.5 pF a capacitor; four-term ripple budget
        (first-cut sizing)
      - row ripple
-     - met: 111.5 / 113.8 / 138.0 mV at tt / slow / fast, 20 uA (limit 250)
+     - met: 110.2 / 78.1 / 120.8 mV at tt / slow / fast, 20 uA (limit 250)
    * - R4
      - 0 uA: a limit cycle of 25-40 us, so no burst in the window
      - high
      - the divider's 4.3-5.0 uA is the loop's minimum load
      - reg at iload = 0 (regulated, vout_mean)
-     - met: the 0 uA limit cycle is 1.6-3.5 us at every corner and seed (post.log of the run
+     - met: the 0 uA limit cycle is 1.25-2.20 us at every corner and seed (post.log of the run
        above)
    * - R5
      - comparator: sigma <= 2 mV, <= 60 ns and <= 6 uA cannot all hold
      - medium
-     - budget widened in the plan (<= 15 uA, <= 80 ns at slow, sigma <= 3 mV); the block
-       still misses it (design failures, item 2)
-     - comparator block bench; row vout_mean_mismatch
-     - row met (mean +/- 3 sigma within 5.966-6.077 V at every corner); block budget open (pending: comparator_budget)
+     - budget widened in the plan (<= 15 uA, <= 80 ns at slow, sigma <= 3 mV); the comparator's
+       second cut (steered hysteresis unit, 64/2 pair, unit-count ratios) meets it on the block
+       bench (design failures, items 2 and 17-20)
+     - comparator block bench at the corners, the ten crossings and 10 seeds; row
+       vout_mean_mismatch
+     - met: hysteresis 5.27-7.45 mV, delay <= 71.3 ns, offset sigma 1.61 mV, <= 12.46 uA; row met
+       (mean +/- 3 sigma within 5.979-6.042 V at every corner); under mismatch at one crossing
+       the window reads 4.997 mV (K2, pending)
    * - R6
      - the model's wake-up error at fast and slow
      - high
-     - model bench measuring t_en, VD at two currents, the stage's parasitic ratio; start
-       from VIN - VD
-     - model bench (not built)
-     - not built yet (pending: model, mapump:spec:model_wake)
+     - model bench (meas/model_bench.py, benches/model/): block runs of the cells as simulated
+       give VD at 10 and 100 uA, the stage capacitors and Cpar/Cp, t_en, the comparator's
+       thresholds and delay, the divider, i_q and the sleep current; the model starts from
+       VIN - VD; one wake function (meas.wave.wake_us) for model and transistors; each transfer
+       ends at the drop that the device's law reaches over the half period (design failures,
+       Model)
+     - row model_wake (command bench model)
+     - met: 3.92 / 1.82 / 9.54 % at tt / slow / fast (model 3.81 / 5.12 / 2.81 us against the
+       transistors' 3.67 / 5.22 / 2.57 us, extracted core)
    * - R7
      - fast, end of wake: VOUT first regulated ~5% high
      - medium
@@ -86,7 +96,7 @@ spec items passed; jn_run and model_wake on the pending list). Each run's ``post
      - medium
      - input-current budget <= 0.14 mA
      - rows input_current, efficiency (stretch)
-     - met: 0.125 mA, 29.1% at tt, 20 uA
+     - met: 0.131 mA, 27.8% at tt, 20 uA (the comparator's second cut draws ~1.2 uA more)
    * - R10
      - D2 at every burst start: 2 dV - VD ~ 5.7 V unloaded at tt
      - high

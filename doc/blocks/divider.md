@@ -46,8 +46,9 @@ at 5.8 V and then stepped to 6.2 V through 10 ohm. The comparator's input device
 | fast | 0.200084 | 5.04 uA | 0.17 mV | 0.05 mV |
 
 - **Budget.** The plan asks for 1 mV at 50 ns: met. It also asks for 4-5 uA: slow reads 4.26 uA
-  at 5.8 V (4.4 uA at 6.0 V). The 0 uA limit cycle is 1.6-3.5 us at every corner and seed (reg bench,
-  `signoff run signoff/mapump.toml` of 2026-12-25, core extracted; post.log).
+  at 5.8 V (4.4 uA at 6.0 V). The 0 uA limit cycle is 1.25-2.20 us at every corner and seed (reg bench,
+  `signoff run signoff/mapump.toml` of 2026-12-25 with the comparator's second cut, core
+  extracted; post.log; 1.6-3.5 us with the first cut).
 - **Ratio sigma.** Computed from the kit's mismatch coefficient, 2.06% / sqrt(w l) per unit:
   about 0.09%. This is not simulated on the block. The vout_mean_mismatch row covers it in the
   whole circuit.

@@ -68,8 +68,8 @@ ps2dn diodes of the deep n-wells.
 - **VD of D0.** Measured as vin_sw minus the lowest n1 over the window: the drop at the end of
   each refill, at that stage's peak current.
 - **VIN current at 0 uA.** It is the full-speed switching cost of the drivers and the
-  parasitics. In regulation the clock is gated most of the time (0.125 mA at tt, 20 uA, from VIN in all:
-  `signoff run signoff/mapump.toml` of 2026-12-25, core extracted).
+  parasitics. In regulation the clock is gated most of the time (0.131 mA at tt, 20 uA, from VIN in all:
+  `signoff run signoff/mapump.toml` of 2026-12-25 with the comparator's second cut, core extracted).
 - **Against the sizing.** The first-cut sizing predicted a Vout_oc of 10.5 / 8.9 / 12.3 V and an
   R_out of about 55 kohm. The bench is within 5% of the Vout_oc prediction and within 20% of the
   R_out prediction.
