@@ -148,4 +148,4 @@ Average VIN current of a system that enables the pump for the given share of the
 
 ## Open
 
-Open items (the project's pending list, signoff/pending): `datasheet`, `mapump:spec:jn_run`, `clkdrv_async_enable`, `comparator_window_mismatch`.
+Open items (the project's pending list, signoff/pending): `mapump:spec:jn_run`, `clkdrv_async_enable`, `comparator_window_mismatch`.
