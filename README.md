@@ -95,8 +95,10 @@ first (`.ci/install`: Debian packages, then the Python requirements in a virtual
 The project needs `signoff`, its sign-off command (`signoff help`). Only a run that ends
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list (`signoff/pending`). CI (`.ci/run`) runs `make test` and prints that list. Measured on 2026-12-25:
-`.ci/run` on a clean clone with an empty HOME, 8 cores, took 17.4 minutes (1045 s; layout,
-pytest, `signoff run` on both configurations: mapump SIGNOFF OPEN, pump_core SIGNOFF PASS).
+`.ci/run` on a clean clone with an empty HOME, 8 cores (two other design runs sharing them),
+took 25.7 minutes (1540 s; layout, pytest with the model's build, `signoff run` on both
+configurations with the model bench and three faults: mapump SIGNOFF OPEN, pump_core SIGNOFF
+PASS). The model bench adds about 5 minutes a corner, run in parallel with the other benches.
 
 Other targets:
 - `make model` builds the real-number model from source (Verilator, build/model/Vmapump_model);
