@@ -21,8 +21,8 @@
 // This is VD at the stage current as the transfer leaves it: the device's current when the half
 // period ends. From a large V0 it is V_floor = vd_v1 - a ln(vd_i1 t_half / (a C_eff)), where the
 // current has fallen to a C_eff / t_half (about 1 uA in mapump), whatever the charge moved.
-// (Taking VD at the charge moved divided by the half period, an average current, gave 0.3-0.6 V
-// less at rest and a wake-up 22-25 % slower than the transistors': doc/failures.md, Model.)
+// (Taking VD at the charge moved divided by the half period, an average current, gave a wake-up
+// 22-25 % slower than the transistors' at tt and slow: design failures, section Model.)
 // With vd_v1 = vd_v2 (a = 0) every transfer ends at VD = vd_v1 exactly.
 //
 // Step (a clock edge, or a settle with the plates unchanged). A plate that moves by dVb moves
@@ -31,9 +31,10 @@
 // then each forward-biased device moves the charge dq from its anode to its cathode that ends
 // its conduction:
 //     (v_an - dq / C_an) - (v_ca + dq / C_ca) = VD(V0, C_eff)   (1/C = 0 for VIN).
-// The devices are visited again until none moves charge; on a second visit (a neighbour moved
-// its node in the same half period) a device conducts down to V_floor. With the phases pumping,
-// each conducting device is an isolated pair, so one pass moves everything.
+// VD is set when a device starts to conduct in this half period, from its drop then. The devices
+// are visited again until none moves charge; on a later visit (a neighbour moved one of its
+// nodes in the same half period) a device conducts down to the same VD. With the phases
+// pumping, each conducting device is an isolated pair, so one pass moves everything.
 //
 // At rest this is the specification's ladder. Each half-ladder moves Q = Io / (2 f) through
 // each of its devices once a clock period, in the half period 1 / (2 f) in which it conducts,

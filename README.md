@@ -41,7 +41,7 @@ was extracted. The model_wake row compares the real-number model (model/, Verila
 transistors: the model bench measures the model's inputs from block runs of the same cells at
 each corner and runs the whole circuit's wake-up beside it. Its verdict is **SIGNOFF OPEN**, not
 signed off: jn_run (a project row on junction forward bias) misses after the attempts recorded
-in doc/failures.md. The items still open are in `signoff/pending`.
+in "Design failures". The items still open are in `signoff/pending`.
 
 The drawn pump core alone (`signoff run signoff/pump_core.toml`): **SIGNOFF PASS**, zero DRC
 errors (KLayout and Magic), LVS match, CELL.area_um2 = 34,022 um^2 (175.6 x 193.8 um), open-loop
@@ -140,7 +140,7 @@ Other targets:
 - **Unmet:** jn_run (0.665 V at tt, limit 0.3 V): drain junctions of rail-bodied devices
   forward-biased for about a nanosecond at pump start (the core's stage-2 drivers) and when
   pump_on falls with the clock high (the clock driver's NAND4 stack); design review X1, X2;
-  eight attempts recorded in doc/failures.md.
+  eight attempts recorded in "Design failures", items 12 and 13.
 - **Unmet plan budgets:** the clock driver's at asynchronous enables, and the comparator's
   window under mismatch at one crossing (4.997 mV against 5 mV, review K2); the pending list
   gives the figures. The comparator's second cut meets the rest of its plan budget on its block
