@@ -6,7 +6,7 @@
 * --- enable inverter: en_hb = not en_h, for the park devices
 * MNEI at L = 1: off across VIN in sleep (L = 0.5 leaks ~2.5 nA/um at sf, 3.6 V, 125 C)
 XMNEI en_hb en_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPEI en_hb en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPEI en_hb en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2x the NMOS: en_hb drives the park gates (MRR 4/0.5 the largest); the glitch bench shows a 1.5 ns en_h pulse resetting the timer (review K1)
 Cw_en_hb en_hb VSS 5f
 
 * --- bias: IBIAS sink (6 NMOS units), its 1:1 copy into the PMOS mirror, the hysteresis sink
@@ -116,16 +116,16 @@ Cw_c c VSS 2f
 * NMOS at L = 1: off across VIN in sleep
 XMN11 cb c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XMP11 cb c VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMN12 cc cb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMP12 cc cb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN12 cc cb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ INV2: minimum-length buffer that squares cb for MSB and the NAND
+XMP12 cc cb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2x the NMOS: equal edges on cc
 * NAND(cc, rdy) then INV3: pump_on low until rdy; INV3 drives the clkdrv gating inverter + 10 fF
-XMN13 nd cc ns13 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMN14 ns13 rdy VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN13 nd cc ns13 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2-high stack at 2 um: the pull-down of a 1 um single device
+XMN14 ns13 rdy VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMN13
 XMCN VIN ns13 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gate capacitor, ~18 fF while ns13 is low: rdy falling at EN's fall with cc low dumps XMN14's channel into ns13, floating between two off devices (0.34 V below VSS at tt without it)
-XMP13 nd cc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMP14 nd rdy VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMN15 pump_on nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMP15 pump_on nd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMP13 nd cc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ single PMOS at 2 um, roughly as strong as the 2-high NMOS stack
+XMP14 nd rdy VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMP13
+XMN15 pump_on nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ INV3: drives pump_on (20 fF of wire and the clock driver's gates)
+XMP15 pump_on nd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2x the NMOS: equal edges on pump_on
 Cw_cb cb VSS 2f
 Cw_cc cc VSS 2f
 Cw_nd nd VSS 2f
@@ -145,8 +145,8 @@ XCR rc VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * INVR1: near-symmetric (n 1/1, p 2/1); NMOS at L = 1 (off across VIN in sleep)
 XMNR1 rdyb rc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPR1 rdyb rc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNR2 rdy rdyb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPR2 rdy rdyb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNR2 rdy rdyb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ INVR2: squares INVR1's slow edge for the NAND
+XMPR2 rdy rdyb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2x the NMOS: equal edges on rdy
 Cw_rc rc VSS 3f
 Cw_rdyb rdyb VSS 2f
 Cw_rdy rdy VSS 3f

@@ -206,6 +206,18 @@ Block bench: `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --
   found from the isolated-body nfets (body not on VSS), and a row (dnw_pockets) fails unless
   all 9 are found; a flat extracted netlist is a test case of the measurement tests.
 
+## Comparator second cut (review)
+
+- **A short low pulse of en_h gave pump_on with no bias (review K1).** With pump_on high and
+  vfb mid-window, a 1.5-3 ns low pulse of en_h collapsed pbias (MPE0) but left d7 at its
+  pump-on level and rc above INVR1's trip (MRR 0.42/0.5 took it only from 3.0 to 1.55 V at
+  slow), so M10 charged c and pump_on came back 4 ns after the pulse with vfb above the window
+  (`benches/blocks/comparator_glitch.sp --corner slow --param tw=3n`, schematic: pon_after_v
+  3.02 V). Fix: MPD7 parks d7 at VIN while en_h is low, and MRR at 4/0.5 empties the timer
+  capacitor within the pulse: pon_after_v below 10 uV at tt and slow, 1.5 and 3 ns, and the
+  block budget still met (block note "comparator: second cut", section "Review of the second
+  cut").
+
 ## Model
 
 - **VOUT's window mean wrong with a very large divider resistance.** The first model wrote VOUT's
