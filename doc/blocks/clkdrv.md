@@ -195,3 +195,56 @@ pump_on and en_h to CLK that would remove them is a change of plan.
 - The block does not itself wait for the head switch or the comparator bias at enable (R1):
   pwrdown makes en_h rise after en_hb has fallen, and the comparator holds pump_on low until
   its bias is up.
+
+## Third cut: the clock gate synchronised to CLK (plan, reviewed before it is built)
+
+Why: the second cut gates CLK with pump_on and en_h at any instant, so an enable edge near a CLK
+edge can start or end a phase inside its half period (review C1, C4, C5, X1; pending
+clkdrv_async_enable). The third cut lets pump_on and en_h reach the phase gates only through
+latches clocked by CLK, so that every phase is a whole half period or nothing.
+
+```
+ e = pump_on AND en_h
+ cke = en_h OR ea OR eb ─┐
+ CLK (VSS end) ──────────NAND2── ckn ─INV── ck ─INV─INV── ckl (late)     ckbl = not ckl
+                                          │
+ e ── latch A (transparent while ck low,  opaque while ck high) ── ea ─┐
+ e ── latch B (transparent while ck high, opaque while ck low)  ── eb ─┼─┐
+                                                                       │ │
+ na = NAND3(ckl,  ea, pbn) ─INV── pa        pan, pbn: the second cut's │ │
+ nb = NAND3(ckbl, eb, pan) ─INV── pb        delayed non-overlap feedback (or an RC delay)
+```
+
+- **Latch per phase.** Latch A (for pa, ~ CLK high) is transparent while CLK is low and holds
+  through CLK high; latch B (for pb) the reverse. A phase gate opens only while its latch holds,
+  so its phase starts at a CLK edge and ends at the next one: it cannot be cut short or started
+  late by pump_on or en_h. Each latch is a transmission gate, an inverter and a clocked
+  feedback inverter (the usual static latch), with its clock taken from ck.
+- **Early latch clock, late gate clock.** The phase gates read ckl, ck delayed by two inverters
+  (~0.5 ns), so a latch that closes as its input moves settles before its gate opens; only a
+  deeply metastable latch can still pass a short phase (the bench's fine sweep of pump_on
+  around each CLK edge measures it).
+- **Stopping the clock without cutting a phase.** The local clock runs while cke = en_h OR ea
+  OR eb is high. After en_h falls, e is low; each latch takes the 0 at its next transparent
+  half, each phase ends at its own CLK edge, and only when both latches hold 0 does cke fall and
+  ck stop low. In sleep CLK moves only the bottom stack node of the NAND2 (CLK at the VSS end,
+  as in the second cut), so nothing that VIN feeds toggles. At wake en_h starts ck at any
+  instant, but e is still low (the comparator holds pump_on low until its bias is up), so no
+  latch takes a 1 before the clock runs whole.
+- **Parking.** With en_h low, e, ea and eb are 0: both phases low. The first edge after
+  enabling is rising (R2). en_h low still parks both phases low: within one half period
+  instead of ~1.5 ns.
+- **Non-overlap.** Kept from the second cut (pan, pbn from the delay nodes) unless an RC delay
+  (res_high_po and a MOS or MIM capacitor) holds the gap closer to 2-5 ns over the crossings
+  (review C4: 5.56 ns at ss, 3.0 V, 125 C, low res and cap).
+
+Costs to be checked (by review before building, then by runs):
+- **Loop delay.** pump_on falling ends pumping at the end of the running half period: up to
+  T/2 = 50 ns more than the second cut's ~1.4 ns stop; pump_on rising starts at the next CLK
+  edge (as before, but never with a partial phase). The plan's loop delay t_d <= 100 ns
+  becomes t_d + T/2 in the four-term ripple budget (sizing/tables/first_cut.md, "Per corner").
+- **Clock current while enabled.** ck, ckl, ckbl, the latches' clock gates and the NAND3s
+  toggle at 10 MHz whenever en_h is high, pumping or not: C x VIN x f, ~50-150 fF, 2-5 uA.
+- **Sleep.** Two latches, the clock-enable gate and their inverters add leaking devices; every
+  NMOS that can sit off alone across VIN in sleep is L = 1 (the block's leakage rule).
+- **Wake.** The first phase can come up to one CLK period after pump_on rises.
