@@ -120,7 +120,12 @@ def reg():
     print(f"# pulse skipping over the last 10 us: {on} gate-on and {off} gate-off edges of pump_on")
     r.figure("regulated", lambda: wave.regulated(t, vout, gate, vdd), "{:d}")
     r.figure("ripple_mv", lambda: wave.ripple_mv(t, vout), "{:.2f}")
-    r.figure("wake_us", lambda: wave.wake_us(t, r.v("en"), ven, vout), "{:.4f}")
+    wake = r.figure("wake_us", lambda: wave.wake_us(t, r.v("en"), ven, vout), "{:.4f}")
+    # the wake's VIN current (design review R20), so that the chip's supply can be sized
+    if wake is not None:
+        pk, avg = wave.wake_current(t, r.i("vvin"), wave.edge(t, r.v("en"), ven / 2, +1), wake * 1e-6)
+        print(f"iin_wake_peak_ma = {pk*1e3:.4f}")
+        print(f"iin_wake_avg_ma = {avg*1e3:.4f}")
     iin = wave.mean_current(t, r.i("vvin"))
     print(f"iin_ma = {iin*1e3:.6f}")
     vin = wave.vout_mean_v(t, r.v("vin"))

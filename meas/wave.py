@@ -131,6 +131,17 @@ def mean_current(t, i_source, width=WINDOW):
     return -mean(t, i_source, *last_window(t, width))
 
 
+def wake_current(t, i_source, t_en, wake_s):
+    """The supply's current through the wake-up, from EN rising (t_en) to VOUT settled
+    (t_en + wake_s): (peak, mean) in A, delivered current positive (ngspice's branch current of
+    the supply's voltage source, as in mean_current). The peak is that of the samples given (a
+    deck that writes on a fixed grid sees a spike shorter than its step only in part)."""
+    if wake_s <= 0:
+        raise MeasureError(f"no wake-up interval (wake {wake_s*1e6:.3f} us)")
+    m = _window(t, t_en, t_en + wake_s)
+    return float(-i_source[m].min()), -mean(t, i_source, t_en, t_en + wake_s)
+
+
 def efficiency_pct(vout_mean, iload, vin_mean, iin):
     if iin <= 0:
         raise MeasureError(f"input current {iin:.3g} A is not positive")

@@ -93,6 +93,18 @@ def test_mean_current_and_efficiency():
         wave.efficiency_pct(6.0, 20e-6, 3.3, 0.0)
 
 
+def test_wake_current_peak_and_mean():
+    # 1 mA from 1 us to 3 us with a 10 mA spike at 2 us; EN at 1 us, wake 2 us
+    t = np.linspace(0, 5e-6, 5001)
+    i_src = np.where((t >= 1e-6) & (t <= 3e-6), -1e-3, -0.01e-3)
+    i_src[np.argmin(np.abs(t - 2e-6))] = -10e-3
+    pk, avg = wave.wake_current(t, i_src, 1e-6, 2e-6)
+    assert pk == pytest.approx(10e-3)
+    assert avg == pytest.approx(1e-3, rel=0.01)
+    with pytest.raises(wave.MeasureError):
+        wave.wake_current(t, i_src, 1e-6, 0.0)
+
+
 def test_spice_numbers():
     assert spice_number("20u") == pytest.approx(20e-6)
     assert spice_number("0") == 0.0
