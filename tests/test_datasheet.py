@@ -49,3 +49,10 @@ def test_command_log():
         datasheet.log_figures(CASES / "command_no_duty.log")
     with pytest.raises(SystemExit, match=r"model_wake_us printed twice"):
         datasheet.log_figures(CASES / "command_twice.log")
+
+
+def test_post_log_wake_current():
+    f = datasheet.post_figures(CASES / "post_wake.log")
+    assert f == {"wake_us": 3.6684, "iin_wake_peak_ma": 13.9, "iin_wake_avg_ma": 0.8123}
+    with pytest.raises(SystemExit, match=r"prints no iin_wake_peak_ma: rerun `signoff run"):
+        datasheet.post_figures(CASES / "post_no_peak.log")
