@@ -1,17 +1,10 @@
-// comparator: mapump's hysteretic comparator as two thresholds and a delay (real-number model).
-//
-//   raw falls when vfb rises above vth_rise, and rises when vfb falls below vth_fall;
-//   pump_on(t) = raw(t - t_cmp): each change of raw is seen t_cmp later by the clock gate.
-//   EN low cuts the bias: raw and pump_on low, nothing pending. At EN's rise raw starts low and
-//   is set at once if vfb is below vth_fall (it is: VOUT starts at the precharge level).
-//
-// The kernel (mapump_model) strobes `tick` with the time t (s) and the present vfb. With
-// sense = 1 the thresholds are evaluated: the moment of a crossing is interpolated linearly
-// between the previous sensed sample and this one (a jump of VOUT at a clock edge comes as two
-// samples at the same t, so its crossing is that edge). With sense = 0 only the output is
-// brought up to t (the trace reads it without changing what the model does).
+// comparator: the hysteretic comparator as two thresholds and a delay (real-number model).
+// Equations: block note "model: the real-number model of mapump".
 `timescale 1ns / 1ns
 
+// The kernel strobes `tick` with the model's time t and vfb; with sense = 1 the thresholds
+// are evaluated (a crossing interpolated between sensed samples), with sense = 0 only the
+// output is brought up to t.
 module comparator (
     input  logic tick,
     input  logic en,

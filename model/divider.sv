@@ -1,9 +1,5 @@
-// divider: mapump's 5:1 output divider as its ratio and its current (real-number model).
-//
-//   vfb   = div_ratio * VOUT      while EN is high (the string's DC ratio; its compensation
-//                                 keeps it true through steps, so no time constant is modelled)
-//   i_div = VOUT / r_div = g_div * VOUT, drawn from VOUT into VSS while EN is high
-//   EN low opens the string's foot switch: no current, vfb = 0 (the comparator is off then)
+// divider: the 5:1 output divider as its ratio and its current (real-number model).
+// Equations: block note "model: the real-number model of mapump".
 `timescale 1ns / 1ns
 
 module divider (

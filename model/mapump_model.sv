@@ -1,48 +1,5 @@
-// mapump_model: the real-number model of mapump (top). It reads the parameter file, runs the
-// wake run (EN rising at t_en_on, to t_stop) and writes its trace, then runs the duty-cycled
-// system, and prints its figures as `name = value` lines.
-//
-//   +params=<file>  the parameter file: `name = value` lines, SI units, plain floats, `#` comments
-//   +trace=<file>   optional: the wake trace, CSV t_s,en_v,vout_v,pump_on,iin_a, a row every 5 ns
-//
-// Blocks: ladder (the two half-ladders and DB), comparator (two thresholds and a delay),
-// divider (ratio and current). This module is their kernel: it holds VOUT's node and EN,
-// keeps the model's time t (s), and strobes the blocks at each event. The simulator's own time
-// only counts those strobes (two units each); it is not the model's time.
-//
-// Clock. The model's clock edges are pa's and pb's: t_k = t_en_on + t_en + k / (2 f_clk), with
-// t_en measured from EN to the first pa edge. At t_k, k >= 0, the phases take pa = Vclk (k even)
-// or pb = Vclk (k odd) when the comparator's delayed pump_on is high, and park both low when it
-// is low; each such edge is a half-period step of the ladder. At t_k, k < 0, the start sequence
-// still holds the clock: the ladder only settles (DB and D0 refill). EN low: nothing moves.
-//
-// VOUT between steps (exact over each interval, the load sinking only while VOUT > 0):
-//   c_load dVOUT/dt = -(i_load + VOUT / r_div)
-//
-// VIN charge account (q, integrated over the run):
-//   EN low:         i_sleep
-//   EN high:        i_q (comparator, level shifter, bias), all the time
-//   EN's rise:      the precharge: c_load (VIN - VD) into VOUT through DB and C_k (VIN - k VD)
-//                   into each stage node through the D0..D2 chain (ladder, CMD_PRECHARGE)
-//   each step:      the driven plates, Cp d(Vb - v_k) for each plate high, and the charge that
-//                   D0 and DB take from VIN (ladder, CMD_STEP)
-//   each pumping    q_halfper, the final drivers' and the clock driver's own switching charge in
-//   half period:    a half period (measured), for each step at which the phases pump
-//
-// Figures:
-//   model_vout_oc_v      (VIN - VD) + sum_k (Vclk Cp/(Cp+Cpar_k) - VD), VD = vd_v1, Io = 0
-//                        (the specification's closed form, each stage with its own Cpar/Cp)
-//   model_vout_final_v   mean VOUT over the last 10 us of the wake run
-//   model_iin_reg_ua     mean VIN current over the last 10 us of the wake run (regulation)
-//   model_q_wake_nc      the VIN charge from EN's rise to t_stop minus what regulation at the same
-//                        load draws in that time: q(t_en_on..t_stop) - iin_reg (t_stop - t_en_on)
-//   model_q_discharge_nc the charge that EN's fall at t_stop throws away: c_load VOUT plus the
-//                        charge on the six stage nodes
-//   duty_<D>_ua          mean VIN current over one period of a system that enables mapump for
-//                        D period from a discharged, sleeping state, then lets EN fall and sleeps:
-//                        (q(0..D period) + i_sleep (1 - D) period) / period, D = 0.1, 1, 10, 100 %
-//                        (the discharge draws i_sleep, and starts the next period discharged)
-//   duty_period_us
+// mapump_model: the real-number model of mapump, its top and kernel.
+// Parameter file, clock, VOUT, VIN charge and figures: block note "model: the real-number model of mapump".
 `timescale 1ns / 1ns
 
 module mapump_model;

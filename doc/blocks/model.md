@@ -33,6 +33,16 @@ gathers them.
   visited again until none moves charge. With vd_v1 = vd_v2 every transfer ends at vd_v1.
   (The first model took VD at the charge moved divided by the half period: its wake-up was
   22-25 % slower than the transistors'; design failures, "Model".)
+- **Step.** At each clock edge (or a settle with the plates unchanged) the plates move their
+  nodes as above; then each forward-biased device moves the charge dq from anode to cathode that
+  ends its conduction, (v_an - dq/C_an) - (v_ca + dq/C_ca) = VD(V0, C_eff), with 1/C = 0 for
+  VIN. VD is set when the device starts to conduct in that half period, from its drop then; the
+  devices are visited again until none moves charge, and a later visit ends at the same VD.
+- **Commands** of the kernel to the ladder: sleep (every node emptied, the state after a
+  discharge), precharge (EN's rise with the phases parked low: VOUT to VIN - VD and node k to
+  VIN - k VD, VD = vd_v1, never lower than a node already is) and step (the plates to pa and pb,
+  then the transfers). The charge stored on the six stage nodes, Cp (v_k - Vb) + Cpar_k v_k
+  each, is what a discharge throws away.
 - **At rest** each half-ladder moves Q = Io/(2f) through each device once a period, each
   ending at its VD as above, and each stage gains dV_k = Vclk/(1 + cpar_ratio_k) - Io/(f 2 c_stage
   (1 + cpar_ratio_k)), so Vout = (VIN - VD) + sum_k (dV_k - VD) with n = 3. The
