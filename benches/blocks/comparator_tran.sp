@@ -3,6 +3,7 @@
 * Run 1 (46 us): en_h low 1 us (i_off), rises at 1 us with vfb held at 1.17 V (t_ready: en_h to
 * pump_on high; i_on with pump_on high), then vfb ramps 1.17 -> 1.23 V (5 us to 25 us, 3 mV/us), holds
 * (i_on with pump_on low), and ramps back to 1.17 V (26 us to 46 us): vth_up, vth_dn, hysteresis.
+* At 3 mV/us the window reads 0.7-1.0 mV above its quasi-static value (comparator_window_static.sp).
 * Run 2 (11 us): vfb steps from the window centre to 5 mV beyond each measured threshold:
 * t_dly_fall (vfb up, pump_on falls) and t_dly_rise (vfb down, pump_on rises), timed from the
 * 50% point of the source step (1 ns edges) to pump_on at VIN/2. Supply current is taken from
@@ -29,7 +30,7 @@ X1 vfb vref ibias en_h pump_on vin 0 comparator
 XLN ld pump_on 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XLP ld pump_on vinl vinl sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 CL pump_on 0 10f
-.save v(vin) v(vfb) v(vfbs) v(vref) v(en_h) v(pump_on) i(Vvin)
+.save v(vin) v(vfb) v(vfbs) v(vref) v(vrefs) v(en_h) v(pump_on) i(Vvin)
 .control
 set num_threads=1
 option method=gear
@@ -47,9 +48,19 @@ meas tran ioff avg i(Vvin) from=0.2u to=0.95u
 meas tran ion_h avg i(Vvin) from=3.5u to=4.9u
 meas tran ion_l avg i(Vvin) from=25.3u to=26u
 meas tran t_ready trig v(en_h) val=half rise=1 targ v(pump_on) val=half rise=1
-meas tran vfb_up find v(vfb) when v(pump_on)=half fall=1 td=5u
-meas tran vfb_dn find v(vfb) when v(pump_on)=half rise=1 td=26u
-meas tran vref_at avg v(vref) from=5u to=46u
+* thresholds: the ramp's source vfbs (and VREF's source vrefs) when pump_on crosses VIN/2. The pin
+* vfb (behind 10 kohm) stays within 10 uV of vfbs until ~5 ns before pump_on's edge; then the
+* output's own edges couple back through the pair's gate capacitance and ring the pin by up to
+* +/-1.5 mV for ~10 ns, after the decision (c has slewed for ~300 ns by then). A reading of v(vfb)
+* at pump_on's crossing samples that ringing (+/-0.7 mV on the window between mismatch seeds, either
+* sign); it is kept as hyst_pin_mv for comparison. On the chip vfb sits on ~12 pF of the divider's
+* MIMs (200 kohm), where the same charge moves it by ~0.05 mV: a bench with that source reads the
+* pin within 0.03 mV of this reading
+meas tran vfb_up find v(vfbs) when v(pump_on)=half fall=1 td=5u
+meas tran vfb_dn find v(vfbs) when v(pump_on)=half rise=1 td=26u
+meas tran vfb_up_pin find v(vfb) when v(pump_on)=half fall=1 td=5u
+meas tran vfb_dn_pin find v(vfb) when v(pump_on)=half rise=1 td=26u
+meas tran vref_at avg v(vrefs) from=5u to=46u
 let i_off_na = -1e9*ioff
 let i_on_ua = -1e6*ion_h
 if -ion_l > -ion_h
@@ -61,8 +72,9 @@ let t_ready_us = 1e6*t_ready
 let vth_up_mv = 1000*(vfb_up - vref_at)
 let vth_dn_mv = 1000*(vfb_dn - vref_at)
 let hyst_mv = vth_up_mv - vth_dn_mv
+let hyst_pin_mv = 1000*(vfb_up_pin - vfb_dn_pin)
 let centre_mv = (vth_up_mv + vth_dn_mv)/2
-print vth_up_mv vth_dn_mv hyst_mv centre_mv t_ready_us i_on_ua i_on_hi_ua i_on_lo_ua i_off_na
+print vth_up_mv vth_dn_mv hyst_mv hyst_pin_mv centre_mv t_ready_us i_on_ua i_on_hi_ua i_on_lo_ua i_off_na
 if t_ready_us < 0
   echo "FAIL: t_ready not measured"
 end

@@ -218,6 +218,19 @@ Block bench: `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --
   block budget still met (block note "comparator: second cut", section "Review of the second
   cut").
 
+## Clean edges: the comparator's window
+
+21. **The window read on the pin sampled the output's own kick (review K2).** The block bench
+   read the thresholds on vfb, behind 10 kohm, when pump_on crossed VIN/2; in the nanoseconds of
+   that edge the output's edges ring the pin by up to +/-1.5 mV through the pair's gate
+   capacitance, after the decision, so the window moved by -0.30 to +0.69 mV between seeds:
+   4.98-6.43 mV at fs 3.0 V -40 C, IBIAS 1.2 uA, seeds 1..10 (seed 3 under 5 mV). Fix: the
+   thresholds are read on the ramp's source (the pin before the kick; a source of the divider's
+   200 kohm and 12 pF reads the pin within 0.03 mV of it): 5.197-5.952 mV, no netlist change
+   (`benches/blocks/comparator_tran.sp --corner fs_3v0_m40 --ibias 1.2e-6 --seed N`, schematic).
+   Open: the 3 mV/us ramp itself adds 0.7-1.0 mV; at 0.1 mV/us the window reads 4.57 mV at slow
+   (block note "comparator: second cut", section on review K2).
+
 ## Model
 
 - **VOUT's window mean wrong with a very large divider resistance.** The first model wrote VOUT's

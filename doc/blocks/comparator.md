@@ -145,11 +145,50 @@ delay fall/rise 47.0/50.1, 45.5/51.1, 50.7/55.6 ns, bias ready 0.470 / 0.608 / 0
 from before the mend (MPD7 and MRR moved the window by at most 0.06 mV and the ready time by
 +0.01 us); the crossings were not rerun after it.
 
-Open from the review: K2, the window under mismatch at fs 3.0 V -40 C with IBIAS 1.2 uA reads
-4.997-5.77 mV over 10 seeds (one seed below the plan's 5 mV; listed in signoff/pending as
-comparator_window_mismatch); K3, the bias-ready time at ff 3.0 V 125 C with mismatch is
+Open from the review: K2, the window under mismatch at fs 3.0 V -40 C with IBIAS 1.2 uA (next
+section; listed in signoff/pending as comparator_window_mismatch); K3, the bias-ready time at ff 3.0 V 125 C with mismatch is
 0.312-0.344 us (4 % above the 0.3 us floor); K5, the delay at ss 3.6 V 125 C reads 74.6 ns and
 at fs 3.6 V 125 C with IBIAS 0.8 uA 73.9 ns (inside 80 ns; not in the crossing table above).
+
+## The window under mismatch at fs 3.0 V -40 C, IBIAS 1.2 uA (review K2)
+
+**Reading.** The bench now reads each threshold on the ramp's source vfbs (and VREF on vrefs)
+when pump_on crosses VIN/2, not on the pin vfb behind 10 kohm. The pin stays within 10 uV of
+vfbs until ~5 ns before pump_on's edge; then the output's own edges couple back through the
+pair's gate capacitance and ring the pin by up to +/-1.5 mV for ~10 ns (seed 7 below), after the
+decision: c has been slewing for ~300 ns by then. The pin reading samples that ringing at
+pump_on's crossing and moved the window by -0.30 to +0.69 mV between seeds, with either sign. On
+the chip vfb sits on ~12 pF of the divider's MIMs (200 kohm): the same bench with vfbs -> vfb as
+200 kohm parallel with 12 pF reads the pin window 5.175 / 5.265 mV at seeds 1 / 3, against
+5.197 / 5.285 mV read on vfbs with 10 kohm (scratch variant of the run below, schematic). The pin
+reading is still printed (hyst_pin_mv).
+
+Command (from the project's root, schematic, 2026-12-25), N = 1..10 and without --seed:
+`/root/.cache/mapump/venv/bin/python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --corner fs_3v0_m40 --ibias 1.2e-6 --seed N`
+
+| seed | nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| hyst_mv (vfbs) | 5.53 | 5.20 | 5.35 | 5.29 | 5.56 | 5.55 | 5.95 | 5.74 | 5.92 | 5.46 | 5.26 |
+| hyst_pin_mv (pin) | 5.39 | 5.57 | 5.23 | 4.98 | 5.30 | 5.48 | 5.70 | 6.43 | 5.80 | 5.29 | 5.08 |
+| centre_mv | +0.13 | -0.85 | -2.09 | -1.89 | +0.29 | -0.26 | -0.12 | -3.23 | +1.65 | -0.29 | +1.68 |
+
+Window 5.197-5.952 mV over the ten seeds (seeds 1 and 6), 5.53 mV nominal, against 5-8 mV: every
+seed meets the plan on this bench (pin reading: 4.98-6.43 mV). The same run at tt / slow / fast
+reads 6.29 / 5.52 / 7.41 mV (pin 6.47 / 5.45 / 7.08), delay fall/rise 47.3/50.6, 47.0/49.1,
+49.5/55.1 ns, and the upper side at the four hottest crossings 7.34 (ff_3v0_125), 7.44
+(sf_3v6_125), 7.26 (fs_3v6_125), 7.26 mV (ss_3v0_125_rclow), no mismatch. The netlist is
+unchanged; the tables above keep the pin reading.
+
+**Ramp rate (open).** The 3 mV/us ramp reads the window above its quasi-static value: near the
+window's edge the pair's small overdrive slews c for ~300 ns, so pump_on crosses after the input
+has passed the static threshold. On slower ramps (scratch variants of the same deck, schematic,
+no mismatch): slow 5.52 / 4.67 / 4.57 mV and fs_3v0_m40 (IBIAS 1.2 uA) 5.53 / 4.87 / 4.81 mV at
+3 / 0.3 / 0.1 mV/us; tt 5.46 mV and ff_3v0_125 6.59 mV at 0.3 mV/us. The bench
+`benches/blocks/comparator_window_static.sp` (0.1 mV/us) reads 4.57 mV at slow and
+4.48 mV at fs_3v0_m40, IBIAS 1.2 uA, seed 1 (`run.py benches/blocks/comparator_window_static.sp
+--corner C`, schematic, 2026-12-25). Whether the plan's 5-8 mV is the window on the 3 mV/us ramp
+(as every figure of this note) or the quasi-static one is not settled; read quasi-statically the
+window is under 5 mV at slow without mismatch, and the netlist was not changed for it.
 
 ## Whole circuit
 
