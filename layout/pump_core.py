@@ -200,51 +200,83 @@ def pocket(name):
 
 
 # ----------------------------------------------------------------------------- driver
-# Final driver of one capacitor (pump_driver): 4/0.5 pfet + 2/0.5 nfet, then 16/0.5 + 8/0.5 with
-# two fingers each. Gates vertical; nfets below, pfets above in an n-well on VIN. The input
-# pad is at IN_PAD (met1, left side); the output leaves on met3 at OUT_PAD (right side).
-IN_PAD = (0.54, 5.75)
-OUT_PAD = (3.435, 12.0)
-DRV_NW = (-0.83, 5.7, 5.2, 15.94)
+# Final driver of one capacitor: a pre-driver MN1/MP1 (one finger each), then MN2/MP2 with nf2
+# fingers each, their drain strips aligned. Gates vertical; nfets below, pfets above in an
+# n-well on VIN, with a 1.5 um gap between the rows where the gates cross, the input pad sits
+# (met1, left side) and the output drains are joined on met2 and leave on met3 (right side).
+# Sizes per driver (spice/pump_core.spice gives the reasons): MN1 w, MP1 w, MN2 finger w,
+# MP2 finger w, nf2.
+DRIVERS = {"pump_driver1": (4.0, 4.0, 10.0, 2.0, 4),   # F1: MN2 40 (4 x 10), MP2 8 (4 x 2)
+           "pump_driver2": (2.0, 1.0, 6.0, 4.0, 4),    # F2: MN2 24 (4 x 6), MP2 16 (4 x 4)
+           "pump_driver3": (2.0, 4.0, 2.0, 6.0, 2)}    # F3: MN2 4 (2 x 2), MP2 12 (2 x 6)
+X2 = 2.5          # the second stage's first strip
+GAP = 1.5         # between the nfet and the pfet rows
 VSS_RAIL = (-0.05, 0.46)
-VIN_RAIL = (15.15, 15.66)
+
+
+def drv_geometry(wn1, wp1, wn2, wp2, nf2):
+    """Rows of one driver: nfet top yn, pfet bottom yp, VIN rail (y0, y1), right edge of the
+    devices xr, the input pad and the output pad (cell coordinates)."""
+    yn = 1.0 + max(wn2, wn1)
+    yp = yn + GAP
+    ytop = yp + max(wp1, wp2)
+    xr = X2 + nf2 * LG + (nf2 + 1) * SD
+    xd = X2 + (nf2 - 1) * (SD + LG) + SD / 2          # last drain strip's centre (nf2 even)
+    return dict(yn=yn, yp=yp, ytop=ytop, xr=xr, vin=(ytop + 0.65, ytop + 1.16),
+                inp=(0.54, yn + GAP / 2), out=(xd, yn + GAP / 2))
 
 
 def driver(name):
+    wn1, wp1, wn2, wp2, nf2 = DRIVERS[name]
+    d = drv_geometry(wn1, wp1, wn2, wp2, nf2)
+    yn, yp, ytop, xr = d["yn"], d["yp"], d["ytop"], d["xr"]
     c = gdstk.Cell(name)
-    mos(c, 0, 3.0, 2.0, 1, "n")      # MN1 2/0.5
-    mos(c, 2.5, 1.0, 4.0, 2, "n")    # MN2 8/0.5, 2 x 4
-    mos(c, 0, 6.5, 4.0, 1, "p")      # MP1 4/0.5
-    mos(c, 2.5, 6.5, 8.0, 2, "p")    # MP2 16/0.5, 2 x 8
-    for xg in (0.29, 2.79, 3.58):    # gates continue from the nfet to the pfet
-        rect(c, "poly", xg, 5.0, xg + LG, 6.5)
-    rect(c, "poly", 1.8, 5.5, 4.08, 6.0)   # bar joining the second stage's gates
+    mos(c, 0, yn - wn1, wn1, 1, "n")     # MN1
+    mos(c, X2, yn - wn2, wn2, nf2, "n")  # MN2
+    mos(c, 0, yp, wp1, 1, "p")           # MP1
+    sx, gx = mos(c, X2, yp, wp2, nf2, "p")   # MP2
+    for xg in [0.54] + gx:               # gates continue from the nfet to the pfet
+        rect(c, "poly", xg - LG / 2, yn, xg + LG / 2, yp)
+    rect(c, "poly", 1.8, yn + 0.5, gx[-1] + LG / 2, yn + 1.0)   # bar joining the second stage's gates
     # in: first-stage gate, contacted between the rows, to a met1 pad
-    poly_contact(c, *IN_PAD)
-    rect(c, "mcon", IN_PAD[0] - 0.085, IN_PAD[1] - 0.085, IN_PAD[0] + 0.085, IN_PAD[1] + 0.085)
-    rect(c, "m1", IN_PAD[0] - 0.115, IN_PAD[1] - 0.145, IN_PAD[0] + 0.115, IN_PAD[1] + 0.145)
+    xi, yi = d["inp"]
+    poly_contact(c, xi, yi)
+    rect(c, "mcon", xi - 0.085, yi - 0.085, xi + 0.085, yi + 0.085)
+    rect(c, "m1", xi - 0.115, yi - 0.145, xi + 0.115, yi + 0.145)
     # m: first-stage drains joined on met1 through the gap, then li to the second-stage gate bar
-    rect(c, "m1", 0.805, 5.0, 1.065, 6.5)
-    rect(c, "mcon", 0.85, 5.665, 1.02, 5.835)
-    rect(c, "li", 0.85, 5.665, 2.15, 5.835)
-    poly_contact(c, 1.985, 5.75)
-    # out: second-stage drains joined on met1, up to met3
-    rect(c, "m1", 3.305, 5.0, 3.565, 6.5)
-    x, y = OUT_PAD
-    cuts(c, "via", x - 0.075, y - 1.0, x + 0.075, y + 1.0, 0.15, 0.17)
-    rect(c, "m2", x - 0.25, y - 1.1, x + 0.25, y + 1.1)
-    cuts(c, "via2", x - 0.1, y - 1.0, x + 0.1, y + 1.0, 0.2, 0.2)
-    rect(c, "m3", x - 0.25, y - 1.1, x + 0.25, y + 1.1)
+    rect(c, "m1", 0.805, yn, 1.065, yp)
+    rect(c, "mcon", 0.85, yi - 0.085, 1.02, yi + 0.085)
+    rect(c, "li", 0.85, yi - 0.085, 2.15, yi + 0.085)
+    poly_contact(c, 1.985, yi)
+    # out: second-stage drain strips on met1 through the gap, joined on met2, up to met3
+    drains = sx[1::2]
+    for x in drains:
+        rect(c, "m1", x - 0.13, yn, x + 0.13, yp)
+        cuts(c, "via", x - 0.075, yn + 0.2, x + 0.075, yp - 0.2, 0.15, 0.17)
+    rect(c, "m2", drains[0] - 0.25, yn + 0.1, drains[-1] + 0.25, yp - 0.1)
+    x, y = d["out"]
+    cuts(c, "via2", x - 0.1, yn + 0.25, x + 0.1, yp - 0.25, 0.2, 0.2)
+    rect(c, "m3", x - 0.25, yn + 0.15, x + 0.25, yp - 0.15)
     # VSS: substrate tap row and met1 rail; sources down to it
-    tap(c, -0.5, 0.0, 4.87, 0.41, "p")
-    for xs, top in ((0.015, 3.0), (2.515, 1.0), (4.095, 1.0)):
-        rect(c, "m1", xs, 0.2, xs + 0.26, top + 0.2)
+    tap(c, -0.5, 0.0, xr + 0.5, 0.41, "p")
+    rect(c, "m1", 0.015, 0.2, 0.275, yn - wn1 + 0.2)
+    for x in sx[0::2]:
+        rect(c, "m1", x - 0.13, 0.2, x + 0.13, yn - wn2 + 0.2)
     # VIN: n-well tap row and met1 rail; sources up to it
-    tap(c, -0.5, 15.2, 4.87, 15.61, "n")
-    for xs, bottom in ((0.015, 10.5), (2.515, 14.5), (4.095, 14.5)):
-        rect(c, "m1", xs, bottom - 0.2, xs + 0.26, 15.4)
-    rect(c, "nwell", *DRV_NW)
+    y0, y1 = d["vin"]
+    tap(c, -0.5, y0 + 0.05, xr + 0.5, y1 - 0.05, "n")
+    rect(c, "m1", 0.015, yp + wp1 - 0.2, 0.275, y1 - 0.26)
+    for x in sx[0::2]:
+        rect(c, "m1", x - 0.13, yp + wp2 - 0.2, x + 0.13, y1 - 0.26)
+    rect(c, "nwell", -0.83, yp - 0.8, xr + 0.83, y1 + 0.28)
     return c
+
+
+_GEO = [drv_geometry(*DRIVERS[n]) for n in DRIVERS]     # F1, F2, F3
+IN_PAD = [g["inp"] for g in _GEO]
+OUT_PAD = [g["out"] for g in _GEO]
+VIN_RAIL = [g["vin"] for g in _GEO]
+DRV_RIGHT = [g["xr"] for g in _GEO]
 
 
 # ----------------------------------------------------------------------------- head switch
@@ -372,20 +404,21 @@ def ladder(cells):
         rect(c, "m5", X_CAP - STACK_SHIFT - 0.5, Y_N[i] - 0.8, X_LAND, Y_N[i] + 0.8)
     # drivers: F1 (C1) and F3 (C3) on the own phase (outer track), F2 (C2) on the other one
     for i, yd in enumerate(Y_DRV):
-        c.add(gdstk.Reference(cells["driver"], (X_DRV, yd)))
+        c.add(gdstk.Reference(cells["driver"][i], (X_DRV, yd)))
         track = DRV_TRACK["in" if i == 1 else "out"]
-        xi, yi = X_DRV + IN_PAD[0], yd + IN_PAD[1]
+        xi, yi = X_DRV + IN_PAD[i][0], yd + IN_PAD[i][1]
         rect(c, "m1", track - 0.25, yi - 0.145, xi, yi + 0.145)
         vias(c, track - 0.25, yi - 0.25, track + 0.25, yi + 0.25, "m1", "m2")
         # output on met3 to the capacitor's bottom plate
-        xo, yo = X_DRV + OUT_PAD[0], yd + OUT_PAD[1]
+        xo, yo = X_DRV + OUT_PAD[i][0], yd + OUT_PAD[i][1]
         plate = X_CAP - (C1_SIDE if i == 0 else STACK_SIDE)
         rect(c, "m3", xo - 0.25, yo - 0.5, plate, yo + 0.5)
         # supply rails out to the trunks
-        rect(c, "m1", X_VSS - 0.5, yd + VSS_RAIL[0], X_DRV + 4.81, yd + VSS_RAIL[1])
-        rect(c, "m1", X_VIN - 0.5, yd + VIN_RAIL[0], X_DRV + 4.81, yd + VIN_RAIL[1])
+        xr = X_DRV + DRV_RIGHT[i] + 0.44
+        rect(c, "m1", X_VSS - 0.5, yd + VSS_RAIL[0], xr, yd + VSS_RAIL[1])
+        rect(c, "m1", X_VIN - 0.5, yd + VIN_RAIL[i][0], xr, yd + VIN_RAIL[i][1])
         vias(c, X_VSS - 0.5, yd + VSS_RAIL[0], X_VSS + 0.5, yd + VSS_RAIL[1], "m1", "m2")
-        vias(c, X_VIN - 0.5, yd + VIN_RAIL[0], X_VIN + 0.5, yd + VIN_RAIL[1], "m1", "m2")
+        vias(c, X_VIN - 0.5, yd + VIN_RAIL[i][0], X_VIN + 0.5, yd + VIN_RAIL[i][1], "m1", "m2")
     # phase tracks and supply trunks down to the buses (the phase vias are in the top cell)
     ytop = Y_DRV[2] + 16.0
     wire(c, "m2", [(DRV_TRACK["out"], Y_PB), (DRV_TRACK["out"], ytop)], 0.5)
@@ -400,7 +433,7 @@ def ladder(cells):
 
 def core():
     lib = gdstk.Library("mapump", unit=1e-6, precision=1e-9)
-    cells = {"pocket": pocket("pump_pocket"), "driver": driver("pump_driver"),
+    cells = {"pocket": pocket("pump_pocket"), "driver": [driver(n) for n in DRIVERS],
              "hs": head_switch("pump_head_switch")}
     lad = ladder(cells)
     top = gdstk.Cell("pump_core")

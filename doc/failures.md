@@ -90,6 +90,17 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
    follows the top plate down. So the dip is a hand-over of F2 during D2's conduction, not a
    weak hold; the slower fall of k3 made it longer. The remedy is in the edge order (q's rise
    after D2 has stopped, or F2 making before it breaks), a change of plan.
+   Correction (design review R19): the probe had the moment and F2's state wrong. The reg deck
+   rerun with pa, pb, k1-k3 and n1-n3 saved (tt, 20 uA, extracted core) shows ladder A's pa
+   falling at 1663 ns, k3 3.03 -> 1.31 V and n3 3.22 -> 1.77 V within 0.5 ns, D2 pulling n2
+   3.45 -> 2.60 V, and k2 at -0.638 V at 1663.5 ns while pb is still low; a rerun of the same
+   deck over the first 4 us with F2's gate saved shows ladder B's k2 at -0.662 V at 1513.0 ns,
+   1 ns after pb's fall and 3 ns before pa's rise, with F2's NMOS gate at 3.30 V. So F2's NMOS
+   is on and holding: the ~4 mA of F3's fall through C3-D2-C2 (0.85 V across C2 in 0.5 ns) is
+   more than F2's 8/0.5 NMOS sinks at a few hundred mV. The dip comes at the ladder's own phase
+   falling, not at F2's hand-over; likewise k1's dip at q's fall (k2's fall through C2-D1-C1
+   into F1's hold). In regulation the same dips are only -0.06 to -0.22 V. Fixed by sizing
+   (item 21).
 13. **A runt of the gated clock drives clkdrv's NAND2 stack node below VSS.** pump_on (or en_h)
    falling within ~3 ns after CLK's rise, while pb is active, leaves g high for ~3 ns; g then
    falls while pbn is still low, so the stack node sa floats and XMNA2's channel charge takes it
@@ -217,6 +228,39 @@ Block bench: `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --
   capacitor within the pulse: pon_after_v below 10 uV at tt and slow, 1.5 and 3 ns, and the
   block budget still met (block note "comparator: second cut", section "Review of the second
   cut").
+
+## Clean edges: the core's drivers
+
+Bench: `python3 benches/blocks/run.py benches/blocks/core_start.sp --corner C [--param gap=G]`
+(the core alone, schematic, ideal phases with 1 ns edges and a 4 ns gap unless set, 100 pF +
+20 uA, first 6 us; figure k_below_v, the deepest bottom-plate dip below VSS). The first cut
+gives 0.721 / 0.581 / 0.683 V at tt / slow / fast. The attempts below were prototyped on the same
+bench in scratch, with per-driver sizes.
+
+21. **Each stage's fall against the hold below it (jn_run, item 12).** Cause: as in item 12's
+   correction. The dip of k2 is F3's fall current times F2's NMOS resistance (8/0.5 at VIN:
+   250-335 ohm, the most at fast, 125 C). The dip of k1 is F2's fall current times F1's. Each
+   NMOS also has to hold its own plate against the next plate's fast fall kicked through the
+   transfer device's junction. Attempt 1: F3's pre-driver PMOS weaker alone (2, 1 and 0.5 um): 0.70,
+   0.65 and 0.56 V at tt. At 0.42/2 k2 stayed within 0.07 V, but k3's fall then ran past q's rise.
+   With F2's pre-driver at 0.42/1 as well, F3's m was kicked 0.22 V over VIN through its weak
+   pull-up at tt, and with a 2 ns gap k2 rose 0.44-0.50 V over VIN at tt, slow and fast (F2's
+   slow fall still running when p rose); dropped. Attempt 2: a grid of 162 sizings at tt (F1's MN2 8/16/24 um; F2's MN2
+   8/16/24 with MP1 4 or 1.5; F3's MN2 3/5/8 with MP1 4, 1 or 0.42/1). The best was 0.25 V (F1 24,
+   F2 16 with MP1 1.5, F3 5 with MP1 1), with k1 the worst: F1 too weak for F2's fall. Attempt 3:
+   F1 48, F2 24 with MP1 1, F3 4: 0.13 / 0.11 / 0.155 V, at most 0.162 V for gaps of 2-5 ns. But
+   the pump's efficiency with VOUT held at 6.0 V (full clock, ideal phases, fast) fell from 44.1% to
+   41.7%: F2's slower gate edge is a longer shoot-through with its MP2, and each ladder has 52 um
+   more NMOS. Attempt 4, cheaper: F1 40 with MP2 8 and MN1 4, F2 24 with MP1 0.7 and MP2 8, F3 4
+   with MP2 12: 43.0% and 0.157 V at fast. With a 2 ns gap, though, it gave 0.29 V at slow
+   (F2's 8 um PMOS takes k2 over too slowly while k3 still falls); dropped. Fix (built, drawn):
+   F1 MN2 40 (4 x 10), MN1 4, MP2 8; F2 MN2 24 (4 x 6), MP1 1, MP2 16; F3 MN2 4 (2 x 2), MP2 12;
+   42.4% at fast. The bench gives 0.142 / 0.107 / 0.175 V, and at most 0.175 V for gaps of
+   2-5 ns and at 0 uA (0.20 V at slow with a 6 ns gap). The reg run (`signoff sim signoff/mapump.toml reg --corner C --at
+   iload=I --samples 0`, drawn and extracted core) puts the core's part of vjn_max_v at 0.126 /
+   0.100 / 0.147 V at 20 uA and 0.126 / 0.088 / 0.148 V at 0 uA; the row's worst device is now
+   the clock driver's. Cost: efficiency 26.60 / 30.16 / 25.64% at 20 uA (from 27.79 / 31.44 /
+   26.50%; limit 25%).
 
 ## Model
 

@@ -33,8 +33,8 @@ in a copy of the reg run, extracted core, 0 uA; review table, X3).
 Ladder A has C1 and C3 on pa and C2 on pb; ladder B has C1 and C3 on pb and C2 on pa. Each
 phase drives three capacitors, so pa and pb see equal loads, and VOUT takes a packet every half
 period (half the charge of one 5 pF ladder; design review, R3). Each pump capacitor has its own
-final driver, a 4/2 inverter and then a 16/8 inverter (two fingers each), which puts the phase
-onto the capacitor's bottom plate.
+final driver, a pre-driver inverter and then an output inverter, which puts the phase onto the
+capacitor's bottom plate; the three drivers of a ladder are sized apart (section Drivers).
 
 ## Capacitors
 
@@ -51,6 +51,53 @@ onto the capacitor's bottom plate.
   bottom plate. That node, m2 or m3, has no DC path except through the two dielectrics, so over
   seconds its level is set by their leakage, not by the capacitive split; the design review
   (R14) bounds the leakage ratio at which one MIM would pass 5 V (9.9:1) and keeps the stacks.
+
+## Drivers
+
+Each NMOS of a final driver holds its bottom plate at VSS while the plate of the next stage
+falls. While the pump starts far from rest, D3 empties C3 into VOUT at each rise of k3, so when
+p falls k3 takes n3 below n2 and D2 refills C3 from C2 with q still low: the whole of F3's fall
+current runs C3-D2-C2 into F2's NMOS (on, gate at VIN). In the same way k2's fall runs C2-D1-C1
+into F1's NMOS. A hold carries that current only at a drop across it, and that drop forward-biases
+the NMOS drain junction (row jn_run). So each stage's fall current is sized against the hold
+below it: F3 falls weakly, F2 holds hard and falls with a slowed gate edge, and F1 holds hardest.
+The reasons for the widths are beside the devices; the attempts that missed are in the design
+failures, section "Clean edges: the core's drivers".
+
+| driver | MN1 | MP1 | MN2 (fingers) | MP2 (fingers) |
+|---|---|---|---|---|
+| F1 (C1, p) | 4 | 4 | 40 (4 x 10) | 8 (4 x 2) |
+| F2 (C2, q) | 2 | 1 | 24 (4 x 6) | 16 (4 x 4) |
+| F3 (C3, p) | 2 | 4 | 4 (2 x 2) | 12 (2 x 6) |
+
+All lengths are 0.5 um; widths in um. In the first cut all three drivers were 4/2 then 16/8.
+
+Start-up bench (schematic): `python3 benches/blocks/run.py benches/blocks/core_start.sp --corner
+C [--param gap=G] [--param iload=0]`. It runs the core alone, with ideal phases (1 ns edges, a 4 ns
+gap unless set) and 100 pF + 20 uA, over the first 6 us. k_below_v is the deepest dip of any
+bottom plate below VSS, and k_over_v the highest rise above VIN.
+
+| corner | k_below_v, first cut | k_below_v, gap 2 / 4 / 5 ns | at 0 uA | k_over_v |
+|---|---|---|---|---|
+| tt | 0.721 V | 0.145 / 0.142 / 0.142 V | 0.141 V | 0.082 V |
+| slow | 0.581 V | 0.140 / 0.107 / 0.107 V | 0.107 V | 0.086 V |
+| fast | 0.683 V | 0.175 / 0.175 / 0.175 V | 0.176 V | 0.062 V |
+
+A longer gap lets more of k3's fall run under F2's hold: 0.20 V at slow with a 6 ns gap.
+
+In the whole circuit, the core's part of vjn_max_v in the reg run's post.log (`signoff sim
+signoff/mapump.toml reg --corner C --at iload=I --samples 0`, drawn and extracted core, no
+mismatch) was as follows.
+
+| corner | core, 20 uA | core, 0 uA | first cut, 20 uA | efficiency (20 uA), first cut -> now |
+|---|---|---|---|---|
+| tt | 0.126 V | 0.126 V | 0.665 V | 27.79 -> 26.60 % |
+| slow | 0.100 V | 0.088 V | 0.536 V | 31.44 -> 30.16 % |
+| fast | 0.147 V | 0.148 V | 0.655 V | 26.50 -> 25.64 % |
+
+The worst device of the whole row is now the clock driver's (0.40 V at tt, 20 uA). Cost: the
+larger holds and F2's slower gate edge, with its longer overlap with MP2, add 4-6 uA at VIN in
+regulation. The efficiency row (at least 25%) keeps 0.64 points at fast.
 
 ## Block bench
 
@@ -104,6 +151,12 @@ The whole circuit with this core drawn and extracted regulated at every crossing
   the drain strip, the n-tap ring through the anode's met2 line. The deep n-well is 6.3 x 25.92
   um. The circuit fault that moves D2's body (tests/faults) patches the script so that D2's
   p-well ring is strapped to its source.
+- **Drivers.** Each of F1, F2 and F3 is its own cell (pump_driver1..3, sizes in section
+  Drivers): the nfets in a row above the VSS tap row, the pfets in a row below the VIN tap row in
+  their n-well, and a 1.5 um gap between, where the gates cross on poly, the input pad sits on
+  met1 and the output stage's drain strips are joined on met2 and leave on met3 to the bottom
+  plate. The output stage's nfet and pfet have the same finger count, so that their drain
+  strips line up across the gap.
 - **Stacks.** The lower MIM's top contact is one via3 column along its inner edge. The upper MIM
   is shifted 0.8 um outward to stay clear of that column (Magic's rule cap2m.8).
 - **Phases.** Each driver column has two phase tracks: the outer one carries the ladder's own
@@ -115,11 +168,11 @@ The whole circuit with this core drawn and extracted regulated at every crossing
 - **Pins.** VIN, VSS, pa and pb are labelled on their met3 buses along the bottom edge, en_hb on
   met2 at the bottom edge, and VOUT on its met2 bus along the top edge. Only VSS taps the
   substrate (the drivers' tap rows).
-- **Sign-off** (`signoff run signoff/pump_core.toml -j 3`, 2026-12-25, with CD: SIGNOFF PASS).
-  DRC: zero errors in the kit's KLayout deck and in Magic's full rules. LVS: match. The
-  extraction holds 2730 fF of wiring capacitance (pump_core.wiring_fF; 2672 fF before CD). The
-  core's own row, open-loop VOUT at 40 uA on the extracted core: 7.22 V at slow (worst) to
-  10.03 V (limit: at least 6.24 V). Magic also extracts the metal-to-metal overlap over
+- **Sign-off** (`signoff run signoff/pump_core.toml -j 2`, 2026-12-25, with the drivers sized
+  apart: SIGNOFF PASS, the F2 fault caught by LVS). DRC: zero errors in the kit's KLayout deck and
+  in Magic's full rules. LVS: match. The extraction holds 2731 fF of wiring capacitance
+  (pump_core.wiring_fF; 2672 fF before CD). The core's own row, open-loop VOUT at 40 uA on the
+  extracted core: 7.22 V at slow (worst) to 10.03 V (limit: at least 6.24 V). Magic also extracts the metal-to-metal overlap over
   each MIM's area as a plain capacitor across that MIM: 214 fF (M3-M4) across each 5 pF lower
   MIM, 175 fF (M4-M5) across each upper one, and 107 fF across C1. That is about 4% more than the
   kit's MIM value alone.
