@@ -83,7 +83,7 @@ bottom plate below VSS, and k_over_v the highest rise above VIN.
 | slow | 0.581 V | 0.140 / 0.107 / 0.107 V | 0.107 V | 0.086 V |
 | fast | 0.683 V | 0.175 / 0.175 / 0.175 V | 0.176 V | 0.062 V |
 
-A longer gap lets more of k3's fall run under F2's hold: 0.20 V at slow with a 6 ns gap.
+With a 6 ns gap the same bench gives 0.20 V at slow (core_start.sp --corner slow --param gap=6n).
 
 In the whole circuit, the core's part of vjn_max_v in the reg run's post.log (`signoff sim
 signoff/mapump.toml reg --corner C --at iload=I --samples 0`, drawn and extracted core, no
