@@ -47,7 +47,6 @@ XMPTd tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps
 XMPTe tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPTf tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPTg tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPTh tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * M1/M2: input pair 64/2 (128 um^2: sigma(dVt) = 12 mV um x sqrt(2)/sqrt(128) = 1.5 mV); at
 * 4 x IBIAS each, I/gm = 53 / 64 / 77 mV at slow / tt / fast, the flattest over the corners and
 * crossings of the sizes swept (1.45x; 24/4: 1.55x, 96/1: 1.64x; moderate inversion sits between

@@ -230,6 +230,19 @@ Block bench: `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --
    (`benches/blocks/comparator_tran.sp --corner fs_3v0_m40 --ibias 1.2e-6 --seed N`, schematic).
    Open: the 3 mV/us ramp itself adds 0.7-1.0 mV; at 0.1 mV/us the window reads 4.57 mV at slow
    (block note "comparator: second cut", section on review K2).
+22. **The window read quasi-statically: under 5 mV at slow (review K2 follow-up).** On the
+   0.1 mV/us ramp (`benches/blocks/comparator_window_static.sp`, now over +/-12 mV at the same
+   rate, identical figures), the window is 4.57 mV at slow and 4.48 mV at fs 3.0 V -40 C, IBIAS
+   1.2 uA, seed 1, against 5-8 mV; the 3 mV/us ramp had read 5.2-5.5 mV there. Cause: dI/I of
+   the pair (1/48) times the pair's I/gm puts the window's geometric mean at ~5.5 mV, under the
+   band's 6.3 mV, and I/gm moves 1.44x over the ranges (band 1.6x), so the lower side misses.
+   Attempts (command `python3 benches/blocks/run.py benches/blocks/comparator_window_static.sp
+   --corner C` with `--ibias 1.2e-6 --seed N` where named, schematic):
+   1. Tail eight units to seven (dI/I = 1/42). Without mismatch 5.06-7.26 mV over tt, slow,
+      fast and the ten crossings (ss_3v6_m40 5.06, slow 5.11, tt 5.98, fast 7.23, ff_3v0_125
+      7.26). Seeds 1..10 at fs_3v0_m40, IBIAS 1.2 uA: 4.97-5.86 mV (seed 2 under 5 mV; nominal
+      5.36); at ff_3v0_125: 6.90-7.75 mV (seed 6). Missed by 0.6% at the low side; the upper
+      side has 3% to spare, so ~2% more window centres the two.
 
 ## Model
 
