@@ -30,7 +30,7 @@ XMNB1f nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps
 * MNE1: enable switch, L = 1 (off across VIN in sleep); MPE0 parks pbias at VIN when disabled
 XMNE1 pbias en_h nsw VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPE0 pbias en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* MPB0: PMOS bias unit 2/4 (diode); the tail is 8 of these units, the timer 1 (ratio = count).
+* MPB0: PMOS bias unit 2/4 (diode); the tail is 7 of these units, the timer 1 (ratio = count).
 * W/L = 1/2 puts it in strong inversion (gm/I ~6/V): the tail's ratio error per mV of Vt mismatch
 * is half that of a 4/2 unit, whose tail moved 13% between mismatch seeds and took the window
 * with it; Vdsat ~0.3 V against the tail's Vsd of ~0.55 V at slow (3.0 V, -40 C)
@@ -39,7 +39,9 @@ Cw_nsw nsw VSS 2f
 Cw_pbias pbias VSS 10f $ pbias runs to the tail and the timer: ~60 um
 
 * --- stage 1: PMOS pair, cross-coupled NMOS load (alpha = 3/4, below the latch point)
-* MPTa-h: tail = 8 x IBIAS (6.4 / 8 / 9.6 uA), eight MPB0 units; the delay at slow rests on it
+* MPTa-g: tail = 7 x IBIAS (5.6 / 7 / 8.4 uA), seven MPB0 units: dI/I = 1/42 puts the quasi-static
+* window at 5.14-7.39 mV over the corners and crossings (eight units, 1/48: 4.57 mV at slow);
+* the delay at slow rests on it (54 ns at slow, 5 mV overdrive)
 XMPTa tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPTb tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPTc tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -47,14 +49,15 @@ XMPTd tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps
 XMPTe tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPTf tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPTg tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* M1/M2: input pair 64/2 (128 um^2: sigma(dVt) = 12 mV um x sqrt(2)/sqrt(128) = 1.5 mV); at
-* 4 x IBIAS each, I/gm = 53 / 64 / 77 mV at slow / tt / fast, the flattest over the corners and
-* crossings of the sizes swept (1.45x; 24/4: 1.55x, 96/1: 1.64x; moderate inversion sits between
-* the weak-inversion n kT/q, 1.9x, and the mobility and IBIAS of strong inversion): the window is
-* ~2 dI x (I/gm) / I; nf = 4 halves the drain sidewall on a and b; bodies on the tail (no body
-* effect: the tail keeps ~0.55 V at 3.0 V, -40 C)
-XM1 a vfb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=64 l=2 nf=4 as=18.56 ad=18.56 ps=98.32 pd=66.32
-XM2 b VREF tail tail sky130_fd_pr__pfet_g5v0d10v5 w=64 l=2 nf=4 as=18.56 ad=18.56 ps=98.32 pd=66.32
+* M1/M2: input pair 58/2 (116 um^2: sigma(dVt) = 12 mV um x sqrt(2)/sqrt(116) = 1.6 mV); at
+* 3.5 x IBIAS each in moderate inversion, the flattest I/gm over the corners and crossings of the
+* sizes swept (1.45x; 24/4: 1.55x, 96/1: 1.64x; weak inversion, n kT/q, 1.9x): the window is
+* ~2 dI x (I/gm) / I. 58 rather than 64 um raises I/gm by ~2% and centres the quasi-static window
+* with mismatch (5.07-7.87 mV at the two ends of the ranges; at 64 um 4.97-7.75 mV); nf = 4
+* halves the drain sidewall on a and b; bodies on the tail (no body effect: the tail keeps
+* ~0.55 V at 3.0 V, -40 C)
+XM1 a vfb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=58 l=2 nf=4 as=16.82 ad=16.82 ps=89.32 pd=60.32
+XM2 b VREF tail tail sky130_fd_pr__pfet_g5v0d10v5 w=58 l=2 nf=4 as=16.82 ad=16.82 ps=89.32 pd=60.32
 * load: NMOS unit 0.5/4 (strong inversion, I/gm ~2x the pair's, so the loads' Vt mismatch is
 * halved at the input); diodes M3/M4 = 4 units, cross-coupled M5/M6 = 3 units: alpha = 3/4 is a
 * count, below 1 (no latch), and raises the diode-current difference 1/(1 - alpha) = 4x
@@ -72,10 +75,11 @@ XM5c a b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.5
 XM6a b a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XM6b b a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XM6c b a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* hysteresis: MNSK (one bias unit: dI = IBIAS/6, 1/48 of the tail) is steered by MSA/MSB into the
+* hysteresis: MNSK (one bias unit: dI = IBIAS/6, 1/42 of the tail) is steered by MSA/MSB into the
 * side that holds the present state (b while c is high, a while c is low): the decision then needs
-* vfb - VREF = +/- ~dI/gm of the pair. dI/I is a count of units, I/gm moves 1.45x over the ranges:
-* window 5.4-7.5 mV. The steering adds 2 dI the moment INV1 flips, which finishes the decision
+* vfb - VREF = +/- ~dI/gm of the pair. dI/I is a count of units, I/gm moves 1.44x over the ranges:
+* quasi-static window 5.14-7.39 mV. The steering adds 2 dI the moment INV1 flips, which finishes
+* the decision
 XMNSK h IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * MSA/MSB: minimum steering switches, one always on (h never floats); gates from INV1/INV2
 XMSA a cb h VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -91,7 +95,7 @@ Cw_h h VSS 2f
 * --- stage 2: differential to single ended
 * M7: 1 load unit (1/4 of M3) into the PMOS diode M9; M10a-d: 4 x M9 back to c; M8a-d: 4 load
 * units (= M4). c compares x with y at full scale while the M9 branch carries x/4 only: the
-* supply stays at 8 x IBIAS + x/4 (<= 15 uA at fast) with twice the drive into c of a 2:2 copy;
+* supply stays at 7 x IBIAS + x/4 (<= 15 uA at fast) with twice the drive into c of a 2:2 copy;
 * PMOS unit 1/2 (the d7 pole stays at ~4 ns with five gates on it)
 XM7 d7 a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XM8a c b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58

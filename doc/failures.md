@@ -243,6 +243,15 @@ Block bench: `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --
       7.26). Seeds 1..10 at fs_3v0_m40, IBIAS 1.2 uA: 4.97-5.86 mV (seed 2 under 5 mV; nominal
       5.36); at ff_3v0_125: 6.90-7.75 mV (seed 6). Missed by 0.6% at the low side; the upper
       side has 3% to spare, so ~2% more window centres the two.
+   2. Tail at seven units and the pair at 58/2 instead of 64/2 (I/gm ~2% higher in moderate
+      inversion). Without mismatch 5.14-7.39 mV over tt, slow, fast and the ten crossings
+      (ss_3v6_m40 5.14, slow 5.19, tt 6.08, fast 7.36, ff_3v0_125 7.39). Seeds 1..10 at
+      fs_3v0_m40, IBIAS 1.2 uA: 5.07-5.97 mV (seeds 2 and 6; nominal 5.46); at ff_3v0_125:
+      7.02-7.87 mV (seeds 2 and 6). Met; kept. Cost (`benches/blocks/comparator_tran.sp`): delay
+      51.1/54.1 ns at slow (was 47.0/49.1), at most 77.1 ns over the ten crossings (ff_ibias0u8
+      rise); the 3 mV/us window now reads 6.16-8.40 mV (above 8 at the hot crossings: that ramp
+      adds 1.0 mV of slew, and the plan's window is the slow-ramp one).
+   Fix: attempt 2 (block note "comparator: second cut", section "The quasi-static window").
 
 ## Model
 
