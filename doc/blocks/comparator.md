@@ -253,6 +253,13 @@ Glitch bench (`run.py benches/blocks/comparator_glitch.sp --corner C --param tw=
 pon_after_v below 9 uV and rdy_min_v -0.027 / -0.029 V at slow / tt, tw = 1.5 and 3 ns (the
 ready timer restarts), as before.
 
+In the whole circuit (`make layout`, then `signoff sim signoff/mapump.toml reg --corner C --at
+iload=L --samples 0`, pump core drawn and extracted, the other blocks schematic, 2026-12-25):
+slow, 0 uA: vout_mean 6.012 V, ripple 70.97 mV, wake 4.168 us, 1.567 us between bursts,
+comparator's own vjn 0.199 V (XM8a drain); tt, 20 uA: vout_mean 6.015 V, ripple 109.57 mV, wake
+3.715 us, 0.549 us between bursts, comparator's vjn 0.171 V (XM8a drain). Inside the limits
+(5.76-6.24 V, 250 mV, 20 us, 0.3 V); jn_run stays the core's (0.528 / 0.664 V, pending).
+
 ## Whole circuit
 
 Commands (from the project's root, 2026-12-25): `make layout`, then
