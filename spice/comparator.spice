@@ -10,54 +10,58 @@ XMPEI en_hb en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 
 Cw_en_hb en_hb VSS 5f
 
 * --- bias: IBIAS sink (6 NMOS units), its 1:1 copy into the PMOS mirror, the hysteresis sink
-* NMOS bias unit 2/8 wherever a current ratio matters: the kit's corner shift of Vt scales with
+* NMOS bias unit 4/16 wherever a current ratio matters: the kit's corner shift of Vt scales with
 * 1/W and 1/L, so a ratio drawn from unequal sizes moves between ss and ff; equal units keep it a
-* count. 16 um^2 and W/L = 1/4 (strong inversion): ~1% current sigma per unit pair
+* count. W/L = 1/4 (strong inversion); 64 um^2 halves the Vt sigma of the 2/8 unit: at 2/8 the
+* one hysteresis unit MNSK against the six of MNB0 was the largest share of the window's
+* mismatch spread (design failures, item 23)
 * MNB0a-f: the IBIAS diode, never switched (the bench current always has a path)
-XMNB0a IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNB0b IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNB0c IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNB0d IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNB0e IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNB0f IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNB0a IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB0b IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB0c IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB0d IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB0e IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB0f IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * MNB1a-f: 6 units, 1 x IBIAS into MPB0 through the enable switch MNE1
-XMNB1a nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNB1b nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNB1c nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNB1d nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNB1e nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNB1f nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNB1a nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB1b nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB1c nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB1d nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB1e nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB1f nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * MNE1: enable switch, L = 1 (off across VIN in sleep); MPE0 parks pbias at VIN when disabled
 XMNE1 pbias en_h nsw VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPE0 pbias en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* MPB0: PMOS bias unit 2/4 (diode); the tail is 7 of these units, the timer 1 (ratio = count).
+* MPB0: PMOS bias unit 4/8 (diode); the tail is 7 of these units, the timer 1 (ratio = count).
 * W/L = 1/2 puts it in strong inversion (gm/I ~6/V): the tail's ratio error per mV of Vt mismatch
 * is half that of a 4/2 unit, whose tail moved 13% between mismatch seeds and took the window
-* with it; Vdsat ~0.3 V against the tail's Vsd of ~0.55 V at slow (3.0 V, -40 C)
-XMPB0 pbias pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* with it; 32 um^2 halves the Vt sigma of the 2/4 unit (the one diode against the seven tail
+* units was the second share of the window's spread); Vdsat ~0.3 V against the tail's Vsd of
+* ~0.55 V at slow (3.0 V, -40 C). Nine units on pbias: ~0.2 us more bias settling at slow
+XMPB0 pbias pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Cw_nsw nsw VSS 2f
 Cw_pbias pbias VSS 10f $ pbias runs to the tail and the timer: ~60 um
 
 * --- stage 1: PMOS pair, cross-coupled NMOS load (alpha = 3/4, below the latch point)
-* MPTa-g: tail = 7 x IBIAS (5.6 / 7 / 8.4 uA), seven MPB0 units: dI/I = 1/42 puts the quasi-static
-* window at 5.14-7.39 mV over the corners and crossings (eight units, 1/48: 4.57 mV at slow);
-* the delay at slow rests on it (54 ns at slow, 5 mV overdrive)
-XMPTa tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPTb tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPTc tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPTd tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPTe tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPTf tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPTg tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* M1/M2: input pair 58/2 (116 um^2: sigma(dVt) = 12 mV um x sqrt(2)/sqrt(116) = 1.6 mV); at
-* 3.5 x IBIAS each in moderate inversion, the flattest I/gm over the corners and crossings of the
-* sizes swept (1.45x; 24/4: 1.55x, 96/1: 1.64x; weak inversion, n kT/q, 1.9x): the window is
-* ~2 dI x (I/gm) / I. 58 rather than 64 um raises I/gm by ~2% and centres the quasi-static window
-* with mismatch (5.07-7.87 mV at the two ends of the ranges; at 64 um 4.97-7.75 mV); nf = 4
-* halves the drain sidewall on a and b; bodies on the tail (no body effect: the tail keeps
-* ~0.55 V at 3.0 V, -40 C)
-XM1 a vfb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=58 l=2 nf=4 as=16.82 ad=16.82 ps=89.32 pd=60.32
-XM2 b VREF tail tail sky130_fd_pr__pfet_g5v0d10v5 w=58 l=2 nf=4 as=16.82 ad=16.82 ps=89.32 pd=60.32
+* MPTa-g: tail = 7 x IBIAS (5.6 / 7 / 8.4 uA), seven MPB0 units: dI/I = 1/42 (eight units, 1/48:
+* 4.57 mV at slow); the delay at slow rests on it (54 ns at slow, 5 mV overdrive)
+XMPTa tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPTb tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPTc tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPTd tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPTe tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPTf tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPTg tail pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* M1/M2: input pair 52/2 (104 um^2: sigma(dVt) = 12 mV um x sqrt(2)/sqrt(104) = 1.7 mV, an
+* offset that cancels in the window); at 3.5 x IBIAS each in moderate inversion, the flattest I/gm
+* over the corners and crossings of the sizes swept (1.45x; 24/4: 1.55x, 96/1: 1.64x; weak
+* inversion, n kT/q, 1.9x): the window is ~2 dI x (I/gm) / I. 52 rather than 64 um raises I/gm
+* by ~3.5% and centres the quasi-static window in 5-8 mV with mismatch: 5.03-7.78 mV over seeds
+* 1..10 at slow, ss 3.6 V -40 C and ff 3.0 V 125 C (design failures, item 23); nf = 4 halves
+* the drain sidewall on a and b; bodies on the tail (no body effect: the tail keeps ~0.55 V at
+* 3.0 V, -40 C)
+XM1 a vfb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=52 l=2 nf=4 as=15.08 ad=15.08 ps=80.32 pd=54.32
+XM2 b VREF tail tail sky130_fd_pr__pfet_g5v0d10v5 w=52 l=2 nf=4 as=15.08 ad=15.08 ps=80.32 pd=54.32
 * load: NMOS unit 0.5/4 (strong inversion, I/gm ~2x the pair's, so the loads' Vt mismatch is
 * halved at the input); diodes M3/M4 = 4 units, cross-coupled M5/M6 = 3 units: alpha = 3/4 is a
 * count, below 1 (no latch), and raises the diode-current difference 1/(1 - alpha) = 4x
@@ -77,10 +81,11 @@ XM6b b a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.5
 XM6c b a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * hysteresis: MNSK (one bias unit: dI = IBIAS/6, 1/42 of the tail) is steered by MSA/MSB into the
 * side that holds the present state (b while c is high, a while c is low): the decision then needs
-* vfb - VREF = +/- ~dI/gm of the pair. dI/I is a count of units, I/gm moves 1.44x over the ranges:
-* quasi-static window 5.14-7.39 mV. The steering adds 2 dI the moment INV1 flips, which finishes
-* the decision
-XMNSK h IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* vfb - VREF = +/- ~dI/gm of the pair. dI/I is a count of units, I/gm moves 1.44x over the ranges;
+* the units' mismatch moves dI/I (MNSK against MNB0, MPB0 against the tail): quasi-static window
+* 5.25-7.55 mV without mismatch, 5.03-7.78 mV with it. The steering adds 2 dI the moment INV1
+* flips, which finishes the decision
+XMNSK h IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * MSA/MSB: minimum steering switches, one always on (h never floats); gates from INV1/INV2
 XMSA a cb h VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMSB b cc h VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -135,16 +140,17 @@ Cw_nd nd VSS 2f
 Cw_ns13 ns13 VSS 1f
 
 * --- bias-ready timer
-* MPR (one MPB0 unit, 1 x IBIAS) charges CR (MIM 11x11 um, ~0.24 pF) from 0 V once the mirror is
+* MPR (one MPB0 unit, 1 x IBIAS) charges CR (MIM 9x9 um, ~0.16 pF) from 0 V once the mirror is
 * up; INVR1 trips near VIN/2, so t ~ t_bias + CR VIN/(2 IBIAS): the higher VIN of the fast corner
 * offsets part of its higher IBIAS (the first cut's low-skewed INVR1 tripped at Vt, 0.5-0.9 V,
-* which added to IBIAS's spread: 0.22-0.57 us). 11x11 centres 0.31-0.70 us in 0.3-0.8
-XMPR rc pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* MRR: 4/0.5 empties CR (0.24 pF from VIN) in ~1 ns, so that even a 1.5 ns low pulse of en_h
+* which added to IBIAS's spread: 0.22-0.57 us). 9x9 centres 0.36-0.70 us in 0.3-0.8 at tt, slow,
+* fast and the two crossings at the ends (11x11 read 0.44-0.88 us once the 4/8 units slowed pbias)
+XMPR rc pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* MRR: 4/0.5 empties CR (0.16 pF from VIN) in ~1 ns, so that even a 1.5 ns low pulse of en_h
 * restarts the ready timer (review K1: at 0.42/0.5, rc fell only to 1.55 V at slow and rdy stayed)
 XMRR rc en_hb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * CR bottom plate on VSS: its 5% plate parasitic is to VSS itself, so no Cw_ for it
-XCR rc VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCR rc VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 * INVR1: near-symmetric (n 1/1, p 2/1); NMOS at L = 1 (off across VIN in sleep)
 XMNR1 rdyb rc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPR1 rdyb rc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
