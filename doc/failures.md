@@ -247,11 +247,40 @@ Block bench: `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --
       inversion). Without mismatch 5.14-7.39 mV over tt, slow, fast and the ten crossings
       (ss_3v6_m40 5.14, slow 5.19, tt 6.08, fast 7.36, ff_3v0_125 7.39). Seeds 1..10 at
       fs_3v0_m40, IBIAS 1.2 uA: 5.07-5.97 mV (seeds 2 and 6; nominal 5.46); at ff_3v0_125:
-      7.02-7.87 mV (seeds 2 and 6). Met; kept. Cost (`benches/blocks/comparator_tran.sp`): delay
+      7.02-7.87 mV (seeds 2 and 6). Inside 5-8 mV at those two corners, but not with mismatch at
+      slow and ss_3v6_m40 (item 23). Cost (`benches/blocks/comparator_tran.sp`): delay
       51.1/54.1 ns at slow (was 47.0/49.1), at most 77.1 ns over the ten crossings (ff_ibias0u8
       rise); the 3 mV/us window now reads 6.16-8.40 mV (above 8 at the hot crossings: that ramp
       adds 1.0 mV of slew, and the plan's window is the slow-ramp one).
-   Fix: attempt 2 (block note "comparator: second cut", section "The quasi-static window").
+   Fix: none within this item; attempt 2 missed with mismatch at slow (item 23).
+23. **The window's mismatch spread: attempt 2 under 5 mV at slow with mismatch.** Same command
+   as item 22 (`--seed N`, schematic, 2026-12-25):
+   1. Check of attempt 2 (tail 7 units, pair 58/2) at the other low-end corners, seeds 1..10:
+      slow 5.147 4.770 4.986 5.229 5.200 5.781 4.900 4.975 5.083 4.991 mV (six under 5 mV, min
+      4.770, nominal 5.19); ss_3v6_m40 5.093 4.722 4.934 5.174 5.145 5.714 4.850 4.924 5.031
+      4.940 mV (min 4.722, nominal 5.14). Cause: the pair's offset cancels in the window, but
+      dI/I does not. Seed 2 at slow rerun with the mismatch of all but one group cut (a scratch
+      copy of the netlist with instance mult = 1e12, which in the kit's models scales only the
+      mismatch term; all groups on gives 4.770 mV again): MNSK alone 4.948 mV (-4.7%), the tail
+      mirror MPB0 + MPTa-g alone 5.020 mV (-3.3%), MNB0 + MNB1 alone 5.180, the pair, the loads
+      and the rest 5.192-5.194 (nominal 5.19). The one hysteresis unit (2/8) against the six of
+      MNB0 and the one PMOS diode (2/4) against the seven tail units set the spread: -8%/+11%
+      about the nominal over the ten seeds (1.21x), times the corners' 1.44x (the pair's I/gm)
+      ~1.74x, against the band's 8/5 = 1.6x.
+   2. Attempt 3: every NMOS bias unit 2/8 -> 4/16 (MNB0, MNB1, MNSK) and every PMOS bias unit
+      2/4 -> 4/8 (MPB0, MPTa-g, MPR): the same W/L and counts, four times the area, half the Vt
+      sigma; pair 58/2 -> 52/2 (I/gm ~2% higher) to centre; CR 11 x 11 -> 9 x 9 um, as the
+      four-fold gate area on pbias added ~0.2 us to the bias-ready time (11 x 11: 0.806 us at slow,
+      0.884 at ss_3v6_m40, budget 0.8). Window, seeds 1..10 (the same draws, scaled by the
+      areas): slow 5.273 5.067 5.184 5.305 5.291 5.576 5.128 5.173 5.231 5.182 mV (nominal
+      5.286); ss_3v6_m40 5.238 5.034 5.149 5.270 5.256 5.535 5.095 5.138 5.197 5.148 (nominal
+      5.250); ff_3v0_125 7.513 7.353 7.449 7.557 7.544 7.782 7.419 7.452 7.493 7.455 (nominal
+      7.542); tt 6.223, fast 7.553 without mismatch. 5.034-7.782 mV, spread -4%/+5.5% about the
+      nominal (1.10x). `benches/blocks/comparator_tran.sp` (`--corner C`, schematic): delay
+      51.0/54.0 ns at slow (<= 80), on-current at most 10.94 uA (fast; <= 15), off-current
+      0.82 nA at fast, bias ready 0.361 (ff_3v0_125) to 0.702 us (ss_3v6_m40) with CR 9 x 9.
+      Met at every corner and seed run; kept.
+   Fix: attempt 3 (block note "comparator: second cut", section "The quasi-static window").
 
 ## Model
 

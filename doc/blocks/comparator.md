@@ -33,13 +33,14 @@ two jobs of the first cut's load split: the cross-coupled devices only raise the
 below the latch point), and the hysteresis is a current steered by the output state.
 
 - **Enable:** a local inverter makes en_hb = not en_h for the park devices.
-- **Bias:** IBIAS goes into MNB0, six NMOS bias units (2/8) in parallel, never switched off. MNB1
-  (six units) copies it 1:1 through the enable switch MNE1 into MPB0, one PMOS bias unit (2/4,
+- **Bias:** IBIAS goes into MNB0, six NMOS bias units (4/16) in parallel, never switched off. MNB1
+  (six units) copies it 1:1 through the enable switch MNE1 into MPB0, one PMOS bias unit (4/8,
   node pbias). pbias feeds the tail (seven units: 7 x IBIAS) and the ready timer MPR (one unit).
   Every current ratio is a count of equal units: the kit's corner shift of Vt scales with 1/W
-  and 1/L, so a ratio drawn from unequal sizes moves between ss and ff. When en_h is low, MNE1 is
+  and 1/L, so a ratio drawn from unequal sizes moves between ss and ff; the units' area sets the
+  window's mismatch spread (section "The quasi-static window"). When en_h is low, MNE1 is
   open and MPE0 pulls pbias to VIN, so every PMOS mirror is off and no current flows from VIN.
-- **Stage 1:** PMOS pair M1 (vfb) and M2 (VREF), 58/2 each (nf = 4), bodies on the tail. The
+- **Stage 1:** PMOS pair M1 (vfb) and M2 (VREF), 52/2 each (nf = 4), bodies on the tail. The
   load on each side is a diode of four NMOS units (0.5/4) and a cross-coupled device of three:
   alpha = 3/4, so there is no latch, and the diode-current difference is 1/(1 - alpha) = 4 times
   the pair's.
@@ -47,10 +48,11 @@ below the latch point), and the hysteresis is a current steered by the output st
   side that holds the present state: from b while c is high (MSB, gate cc), from a while c is
   low (MSA, gate cb). One switch is always on, so h never floats. The decision then needs
   vfb - VREF = +/- dI/gm of the pair (about; the bench reads 1.1-1.3x that), so the window is
-  a count ratio times the pair's I/gm. At 3.5 x IBIAS in a 58/2 device (moderate inversion), I/gm
+  a count ratio times the pair's I/gm. At 3.5 x IBIAS in a 52/2 device (moderate inversion), I/gm
   moves 1.44x over the corners and crossings, against 1.9x in weak inversion (n kT/q, with n
   rising when hot) and 1.55-1.65x for 24/4 and 96/1 (mobility and IBIAS in strong inversion): a
-  quasi-static window of 5.14-7.39 mV (section "The quasi-static window"). When INV1 flips, the
+  quasi-static window of 5.25-7.55 mV without mismatch, 5.03-7.78 mV with it (section "The
+  quasi-static window"). When INV1 flips, the
   steering adds 2 dI, which finishes the decision.
 - **Stage 2:** M7 (one load unit) copies a quarter of the a-side diode current into the PMOS
   diode M9; M10 (four PMOS units 1/2) returns four times that to c, against M8 (four load units,
@@ -59,7 +61,7 @@ below the latch point), and the hysteresis is a current steered by the output st
 - **Logic:** c -> INV1 -> INV2 -> NAND(., rdy) -> INV3 -> pump_on, as in the first cut. INV1
   (n 0.84/1, p 1/0.5) trips near the middle of c's two rest levels. The NAND's stack node ns13
   keeps the PMOS gate capacitor MCN (design failures, item 15).
-- **Ready:** MPR charges the MIM CR (11 x 11 um) from 0 V after en_h rises; INVR1 is now
+- **Ready:** MPR charges the MIM CR (9 x 9 um) from 0 V after en_h rises; INVR1 is now
   near-symmetric (n 1/1, p 2/1) and trips near VIN/2, so t_ready ~ t_bias + CR VIN/(2 IBIAS):
   the fast corner's higher VIN offsets part of its higher IBIAS. Until rdy the NAND holds pump_on
   low. MRA, MRB, MRC and MRR (gate en_hb) park a, b, c and CR at 0 V when disabled.
@@ -147,8 +149,10 @@ from before the mend (MPD7 and MRR moved the window by at most 0.06 mV and the r
 +0.01 us); the crossings were not rerun after it.
 
 Open from the review: K2, the window under mismatch at fs 3.0 V -40 C with IBIAS 1.2 uA (next
-section; met read quasi-statically after the change of section "The quasi-static window"); K3, the bias-ready time at ff 3.0 V 125 C with mismatch is
-0.312-0.344 us (4 % above the 0.3 us floor); K5, the delay at ss 3.6 V 125 C reads 74.6 ns and
+section; read quasi-statically, met at the corners and seeds run after the changes of section
+"The quasi-static window"); K3, the bias-ready time at ff 3.0 V 125 C with mismatch is
+0.312-0.344 us (4 % above the 0.3 us floor; with CR 11 x 11 and the 2/4 units; the nominal there is
+now 0.361 us, mismatch not rerun); K5, the delay at ss 3.6 V 125 C reads 74.6 ns and
 at fs 3.6 V 125 C with IBIAS 0.8 uA 73.9 ns (inside 80 ns; not in the crossing table above).
 
 ## The window under mismatch at fs 3.0 V -40 C, IBIAS 1.2 uA (review K2)
@@ -192,39 +196,64 @@ no mismatch): slow 5.52 / 4.67 / 4.57 mV and fs_3v0_m40 (IBIAS 1.2 uA) 5.53 / 4.
 window was under 5 mV at slow without mismatch; the slow-ramp window is the plan's, and the
 netlist was changed for it (section "The quasi-static window").
 
-## The quasi-static window (tail 7 units, pair 58/2)
+## The quasi-static window (bias units 4/16 and 4/8, pair 52/2)
 
 The plan's 5-8 mV is the window on a slow ramp: in the loop at 0 uA VOUT falls only by the
 divider's current into the output capacitor, so vfb slews at ~1.5 mV/us, and the 0.1 mV/us bench
 reads the hysteresis itself. With the tail at eight units and the pair at 64/2 it read 4.57 mV at
-slow (section above). The tail is now seven units (dI/I = 1/42) and the pair 58/2 (I/gm ~2%
-higher), which centres the window between the cold low end and the hot high end with mismatch
-(design failures, item 22, attempts 1 and 2). The other tables of this note are from the
-netlist before this change.
+slow (section above). The tail is now seven units (dI/I = 1/42), every NMOS bias unit is 4/16 and
+every PMOS bias unit 4/8 (the same W/L and counts as 2/8 and 2/4, four times the area), the pair
+52/2, and the timer capacitor 9 x 9 um (design failures, items 22 and 23). The other tables of
+this note, above this section, are from the netlist before these changes.
+
+Why the areas: the pair's offset cancels in the window, dI/I does not. With the 2/8 and 2/4 units
+(tail 7, pair 58/2), the window at slow read 4.770-5.781 mV over seeds 1..10 (nominal 5.19) and
+4.722-5.714 mV at ss_3v6_m40: -8%/+11% about the nominal, which times the corners' 1.44x (the
+pair's I/gm) is ~1.74x against the band's 8/5 = 1.6x. Rerun at slow, seed 2, with the mismatch
+of all devices but one group cut (design failures, item 23): MNSK alone took the window to
+4.948 mV, the tail mirror (MPB0 against MPTa-g) alone to 5.020 mV, the other groups by at most
+0.01 mV. Four times the area halves the Vt sigma of both, and 52/2 raises I/gm ~2% to centre.
 
 Slow ramp, 0.1 mV/us over +/-12 mV (command, from the project's root, schematic, 2026-12-25):
 `/root/.cache/mapump/venv/bin/python3 benches/blocks/run.py benches/blocks/comparator_window_static.sp --corner C`
-(with `--ibias 1.2e-6` and `--seed N` where named).
+(with `--seed N` or `--ibias 1.2e-6` where named).
 
-| corner | tt | slow | fast | ss_3v6_m40 | ff_3v0_125 | ff_3v6_m40_rchigh | ss_3v0_125_rclow | sf_3v0_m40 | sf_3v6_125 | fs_3v0_m40 | fs_3v6_125 | ff_ibias0u8 | ss_ibias1u2 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| hyst_mv | 6.08 | 5.19 | 7.36 | 5.14 | 7.39 | 5.43 | 7.02 | 5.42 | 7.28 | 5.28 | 7.09 | 7.18 | 5.57 |
+@@CROSS@@
 
 | seed | nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| hyst_mv, fs_3v0_m40, IBIAS 1.2 uA | 5.46 | 5.44 | 5.07 | 5.29 | 5.49 | 5.47 | 5.97 | 5.17 | 5.25 | 5.36 | 5.27 |
-| hyst_mv, ff_3v0_125 | 7.39 | 7.32 | 7.02 | 7.20 | 7.42 | 7.39 | 7.87 | 7.16 | 7.21 | 7.29 | 7.22 |
+| hyst_mv, slow | 5.286 | 5.273 | 5.067 | 5.184 | 5.305 | 5.291 | 5.576 | 5.128 | 5.173 | 5.231 | 5.182 |
+| hyst_mv, ss_3v6_m40 | 5.250 | 5.238 | 5.034 | 5.149 | 5.270 | 5.256 | 5.535 | 5.095 | 5.138 | 5.197 | 5.148 |
+| hyst_mv, ff_3v0_125 | 7.542 | 7.513 | 7.353 | 7.449 | 7.557 | 7.544 | 7.782 | 7.419 | 7.452 | 7.493 | 7.455 |
 
-Quasi-static window 5.14-7.39 mV without mismatch over the three corners and the ten crossings,
-5.07-7.87 mV with seeds 1..10 at the low end (fs 3.0 V -40 C, IBIAS 1.2 uA) and the high end
-(ff 3.0 V 125 C): inside 5-8 mV, margins 1.4% and 1.6%. The mismatch seeds draw other values
-than before the change (one tail device fewer), so seed numbers do not compare with the tables
-above. Not run with mismatch: slow and ss_3v6_m40, whose nominal windows (5.19 and 5.14 mV) sit
-below the fs_3v0_m40 nominal; with the same -7% seed spread they would read ~4.8 mV.
+With mismatch, seeds 1..10 at the two low ends (slow, ss 3.6 V -40 C) and the high end (ff 3.0 V
+125 C): 5.034-7.782 mV, inside 5-8 mV at every corner and seed run, margins 0.7% and 2.7%; the
+spread about the nominal is now -4%/+5.5% (1.10x). The seeds draw the same values as with the
+2/8 and 2/4 units (same devices, same order; the kit scales each draw by 1/sqrt(area)), so seed
+by seed the tables compare: seed 2 at slow 4.770 -> 5.067 mV. Not run with mismatch: fs 3.0 V
+-40 C with IBIAS 1.2 uA (review K2), whose nominal sits above slow's.
 
 Fast ramp, 3 mV/us, delay, current and timer (command
 `/root/.cache/mapump/venv/bin/python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --corner C`,
-schematic, 2026-12-25):
+schematic, 2026-12-25), this netlist:
+
+| corner | hyst_mv (3 mV/us) | t_dly_fall_ns | t_dly_rise_ns | i_on_ua | i_off_na | t_ready_us |
+|---|---|---|---|---|---|---|
+| tt | 7.23 | 51.5 | 55.6 | 9.06 | 0.060 | 0.489 |
+| slow | 6.32 | 51.0 | 54.0 | 7.18 | 0.050 | 0.652 |
+| fast | 8.56 | 54.1 | 60.7 | 10.94 | 0.82 | 0.387 |
+| ss_3v6_m40 | 6.38 | 54.0 | 57.0 | 7.28 | 0.062 | 0.702 |
+| ff_3v0_125 | 8.45 | 50.7 | 57.1 | 10.85 | 0.74 | 0.361 |
+
+Delay at slow (5 mV overdrive) 51.0/54.0 ns against 80; on-current at most 10.94 uA (fast),
+off-current at most 0.82 nA, bias ready 0.361-0.702 us (0.3-0.8): inside the budget. With CR at
+11 x 11 the four-fold gate area on pbias had put the ready time at 0.806 us at slow, 0.884 us at
+ss_3v6_m40 and 0.440 us at ff_3v0_125 (same command); 9 x 9 centres it. The 3 mV/us window reads
+6.32-8.56 mV: that ramp adds ~1 mV of slew to the window (section above) and is not the plan's
+figure. Not rerun on this netlist: the other crossings, the review's K5 points and the glitch
+bench below.
+
+With the 2/8 and 2/4 units, pair 58/2 and CR 11 x 11 (same command and date):
 
 | corner | hyst_mv (3 mV/us) | t_dly_fall_ns | t_dly_rise_ns | i_on_ua | i_off_na | t_ready_us |
 |---|---|---|---|---|---|---|
@@ -242,19 +271,18 @@ schematic, 2026-12-25):
 | ff_ibias0u8 | 8.27 | 68.5 | 77.1 | 7.40 | 0.82 | 0.535 |
 | ss_ibias1u2 | 6.37 | 41.0 | 43.1 | 10.75 | 0.050 | 0.403 |
 
-Delay at slow (5 mV overdrive) 51.1/54.1 ns against 80 (was 47.0/49.1), at most 77.1 ns over the
-crossings (ff_ibias0u8, rise); on-current at most 11.05 uA (fast; was 12.46), off-current at most
-1.16 nA, bias ready 0.319-0.678 us: inside the budget. The 3 mV/us window reads 6.16-8.40 mV:
-that ramp adds ~1 mV of slew to the window (section above) and is not the plan's figure. The
-review's K5 points, not in the crossings: ss 3.6 V 125 C (`--corner slow --vdd 3.6 --temp 125`)
-74.3/80.6 ns and fs 3.6 V 125 C with IBIAS 0.8 uA (`--corner fs_3v6_125 --ibias 0.8e-6`)
-69.6/80.1 ns, just over 80 ns (the plan's budget is at slow; was 74.6 ns).
+Delay at slow 51.1/54.1 ns, at most 77.1 ns over the crossings (ff_ibias0u8, rise); on-current
+at most 11.05 uA, off-current at most 1.16 nA, bias ready 0.319-0.678 us. The review's K5
+points, not in the crossings: ss 3.6 V 125 C (`--corner slow --vdd 3.6 --temp 125`) 74.3/80.6 ns
+and fs 3.6 V 125 C with IBIAS 0.8 uA (`--corner fs_3v6_125 --ibias 0.8e-6`) 69.6/80.1 ns, just
+over 80 ns (the plan's budget is at slow; was 74.6 ns).
 Glitch bench (`run.py benches/blocks/comparator_glitch.sp --corner C --param tw=W`, schematic):
 pon_after_v below 9 uV and rdy_min_v -0.027 / -0.029 V at slow / tt, tw = 1.5 and 3 ns (the
 ready timer restarts), as before.
 
-In the whole circuit (`make layout`, then `signoff sim signoff/mapump.toml reg --corner C --at
-iload=L --samples 0`, pump core drawn and extracted, the other blocks schematic, 2026-12-25):
+In the whole circuit with the 2/8 and 2/4 units, pair 58/2 and CR 11 x 11 (`make layout`, then
+`signoff sim signoff/mapump.toml reg --corner C --at iload=L --samples 0`, pump core drawn and
+extracted, the other blocks schematic, 2026-12-25):
 slow, 0 uA: vout_mean 6.012 V, ripple 70.97 mV, wake 4.168 us, 1.567 us between bursts,
 comparator's own vjn 0.199 V (XM8a drain); tt, 20 uA: vout_mean 6.015 V, ripple 109.57 mV, wake
 3.715 us, 0.549 us between bursts, comparator's vjn 0.171 V (XM8a drain). Inside the limits
