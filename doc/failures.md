@@ -275,11 +275,13 @@ Block bench: `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --
       areas): slow 5.273 5.067 5.184 5.305 5.291 5.576 5.128 5.173 5.231 5.182 mV (nominal
       5.286); ss_3v6_m40 5.238 5.034 5.149 5.270 5.256 5.535 5.095 5.138 5.197 5.148 (nominal
       5.250); ff_3v0_125 7.513 7.353 7.449 7.557 7.544 7.782 7.419 7.452 7.493 7.455 (nominal
-      7.542); tt 6.223, fast 7.553 without mismatch. 5.034-7.782 mV, spread -4%/+5.5% about the
-      nominal (1.10x). `benches/blocks/comparator_tran.sp` (`--corner C`, schematic): delay
-      51.0/54.0 ns at slow (<= 80), on-current at most 10.94 uA (fast; <= 15), off-current
-      0.82 nA at fast, bias ready 0.361 (ff_3v0_125) to 0.702 us (ss_3v6_m40) with CR 9 x 9.
-      Met at every corner and seed run; kept.
+      7.542). Without mismatch 5.25-7.55 mV over tt, slow, fast and the ten crossings (tt 6.223,
+      fast 7.553). With mismatch 5.034-7.782 mV, spread -4%/+5.5% about the nominal (1.10x).
+      `benches/blocks/comparator_tran.sp` (`--corner C`, schematic): delay 51.0/54.0 ns at slow
+      (<= 80), on-current at most 10.94 uA (fast; <= 15), off-current
+      0.82 nA at fast, bias ready 0.361 (ff_3v0_125) to 0.702 us (ss_3v6_m40) with CR 9 x 9;
+      glitch bench at slow, tw = 1.5 and 3 ns: pon_after_v 12 uV (the timer restarts). Met at
+      every corner and seed run; kept. Cost: ~840 um^2 more gate area in the bias units.
    Fix: attempt 3 (block note "comparator: second cut", section "The quasi-static window").
 
 ## Model

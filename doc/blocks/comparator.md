@@ -218,7 +218,12 @@ Slow ramp, 0.1 mV/us over +/-12 mV (command, from the project's root, schematic,
 `/root/.cache/mapump/venv/bin/python3 benches/blocks/run.py benches/blocks/comparator_window_static.sp --corner C`
 (with `--seed N` or `--ibias 1.2e-6` where named).
 
-@@CROSS@@
+| corner | tt | slow | fast | ss_3v6_m40 | ff_3v0_125 | ff_3v6_m40_rchigh | ss_3v0_125_rclow | sf_3v0_m40 | sf_3v6_125 | fs_3v0_m40 | fs_3v6_125 | ff_ibias0u8 | ss_ibias1u2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| hyst_mv | 6.22 | 5.29 | 7.55 | 5.25 | 7.54 | 5.57 | 7.13 | 5.52 | 7.46 | 5.39 | 7.26 | 7.35 | 5.68 |
+
+Without mismatch: 5.25-7.55 mV over the three corners and the ten crossings (fs_3v0_m40 with
+IBIAS 1.2 uA, review K2: 5.57 mV); with the 2/8 and 2/4 units, pair 58/2: 5.14-7.39 mV.
 
 | seed | nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -231,7 +236,7 @@ With mismatch, seeds 1..10 at the two low ends (slow, ss 3.6 V -40 C) and the hi
 spread about the nominal is now -4%/+5.5% (1.10x). The seeds draw the same values as with the
 2/8 and 2/4 units (same devices, same order; the kit scales each draw by 1/sqrt(area)), so seed
 by seed the tables compare: seed 2 at slow 4.770 -> 5.067 mV. Not run with mismatch: fs 3.0 V
--40 C with IBIAS 1.2 uA (review K2), whose nominal sits above slow's.
+-40 C with IBIAS 1.2 uA (review K2), whose nominal (5.57 mV) sits above slow's.
 
 Fast ramp, 3 mV/us, delay, current and timer (command
 `/root/.cache/mapump/venv/bin/python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --corner C`,
@@ -250,8 +255,10 @@ off-current at most 0.82 nA, bias ready 0.361-0.702 us (0.3-0.8): inside the bud
 11 x 11 the four-fold gate area on pbias had put the ready time at 0.806 us at slow, 0.884 us at
 ss_3v6_m40 and 0.440 us at ff_3v0_125 (same command); 9 x 9 centres it. The 3 mV/us window reads
 6.32-8.56 mV: that ramp adds ~1 mV of slew to the window (section above) and is not the plan's
-figure. Not rerun on this netlist: the other crossings, the review's K5 points and the glitch
-bench below.
+figure. Glitch bench at slow (`run.py benches/blocks/comparator_glitch.sp --corner slow --param
+tw=W`, schematic): pon_after_v 12 uV and rdy_min_v -0.011 V at tw = 1.5 and 3 ns (the ready timer
+restarts). Not rerun on this netlist: the other crossings on this bench, the review's K5 points,
+the glitch bench at tt.
 
 With the 2/8 and 2/4 units, pair 58/2 and CR 11 x 11 (same command and date):
 
@@ -321,6 +328,8 @@ ns13 inside the 0.3 V rule.
   window and the regeneration; every 0.5% of alpha gave 0.5 mV of window and 15-20 ns at slow,
   and the window shrank 1.6x from slow to fast. Replaced by the steered current (item 17).
 - Tail and window under mismatch, tail/bias sizes and the stage-2 ratio: items 18-20.
+- The window read on the pin, read quasi-statically, and its mismatch spread from the bias
+  units (tail 7 units, pair 52/2, bias units 4/16 and 4/8): items 21-23.
 - ngspice `alterparam` + `reset` before a second `tran`: run 2's i(Vvin) is not trustworthy, so
   the supply current is taken from run 1 only. `{vdd}` cannot be used in `.control`: the bench
   measures v(vin) and derives VIN/2 from it.
