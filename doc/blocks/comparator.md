@@ -287,6 +287,13 @@ Glitch bench (`run.py benches/blocks/comparator_glitch.sp --corner C --param tw=
 pon_after_v below 9 uV and rdy_min_v -0.027 / -0.029 V at slow / tt, tw = 1.5 and 3 ns (the
 ready timer restarts), as before.
 
+In the whole circuit, this netlist (`make layout`, then `signoff sim signoff/mapump.toml reg
+--corner C --at iload=L --samples 0`, pump core drawn and extracted, the other blocks schematic,
+2026-12-25): slow, 0 uA: vout_mean 6.012 V, ripple 62.64 mV, wake 4.267 us, 1.500 us between
+bursts; tt, 20 uA: vout_mean 6.014 V, ripple 109.62 mV, wake 3.716 us, 0.550 us between bursts,
+comparator's own vjn 0.170 V (XM8a). Inside the limits (5.76-6.24 V, 250 mV, 20 us, 0.3 V);
+jn_run stays the core's (0.535 / 0.635 V, pending). The comparator's vjn at slow was not kept.
+
 In the whole circuit with the 2/8 and 2/4 units, pair 58/2 and CR 11 x 11 (`make layout`, then
 `signoff sim signoff/mapump.toml reg --corner C --at iload=L --samples 0`, pump core drawn and
 extracted, the other blocks schematic, 2026-12-25):
