@@ -48,7 +48,7 @@ XF3 p k3 VIN VSS pump_driver3
 * Final drivers of the pump capacitors: each a buffer (phase high -> bottom plate high), a
 * pre-driver MN1/MP1 and an output stage MN2/MP2 (fingers: the drawn cell; as/ad/ps/pd as drawn).
 * k figures: benches/blocks/core_start.sp (schematic, 4 ns gap); the alternatives' figures are
-* from its prototypes (design failures, item 21).
+* from its prototypes (design failures, item 24).
 
 * F1 (C1, phase p): the strongest hold, against k2's fall through C2-D1-C1.
 .subckt pump_driver1 in out VIN VSS

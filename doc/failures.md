@@ -100,7 +100,7 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
    more than F2's 8/0.5 NMOS sinks at a few hundred mV. The dip comes at the ladder's own phase
    falling, not at F2's hand-over; likewise k1's dip at q's fall (k2's fall through C2-D1-C1
    into F1's hold). In regulation the same dips are only -0.06 to -0.22 V. Fixed by sizing
-   (item 21).
+   (item 24).
 13. **A runt of the gated clock drives clkdrv's NAND2 stack node below VSS.** pump_on (or en_h)
    falling within ~3 ns after CLK's rise, while pb is active, leaves g high for ~3 ns; g then
    falls while pbn is still low, so the stack node sa floats and XMNA2's channel charge takes it
@@ -303,7 +303,7 @@ Bench: `python3 benches/blocks/run.py benches/blocks/core_start.sp --corner C [-
 gives 0.721 / 0.581 / 0.683 V at tt / slow / fast. The attempts below were prototyped on the same
 bench in scratch, with per-driver sizes.
 
-21. **Each stage's fall against the hold below it (jn_run, item 12).** Cause: as in item 12's
+24. **Each stage's fall against the hold below it (jn_run, item 12).** Cause: as in item 12's
    correction. The dip of k2 is F3's fall current times F2's NMOS resistance (8/0.5 at VIN:
    250-335 ohm, the most at fast, 125 C). The dip of k1 is F2's fall current times F1's. Each
    NMOS also has to hold its own plate against the next plate's fast fall kicked through the
