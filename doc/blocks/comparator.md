@@ -151,8 +151,8 @@ from before the mend (MPD7 and MRR moved the window by at most 0.06 mV and the r
 Open from the review: K2, the window under mismatch at fs 3.0 V -40 C with IBIAS 1.2 uA (next
 section; read quasi-statically, met at the corners and seeds run after the changes of section
 "The quasi-static window"); K3, the bias-ready time at ff 3.0 V 125 C with mismatch is
-0.312-0.344 us (4 % above the 0.3 us floor; with CR 11 x 11 and the 2/4 units; the nominal there is
-now 0.361 us, mismatch not rerun); K5, the delay at ss 3.6 V 125 C reads 74.6 ns and
+0.312-0.344 us with CR 11 x 11 and the 2/4 units, 0.358-0.368 us with this netlist (seeds 1..10,
+next section); K5, the delay at ss 3.6 V 125 C reads 74.6 ns and
 at fs 3.6 V 125 C with IBIAS 0.8 uA 73.9 ns (inside 80 ns; not in the crossing table above).
 
 ## The window under mismatch at fs 3.0 V -40 C, IBIAS 1.2 uA (review K2)
@@ -235,8 +235,12 @@ With mismatch, seeds 1..10 at the two low ends (slow, ss 3.6 V -40 C) and the hi
 125 C): 5.034-7.782 mV, inside 5-8 mV at every corner and seed run, margins 0.7% and 2.7%; the
 spread about the nominal is now -4%/+5.5% (1.10x). The seeds draw the same values as with the
 2/8 and 2/4 units (same devices, same order; the kit scales each draw by 1/sqrt(area)), so seed
-by seed the tables compare: seed 2 at slow 4.770 -> 5.067 mV. Not run with mismatch: fs 3.0 V
--40 C with IBIAS 1.2 uA (review K2), whose nominal (5.57 mV) sits above slow's.
+by seed the tables compare: seed 2 at slow 4.770 -> 5.067 mV. Review K2's own case, fs 3.0 V
+-40 C with IBIAS 1.2 uA, seeds 1..10 (`python3 benches/blocks/run.py
+benches/blocks/comparator_window_static.sp --corner fs_3v0_m40 --ibias 1.2e-6 --seed N`,
+schematic, this netlist): 5.371-5.826 mV, every seed inside 5-8 mV. Review K3's case, the
+bias-ready time at ff 3.0 V 125 C, seeds 1..10 (`... comparator_tran.sp --corner ff_3v0_125
+--seed N`, schematic, this netlist): 0.358-0.368 us (floor 0.3 us, 19 % above it).
 
 Fast ramp, 3 mV/us, delay, current and timer (command
 `/root/.cache/mapump/venv/bin/python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --corner C`,
