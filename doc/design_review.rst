@@ -3,11 +3,13 @@ mapump design review table
 
 One row a finding of every review held on mapump: the plan's review (R1-R10), its second round
 (M1), the review of the first circuit (R11-R15), and the review of the clock driver's changed
-structure (C1-C5), with what the runs of the crossings added (X1-X4), and the review of the
-comparator's second cut (K1-K6). Each row gives the failing case, its severity, the fix or the
-reason for none, the test or run that covers it, and its status. Severity: **high**, a locked
-row fails or a device is damaged; **medium**, a row fails at a crossing of the ranges or a plan
-budget is missed; **low**, margin, tooling or record.
+structure (C1-C5), with what the runs of the crossings added (X1-X4), the review of the
+comparator's second cut (K1-K6), the diagnosis of the start-up junctions and the wake inrush
+(R19, R20), and the review of the clock driver's third cut before it was built (S1-S10). Each
+row gives the failing case, its severity, the fix or the reason for none, the test or run that
+covers it, and its status. Severity: **high**, a locked row fails or a device is damaged;
+**medium**, a row fails at a crossing of the ranges or a plan budget is missed; **low**, margin,
+tooling or record.
 
 Unless a row says otherwise, figures come from ``signoff run signoff/mapump.toml`` (tt, slow,
 fast; 10 mismatch seeds on the mismatch row) with the pump core **drawn and extracted**
@@ -219,13 +221,11 @@ on the pending list; both circuit faults caught). Each run's ``post.log`` under
      - every pump start: the stage-2 bottom plates k2 dip to -0.64/-0.66 V (F2's NMOS drain
        junction) while D2 empties C2 into C3
      - medium
-     - four attempts recorded (design failures, item 12), none kept: the drivers' widths stage
-       by stage reach 0.27 V at tt but 0.33 V at fast; a split-gate driver leaves 0.66 V. A
-       probe places the dip at q's rise, while F2 hands over from NMOS to PMOS and D2 still
-       conducts; next, q rising after D2 has stopped, or F2 making before it breaks (a change
-       of plan)
-     - row jn_run (worst device: F2's NMOS in the extracted core)
-     - open: jn_run unmet (pending)
+     - four attempts recorded (design failures, item 12); the probe that placed the dip at F2's
+       hand-over was wrong (R19 and item 12's correction); fixed by the drivers sized apart
+       (R19, item 24)
+     - row jn_run; core start-up bench ``benches/blocks/core_start.sp``
+     - answered by R19
    * - X3
      - at 125 C crossings (sf 3.6 V, ss 3.0 V with low res and cap, ff 3.0 V and 0.8 uA) the
        head switch's gate edge at EN kicks vin_sw, and with it the pockets of DB and both D0,
@@ -258,11 +258,17 @@ on the pending list; both circuit faults caught). Each run's ``post.log`` under
    * - K2
      - comparator window under mismatch at fs, 3.0 V, -40 C, IBIAS 1.2 uA
      - medium
-     - none yet: the window's corner spread (1.45x) leaves no room for the mismatch spread
-       (sigma ~0.27 mV) at the low end
-     - comparator block bench, ``--corner fs_3v0_m40 --ibias 1.2e-6 --seed 1..10``
-     - open (pending: comparator_window_mismatch): 4.997-5.77 mV, one seed below 5 mV; no
-       locked row fails (vout_mean_mismatch met)
+     - the bench read the pin vfb in the nanoseconds of the output's own kick: thresholds are
+       now read on the ramp's source (item 21). Read quasi-statically (0.1 mV/us, the slew of
+       vfb at 0 uA is ~1.5 mV/us) the window was 4.57 mV at slow without mismatch (item 22):
+       tail 7 units, pair 52/2 and bias units of four times the area centre it and halve its
+       mismatch spread (item 23)
+     - ``benches/blocks/comparator_window_static.sp`` ``--corner fs_3v0_m40 --ibias 1.2e-6
+       --seed 1..10``, and at slow, ss_3v6_m40, ff_3v0_125 (seeds 1..10); block note
+       "comparator: second cut", section "The quasi-static window"
+     - met (schematic): 5.371-5.826 mV at fs 3.0 V -40 C, IBIAS 1.2 uA; 5.034-7.782 mV over the
+       two ends with mismatch; 5.25-7.55 mV over the corners and crossings without; the 3 mV/us
+       bench reads up to 8.4 mV at the hot corners (slew, not hysteresis)
    * - K3
      - comparator bias-ready time at ff, 3.0 V, 125 C with mismatch
      - low
@@ -293,6 +299,29 @@ on the pending list; both circuit faults caught). Each run's ``post.log`` under
        pair and cross-coupled load" still holds
      - reading
      - recorded
+   * - R19
+     - wake at tt, 20 uA, extracted core: k2 reaches -0.638 V (ladder A) and -0.665 V (ladder B)
+       at the ladder's own phase falling, while F2's NMOS holds it: F3's fall current runs
+       C3-D2-C2 into F2's hold (and k2's fall C2-D1-C1 into F1's)
+     - high
+     - each stage's fall sized against the hold below it (sizing only, drawn with the netlist):
+       F1's NMOS 40 um, F2's 24 um on a 1 um pre-driver PMOS (slowed fall), F3's 4 um (design
+       failures, items 12 and 24; block note "pump_core", section Drivers); efficiency at tt,
+       20 uA 27.79 -> 26.60 % (stretch row 25 %)
+     - core start-up bench ``benches/blocks/core_start.sp`` (tt, slow, fast, gap 2-5 ns, 0 and
+       20 uA); row jn_run; ``signoff run signoff/pump_core.toml`` (DRC, LVS, layout fault)
+     - met in the core: its part of vjn_max_v 0.126 / 0.100 / 0.147 V at tt / slow / fast
+       (``signoff sim signoff/mapump.toml reg --corner C --at iload=20u --samples 0``, extracted
+       core); start-up bench at most 0.176 V; jn_run's whole figure in the README's results
+   * - R20
+     - wake inrush: VIN's current peaks at 13.9 mA at tt as the ladders first pump
+     - low
+     - the reg bench's post-script prints the wake's peak and mean VIN current
+       (iin_wake_peak_ma, iin_wake_avg_ma, from EN's rise over the wake), and the datasheet
+       gives them at each corner and load, each naming its run
+     - measurement test (``tests/test_meas.py``) and datasheet reader test; the reg runs of
+       ``signoff run signoff/mapump.toml``
+     - recorded: datasheet section "Wake-up current"
 
 R14: the stacked plate
 ----------------------
