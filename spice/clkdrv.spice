@@ -1,52 +1,161 @@
-* clkdrv: clock gating and two-phase non-overlap generator with pre-drivers.
+* clkdrv (third cut): clock gate synchronised to CLK, two-phase non-overlap generator, pre-drivers.
 * Ports, topology, budget and figures: block note "clkdrv: clock gating and non-overlap phases".
+* pump_on and en_h reach the phase gates only through latches clocked by CLK, so that a phase
+* starts and ends on CLK's edges; en_h low clears both latches at once (parks both phases).
+* Stack order rule: in every NMOS stack the input that turns off first sits at the VSS end, or
+* the node above the bottom device is held by a gate capacitor; in the PMOS stack the input
+* that rises first sits at the VIN end. No stack node is left at a rail with a moving gate.
 * Leakage rule (that note, Topology): an NMOS that can sit off alone across VIN in sleep is L = 1.
 
 .subckt clkdrv CLK pump_on en_h pa pb VIN VSS
 
-* --- first gate: ng = NAND3(pump_on, en_h, CLK), CLK at the VSS end of the stack
-XMP0C ng CLK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ against the 3-high stack: ng (~10 fF) in < 1 ns
-XMP0P ng pump_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMP0C
-XMP0E ng en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMP0C
-XMN0P ng pump_on s0a VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: ng falls in < 1 ns
-XMN0E s0a en_h s0b VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ the W/L of a 2/1 at a quarter of its channel charge, which en_h's fall leaves on s0a (review C2); off alone across VIN - Vt only with pump_on high in sleep, which the macro never has (+0.9 nA at fast, block bench pon = 1)
-XMN0C s0b CLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ CLK at the bottom: in sleep CLK moves only s0b
-XMNCL s0b enl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clamps s0b to VSS in sleep: CLK's fall would pull it 0.3 V below VSS
+* --- enables: enl = not en_h; en_hd = en_h, rising late; e = pump_on and en_hd (the latches' data)
 XMPEL enl en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ enl = not en_h, static: small
 XMNEL enl en_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep
-Cw_s0a s0a VSS 1f $ diffusion-shared stack node
-XMCS0A VIN s0a VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gate capacitor, ~12 fF while s0a is low: en_h falling with pump_on low leaves XMN0E's channel charge on s0a, floating between two off devices (review C2: 0.61 V below VSS at slow with neither this nor the smaller XMN0E)
-Cw_s0b s0b VSS 1f $ diffusion-shared stack node
+XMPES en_x enl VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch: minimum, so enl's edges put little charge on en_x
+XMPED en_d0 VSS en_x VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ the delay, with XMCED: gate on VSS (no moving gate on the weak node; a 0.42/4 switch here dumped its channel on en_d0, 0.30 V over VIN); en_d0 rises ~2 ns after en_h, so that en_h rising in CLK high starts ck (which closes latch A) before e reaches latch A: no partial phase at enable
+XMNED en_d0 enl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ falls fast (e falls before a short en_h low pulse ends)
+XMPEB1 en_d1 en_d0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ buffer: the weak delay node sees only this gate, no moving drain (a gate there took it 0.67 V over VIN)
+XMNEB1 en_d1 en_d0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep
+XMPEB2 en_hd en_d1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ en_hd into the NAND2 (~5 fF)
+XMNEB2 en_hd en_d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on in sleep (en_d1 high)
+XMPE1 en_n en_hd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static gate: minimum
+XMPE2 en_n pump_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum: the charge its channel draws from en_n as pump_on falls took en_n 0.23 V below VSS at 0.84 um
+XMNE1 en_n en_hd se VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ en_hd at the drain end: en_hd falls only with se high; L = 1: off alone across VIN in sleep with pump_on high
+XMNE2 se pump_on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pump_on at the VSS end: its fall leaves se tied through XMNE1 to the rising en_n
+XMPE3 e en_n VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ e into two latch inputs (~4 fF); its gate is most of en_n's load
+XMNE3 e en_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ on in sleep (en_n high); with XMPE3, ~4 fF on en_n
 Cw_enl enl VSS 2f $ local net
-Cw_ng ng VSS 4f $ local net to the inverter and the NAND4
+Cw_en_x en_x VSS 1f $ local net
+Cw_en_d0 en_d0 VSS 1f $ local net
+XMCED VIN en_d0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gate capacitor, ~12 fF while en_d0 is low: the delay's load, and XMNED's channel charge as en_h rises (en_d0 floats at VSS for a moment) goes onto it (0.31-0.39 V below VSS without it)
+Cw_en_d1 en_d1 VSS 1f $ local net
+Cw_en_hd en_hd VSS 2f $ local net
+Cw_se se VSS 1f $ diffusion-shared stack node
+Cw_en_n en_n VSS 1f $ local net
+XMCEN VIN en_n VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gate capacitor, ~12 fF while en_n is low: XMPE2's channel, forming as pump_on falls, draws its charge from en_n (0.21-0.23 V below VSS without it)
+Cw_e e VSS 3f $ to both latches
 
-* --- gated clock g = not ng
-XMPG g ng VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ g into the 2 um NAND2 inputs in < 0.5 ns
-XMNG g ng VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half the PMOS: equal edges
-Cw_g g VSS 3f $ local net
+* --- clock gate: ck = CLK and en_h, CLK at the VSS end of the stack (in sleep CLK moves only sk)
+XMPK1 ckn CLK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ ckn rises in < 0.3 ns into the inverter
+XMPK2 ckn en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds ckn at VIN in sleep: CLK's PMOS then has VIN on both sides
+XMNK2 ckn en_h sk VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ L = 1: off alone across VIN in sleep (sk clamped to VSS)
+XMNK1 sk CLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ CLK at the VSS end
+XMNKC sk enl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clamps sk to VSS in sleep: CLK's edges would otherwise pump it past VSS (second cut, MNCL)
+XMPK3 ck ckn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ ck into ~15 fF (NOR, NAND, first delay inverter) in < 0.3 ns
+XMNK3 ck ckn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half the PMOS: equal edges
+Cw_sk sk VSS 1f $ diffusion-shared stack node
+Cw_ckn ckn VSS 2f $ local net
+Cw_ck ck VSS 4f $ to the latch clocks and the delay chain
 
-* --- branch a: na = NAND2(pbn, g); pbn (the late input at CLK rising) at the top
-XMPA1 na g VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ na rises in < 0.5 ns into the pre-driver
+* --- gate clock ckl = ck delayed by six inverters (~1 ns): a latch that closes on ck as its input
+* moves has ~1 ns to settle before its phase gate opens (review S8); ckbl = not ckl. Short,
+* narrow devices: a long device's channel charge, dumped on its output as it turns off, took
+* the stages of a four-inverter chain at L = 1 0.21-0.29 V past the rails
+XMPD1 ck1 ck VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum delay stage
+XMND1 ck1 ck VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep (ck low)
+XMPD2 ck2 ck1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPD1
+XMND2 ck2 ck1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on in sleep (ck1 high)
+XMPD3 ck3 ck2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPD1
+XMND3 ck3 ck2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep (ck2 low)
+XMPD4 ck4 ck3 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPD1
+XMND4 ck4 ck3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on in sleep (ck3 high)
+XMPD5 ck5 ck4 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPD1
+XMND5 ck5 ck4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep (ck4 low)
+XMPD6 ckl ck5 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ ckl into ~20 fF (gate a, NOR, NAND, ckbl inverter) in < 0.3 ns
+XMND6 ckl ck5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ on in sleep (ck5 high)
+XMPD7 ckbl ckl VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ ckbl into gate b (~10 fF) in < 0.3 ns
+XMND7 ckbl ckl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ L = 1: off across VIN in sleep (ckl low)
+Cw_ck1 ck1 VSS 1f $ local net
+Cw_ck2 ck2 VSS 1f $ local net
+Cw_ck3 ck3 VSS 1f $ local net
+Cw_ck4 ck4 VSS 1f $ local net
+Cw_ck5 ck5 VSS 1f $ local net
+Cw_ckl ckl VSS 5f $ to gate a, the latch clocks and ckbl
+Cw_ckbl ckbl VSS 4f $ crosses to gate b
+
+* --- latch clocks (review S1): latch A transparent only while ck and ckl are both low (lo),
+* latch B only while both are high (hi): each closes on ck's edge and opens only after ckl has
+* followed, so a latch never moves while its phase gate is open
+XMPL1 ml ck VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ ck at the VIN end: ck rises first, and ml is then pulled down through XMPL2 with lo (never left at VIN under a rising gate)
+XMPL2 lo ckl ml VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 2-high PMOS stack: 1.5 um, lo rises in < 0.4 ns
+XMNL1 lo ck VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ lo falls on ck at once; L = 1: off across VIN in sleep
+XMNL2 lo ckl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMNL1
+XMPL3 lon lo VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ lon = not lo, into two TG gates
+XMNL3 lon lo VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on in sleep (lo high)
+XMPH1 hin ck VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ hin rises on ck at once
+XMPH2 hin ckl VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPH1
+XMNH1 hin ckl sh VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ ckl at the drain end: ck falls first, and sh is then pulled up through XMNH1 with hin
+XMNH2 sh ck VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ ck at the VSS end; off under XMNH1 in sleep (stack)
+XMPH3 hi hin VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ hi = not hin, into two TG gates
+XMNH3 hi hin VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on in sleep (hin high)
+Cw_ml ml VSS 1f $ diffusion-shared stack node
+Cw_sh sh VSS 1f $ diffusion-shared stack node
+Cw_lo lo VSS 2f $ local net
+Cw_lon lon VSS 2f $ local net
+Cw_hin hin VSS 2f $ local net
+Cw_hi hi VSS 2f $ local net
+
+* --- latch A: for pa (CLK high): transparent while CLK is low; xa = e while lo is high, held by an inverter and a
+* transmission gate while it is low (no clocked stack); en_h low clears it (XMKA)
+XMIAN xa lo e VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ input gate: minimum (e is driven by an inverter)
+XMIAP xa lon e VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice the NMOS: passes a 1 as fast as the NMOS a 0
+XMCA1 xab xa VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ static inverter: small
+XMCA2 xab xa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep (x low)
+XMKA xa enl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clear: holds x at VSS while en_h is low; overrides the feedback (0.42 PMOS through the TG) within ~0.5 ns. No stack: a NAND with en_h took its stack node 0.33 V below VSS as x fell
+XMFAP xaf xab VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ feedback inverter: minimum, the input gate overrides it through the TG
+XMFAN xaf xab VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMF_P; on in sleep
+XMGAN xa lon xaf VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ feedback gate: minimum
+XMGAP xa lo xaf VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMG_N
+XMOAP ea xab VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ ea into gate a's 3/1 NMOS and 1.5/0.5 PMOS (~12 fF) in < 0.4 ns
+XMOAN ea xab VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ on in sleep (x_b high)
+Cw_xa xa VSS 1f $ local net
+Cw_xab xab VSS 1f $ local net
+Cw_xaf xaf VSS 1f $ local net
+Cw_ea ea VSS 3f $ to gate a
+
+* --- latch B: for pb (CLK low): transparent while CLK is high; xb = e while hi is high, held by an inverter and a
+* transmission gate while it is low (no clocked stack); en_h low clears it (XMKB)
+XMIBN xb hi e VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ input gate: minimum (e is driven by an inverter)
+XMIBP xb hin e VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice the NMOS: passes a 1 as fast as the NMOS a 0
+XMCB1 xbb xb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ static inverter: small
+XMCB2 xbb xb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep (x low)
+XMKB xb enl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clear: holds x at VSS while en_h is low; overrides the feedback (0.42 PMOS through the TG) within ~0.5 ns. No stack: a NAND with en_h took its stack node 0.33 V below VSS as x fell
+XMFBP xbf xbb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ feedback inverter: minimum, the input gate overrides it through the TG
+XMFBN xbf xbb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMF_P; on in sleep
+XMGBN xb hin xbf VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ feedback gate: minimum
+XMGBP xb hi xbf VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMG_N
+XMOBP eb xbb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ eb into gate b's 3/1 NMOS and 1.5/0.5 PMOS (~12 fF) in < 0.4 ns
+XMOBN eb xbb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ on in sleep (x_b high)
+Cw_xb xb VSS 1f $ local net
+Cw_xbb xbb VSS 1f $ local net
+Cw_xbf xbf VSS 1f $ local net
+Cw_eb eb VSS 3f $ to gate b
+
+* --- gate a: na = NAND3(pbn, ckl, ea); pbn (the non-overlap feedback) at the drain end,
+* the gate clock ckl in the middle, ea at the VSS end over a gate capacitor (see XMCSA)
+XMPA1 na ckl VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ na rises in < 0.5 ns into the pre-driver
 XMPA2 na pbn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPA1
-XMNA1 na pbn sa VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2-high stack, 2 um: na falls in < 0.5 ns
-XMNA2 sa g VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ L = 1: off across VIN in sleep
-Cw_sa sa VSS 1f $ diffusion-shared stack node
-XMCSA VIN sa VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gate capacitor for the runt of g (design failures, item 13)
+XMPA3 na ea VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPA1
+XMNA1 na pbn sa1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3-high stack, 3 um: na falls in < 0.6 ns; pbn falls only with ckl low, sa1 then high
+XMNA2 sa1 ckl sa2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as XMNA1; ckl falls with ea on (sa2 at VSS) or off (sa2 high)
+XMNA3 sa2 ea VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ L = 1: as XMNB3, for equal gaps; 2 um: two thirds of a 3 um device's channel charge on sa2 (0.21 V at fast with 3 um)
+Cw_sa1 sa1 VSS 1f $ diffusion-shared stack node
+Cw_sa2 sa2 VSS 1f $ diffusion-shared stack node
+XMCSA VIN sa2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gate capacitor, ~47 fF while sa2 is low: ea falls while ckl and pbn are off (every stop) and leaves its channel charge on sa2 (review S7; second cut, sb3); sa2 sits at VSS while ea is high, so no edge waits on it
 Cw_na na VSS 3f $ local net
 
-* --- branch b: nb = NAND4(pan, ng, pump_on, en_h); the enables enter here directly (R2)
-XMPB1 nb ng VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPA1
-XMPB2 nb pump_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPA1
-XMPB3 nb en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPA1
-XMPB4 nb pan VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPA1
-XMNB1 nb pan sb1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 4-high stack, 3 um: nb falls as fast as na
-XMNB2 sb1 ng sb2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as XMNB1
-XMNB3 sb2 pump_on sb3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ L = 1: off alone across VIN when idle
-XMNB4 sb3 en_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ L = 1: off alone across VIN in sleep
+* --- gate b: nb = NAND3(pan, ckbl, eb); pan (the non-overlap feedback) at the drain end,
+* the gate clock ckbl in the middle, eb at the VSS end over a gate capacitor (see XMCSB)
+XMPB1 nb ckbl VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ nb rises in < 0.5 ns into the pre-driver
+XMPB2 nb pan VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPB1
+XMPB3 nb eb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPB1
+XMNB1 nb pan sb1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3-high stack, 3 um: nb falls in < 0.6 ns; pan falls only with ckbl low, sb1 then high
+XMNB2 sb1 ckbl sb2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as XMNB1; ckbl falls with eb on (sb2 at VSS) or off (sb2 high)
+XMNB3 sb2 eb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ L = 1: off alone across VIN in sleep (pan, ckbl high); 2 um: two thirds of a 3 um device's channel charge on sb2 (0.21 V at fast with 3 um)
 Cw_sb1 sb1 VSS 1f $ diffusion-shared stack node
 Cw_sb2 sb2 VSS 1f $ diffusion-shared stack node
-Cw_sb3 sb3 VSS 1f $ diffusion-shared stack node
-XMCSB3 VIN sb3 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gate capacitor, ~47 fF while sb3 is low: as XMCS0A, for XMNB4's channel (review C3); sb3 sits at VSS while enabled, so no edge waits on it
+XMCSB VIN sb2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gate capacitor, ~47 fF while sb2 is low: eb falls while ckbl and pan are off (every stop) and leaves its channel charge on sb2 (review S7; second cut, sb3); sb2 sits at VSS while eb is high, so no edge waits on it
 Cw_nb nb VSS 3f $ local net
 
 * --- pre-drivers into ~60 fF (three final-driver inputs of the core + wire)
@@ -57,11 +166,11 @@ XMNB5 pb nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 p
 
 * --- feedback a: pa -> slow-rising delay node pa_d -> two inverters -> pan (= not pa, late rise)
 XMPSA pa_x pa VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch: minimum, so pa's edges put little charge into pa_x
-XMPLA pa_d VSS pa_x VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ the delay: gate on VSS (no clock edge reaches pa_d through it); ~3.5 ns to the threshold
+XMPLA pa_d VSS pa_x VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ the delay: gate on VSS (no clock edge reaches pa_d through it); L 1.75 (second cut 2): gap ~13 % shorter, 2-5 ns over the crossings (review S9)
 XMNFA pa_d pa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep; pa_d need only fall within the phase
 XMPDA pa_db pa_d VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ its gate is pa_d's ~25 fF timing load: pa's fall moves pa_d < 0.15 V
 XMNDA pa_db pa_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMPDA
-XMPNA pan pa_db VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ holds pan at VIN against nb's edges through XMNB1 (0.87 V over VIN when a weak PMOS held it)
+XMPNA pan pa_db VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ holds pan at the rails against nb's edges through XMNB1 (first cut: 0.87 V over VIN with a weak PMOS)
 XMNNA pan pa_db VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ L = 1: off across VIN in sleep
 Cw_pa_d pa_d VSS 1f $ local net
 Cw_pa_db pa_db VSS 1f $ local net
@@ -69,11 +178,11 @@ Cw_pan pan VSS 5f $ crosses from branch a to branch b
 
 * --- feedback b: as feedback a
 XMPSB pb_x pb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPSA
-XMPLB pb_d VSS pb_x VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPLA
+XMPLB pb_d VSS pb_x VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPLA
 XMNFB pb_d pb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMNFA
 XMPDB pb_db pb_d VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMPDA
 XMNDB pb_db pb_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMNDA
-XMPNB pbn pb_db VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ holds pbn against na's edges through XMNA1
+XMPNB pbn pb_db VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as XMPNA, against na's edges through XMNA1
 XMNNB pbn pb_db VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMNNA
 Cw_pb_d pb_d VSS 1f $ local net
 Cw_pb_db pb_db VSS 1f $ local net

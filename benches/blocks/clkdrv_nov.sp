@@ -1,25 +1,30 @@
 clkdrv block bench: park states, first edge, non-overlap gap, stop delay, edges, overlap
-* (sleep current: clkdrv_sleep.sp)
+* (sleep current: clkdrv_sleep.sp; enables at any instant, fine sweeps: clkdrv_enable.sp)
+* Third cut: pump_on acts at the next CLK edge, so t_stop_ns (pump_on falling -> active phase
+* falling) is up to a half period (T/2 = 50 ns) plus ~2 ns; en_h low clears the latches and
+* parks both phases at once (t_enoff_*_ns, ~1.5 ns).
 * CLK 0/vdd, 10 MHz, 50%, through 1 kohm with 2 ns edges, running all the time
 * (high from k*100+10 ns to k*100+60 ns). pump_on and en_h through 1 kohm, 2 ns edges.
 * Load per phase: three inverters (nfet 2/0.5, pfet 4/0.5) from their own VIN copy
 * (so that the block's VIN current is the block's alone) plus 20 fF of wire.
 *   0.0-0.5 us  en_h low, pump_on low     park (en_h)
 *   0.5-1.03    en_h low, pump_on high    park (en_h)
-*   1.03        en_h rises (CLK high)     first edge: expect pa rising
+*   1.03        en_h rises (CLK high)     first edge: pb rising at CLK's fall (third cut;
+*                                         latch A is closed, pa came at once in the second)
 *   1.2-1.9     running                   gap, edges
-*   2.03        pump_on falls (pa active) t_stop (pa); park (pump_on) 2.1-2.58
-*   2.585       pump_on rises (CLK low)   first edge: expect pb rising
-*   2.785       pump_on falls (pb active) t_stop (pb)
-*   2.93        pump_on rises (CLK high)  first edge: expect pa rising
+*   2.03        pump_on falls (pa active) t_stop (pa): pa ends at CLK's fall, ~30 ns in
+*                                         the third cut; park (pump_on) 2.1-2.58
+*   2.585       pump_on rises (CLK low)   first edge: pa rising at CLK's rise (third cut)
+*   2.785       pump_on falls (pb active) t_stop (pb): pb ends at CLK's rise
+*   2.93        pump_on rises (CLK high)  first edge: pb rising at CLK's fall (third cut)
 *   3.03        en_h falls (pa active)    park (en_h) 3.1-3.29
-*   3.30        en_h rises (CLK low)      first edge: expect pb rising
+*   3.30        en_h rises (CLK low)      first edge: pa rising at CLK's rise (third cut)
 *   3.585       en_h falls (pb active)    park (en_h) 3.6-3.79
-*   3.80        en_h rises (CLK low)
+*   3.80        en_h rises (CLK low)      first edge: pa rising at CLK's rise (third cut)
 *   4.06-4.92   pump_on edges on CLK edges; a 20 ns pump_on fall centred on a CLK fall
 *               (4.75-4.77 us) and a 20 ns rise centred on a CLK rise (4.90-4.92 us)
-*   5.113       pump_on falls 3 ns after CLK's rise starts (pb active): a 3 ns runt of g
-*               while pbn is still low (the comparator's output is asynchronous to CLK)
+*   5.113       pump_on falls 3 ns after CLK's rise starts (pb active): in the second cut a 3 ns
+*               runt of g while pbn was still low; in the third, pa runs its whole half
 *   5.252       pump_on rises (CLK high)
 *   5.413       en_h falls 3 ns after CLK's rise starts (pb active): the same runt at EN falling
 *   5.552       en_h rises (CLK high)
@@ -78,9 +83,13 @@ Clb3 lb3 0 10f
 .control
 set num_threads=1
 save v(clk) v(pump_on) v(en_h) v(pa) v(pb) v(pvdd) v(vin)
-save v(xdut.ng) v(xdut.s0a) v(xdut.s0b) v(xdut.enl) v(xdut.g) v(xdut.na) v(xdut.sa) v(xdut.nb)
-save v(xdut.sb1) v(xdut.sb2) v(xdut.sb3) v(xdut.pan) v(xdut.pbn) v(xdut.pa_x) v(xdut.pb_x)
-save v(xdut.pa_d) v(xdut.pb_d) v(xdut.pa_db) v(xdut.pb_db)
+save v(xdut.ck) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(xdut.ck4) v(xdut.ck5) v(xdut.ckbl)
+save v(xdut.ckl) v(xdut.ckn) v(xdut.e) v(xdut.ea) v(xdut.eb) v(xdut.en_d0) v(xdut.en_d1)
+save v(xdut.en_hd) v(xdut.en_n) v(xdut.en_x) v(xdut.enl) v(xdut.hi) v(xdut.hin) v(xdut.lo)
+save v(xdut.lon) v(xdut.ml) v(xdut.na) v(xdut.nb) v(xdut.pa_d) v(xdut.pa_db) v(xdut.pa_x)
+save v(xdut.pan) v(xdut.pb_d) v(xdut.pb_db) v(xdut.pb_x) v(xdut.pbn) v(xdut.sa1) v(xdut.sa2)
+save v(xdut.sb1) v(xdut.sb2) v(xdut.se) v(xdut.sh) v(xdut.sk) v(xdut.xa) v(xdut.xab) v(xdut.xaf)
+save v(xdut.xb) v(xdut.xbb) v(xdut.xbf)
 tran 0.05n 6.25u 0 0.1n
 let vdd = v(pvdd)[0]
 let vh = vdd/2
@@ -133,7 +142,8 @@ else
 end
 
 * --- first edge after each enable: phase (1 = pa, 2 = pb) and direction (1 = rising)
-* expected phases: 1, 2, 1, 2, 2 (CLK high, low, high, low, low at the enable)
+* expected phases, third cut: 2, 1, 2, 1, 1 (the phase of the next whole half period; the
+* second cut gave 1, 2, 1, 2, 2, the phase of the half the enable met)
 let nrise = 0
 let kk = 0
 foreach te 1.030u 2.585u 2.930u 3.300u 3.800u
@@ -260,7 +270,7 @@ let jn_max_v = -10
 let jn_p_max_v = -10
 let jn_n_max_v = -10
 * nodes that a PMOS drain or source touches (body on VIN)
-foreach nd xdut.ng xdut.enl xdut.g xdut.na xdut.nb pa pb xdut.pan xdut.pbn xdut.pa_x xdut.pb_x xdut.pa_d xdut.pb_d xdut.pa_db xdut.pb_db
+foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.en_x xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.ml xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pa_x xdut.pan xdut.pb_d xdut.pb_db xdut.pb_x xdut.pbn xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
   let jtmp = vecmax(v($nd) - v(vin))
   if jtmp > jn_p_max_v
     let jn_p_max_v = jtmp
@@ -268,7 +278,7 @@ foreach nd xdut.ng xdut.enl xdut.g xdut.na xdut.nb pa pb xdut.pan xdut.pbn xdut.
   end
 end
 * nodes that an NMOS drain or source touches (body on VSS)
-foreach nd xdut.ng xdut.s0a xdut.s0b xdut.enl xdut.g xdut.na xdut.sa xdut.nb xdut.sb1 xdut.sb2 xdut.sb3 pa pb xdut.pan xdut.pbn xdut.pa_d xdut.pb_d xdut.pa_db xdut.pb_db
+foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pan xdut.pb_d xdut.pb_db xdut.pbn xdut.sa1 xdut.sa2 xdut.sb1 xdut.sb2 xdut.se xdut.sh xdut.sk xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
   let jtmp = vecmax(-v($nd))
   if jtmp > jn_n_max_v
     let jn_n_max_v = jtmp
@@ -283,7 +293,7 @@ print jn_max_v jn_p_max_v jn_n_max_v
 echo jn_p_node: $jn_p_node, jn_n_node: $jn_n_node
 * the same over the enable falls with pump_on low only (5.66-6.25 us, review C2)
 let jn_c2_max_v = -10
-foreach nd xdut.ng xdut.s0a xdut.s0b xdut.enl xdut.g xdut.na xdut.sa xdut.nb xdut.sb1 xdut.sb2 xdut.sb3 pa pb xdut.pan xdut.pbn xdut.pa_d xdut.pb_d xdut.pa_db xdut.pb_db
+foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pan xdut.pb_d xdut.pb_db xdut.pbn xdut.sa1 xdut.sa2 xdut.sb1 xdut.sb2 xdut.se xdut.sh xdut.sk xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
   let vlo = 10
   meas tran vlo min v($nd) from=5.66u to=6.25u
   if -vlo > jn_c2_max_v
