@@ -133,7 +133,7 @@ Cw_xbf xbf VSS 1f $ local net
 Cw_eb eb VSS 3f $ to gate b
 
 * --- gate a: na = NAND3(pbn, ckl, ea); pbn (the non-overlap feedback) at the drain end,
-* the gate clock ckl in the middle, ea at the VSS end over a gate capacitor (see XMCSA)
+* the gate clock ckl in the middle, ea at the VSS end with a keeper above it (XMKAS)
 XMPA1 na ckl VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ na rises in < 0.5 ns into the pre-driver
 XMPA2 na pbn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPA1
 XMPA3 na ea VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPA1
@@ -142,11 +142,11 @@ XMNA2 sa1 ckl sa2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=
 XMNA3 sa2 ea VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ L = 1: as XMNB3, for equal gaps; 2 um: two thirds of a 3 um device's channel charge on sa2 (0.21 V at fast with 3 um)
 Cw_sa1 sa1 VSS 1f $ diffusion-shared stack node
 Cw_sa2 sa2 VSS 1f $ diffusion-shared stack node
-XMCSA VIN sa2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gate capacitor, ~47 fF while sa2 is low: ea falls while ckl and pbn are off (every stop) and leaves its channel charge on sa2 (review S7; second cut, sb3); sa2 sits at VSS while ea is high, so no edge waits on it
+XMKAS sa2 ea VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ keeper, 1 um (0.42 um let ckl's edges take sa2 0.25 V over VIN at slow): holds sa2 at VIN while ea is low, so that ea falls onto a node pulled up, never onto one floating at VSS (every stop, with ckl and pbn off: its channel charge took sa2 to -0.5 V; a 47 fF gate capacitor there instead held it to 0.2 V but shared its charge with na at the first ckl edge after a stop, and left sa1 floating at VSS under ckl's fall when en_h cleared ea in the gap: -0.47 V). ea rises only while ckl is low
 Cw_na na VSS 3f $ local net
 
 * --- gate b: nb = NAND3(pan, ckbl, eb); pan (the non-overlap feedback) at the drain end,
-* the gate clock ckbl in the middle, eb at the VSS end over a gate capacitor (see XMCSB)
+* the gate clock ckbl in the middle, eb at the VSS end with a keeper above it (XMKBS)
 XMPB1 nb ckbl VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ nb rises in < 0.5 ns into the pre-driver
 XMPB2 nb pan VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPB1
 XMPB3 nb eb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPB1
@@ -155,7 +155,7 @@ XMNB2 sb1 ckbl sb2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps
 XMNB3 sb2 eb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ L = 1: off alone across VIN in sleep (pan, ckbl high); 2 um: two thirds of a 3 um device's channel charge on sb2 (0.21 V at fast with 3 um)
 Cw_sb1 sb1 VSS 1f $ diffusion-shared stack node
 Cw_sb2 sb2 VSS 1f $ diffusion-shared stack node
-XMCSB VIN sb2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gate capacitor, ~47 fF while sb2 is low: eb falls while ckbl and pan are off (every stop) and leaves its channel charge on sb2 (review S7; second cut, sb3); sb2 sits at VSS while eb is high, so no edge waits on it
+XMKBS sb2 eb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ keeper, 1 um (0.42 um let ckbl's edges take sb2 0.25 V over VIN at slow): holds sb2 at VIN while eb is low, so that eb falls onto a node pulled up, never onto one floating at VSS (every stop, with ckbl and pan off: its channel charge took sb2 to -0.5 V; a 47 fF gate capacitor there instead held it to 0.2 V but shared its charge with nb at the first ckbl edge after a stop, and left sb1 floating at VSS under ckbl's fall when en_h cleared eb in the gap: -0.47 V). eb rises only while ckbl is low
 Cw_nb nb VSS 3f $ local net
 
 * --- pre-drivers into ~60 fF (three final-driver inputs of the core + wire)

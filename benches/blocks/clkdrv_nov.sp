@@ -270,7 +270,7 @@ let jn_max_v = -10
 let jn_p_max_v = -10
 let jn_n_max_v = -10
 * nodes that a PMOS drain or source touches (body on VIN)
-foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.en_x xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.ml xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pa_x xdut.pan xdut.pb_d xdut.pb_db xdut.pb_x xdut.pbn xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
+foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.en_x xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.ml xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pa_x xdut.pan xdut.pb_d xdut.pb_db xdut.pb_x xdut.pbn xdut.sa2 xdut.sb2 xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
   let jtmp = vecmax(v($nd) - v(vin))
   if jtmp > jn_p_max_v
     let jn_p_max_v = jtmp
