@@ -168,9 +168,10 @@ on the pending list; both circuit faults caught). Each run's ``post.log`` under
      - not fixed: the non-overlap feedback cannot block a phase that was high for less than
        its delay; next, synchronise pump_on and en_h to CLK (a change of plan, to be reviewed
        first)
-     - review decks ``benches/blocks/rv_rise_clkfall_fine.sp``, ``rv_rise_clkrise_fine.sp``,
-       ``rv_glitch.sp`` (``rv_sum.py``, ``rv_sum2.py``); the clkdrv block bench's slow pump_on
-       rise at CLK's rise (4.91 us)
+     - ``benches/blocks/clkdrv_enable.sp`` (cases pon_r_*, en_r_*: sweep and bisection of the
+       enable instant; c5_en_w5); the figures in this row are the second cut's, from the former
+       review decks rv_rise_clkfall_fine, rv_rise_clkrise_fine and rv_glitch (removed with the
+       third cut); the clkdrv block bench's slow pump_on rise at CLK's rise (4.91 us)
      - open (pending: clkdrv_async_enable). With the stack-node capacitors (R13): up to
        2.5-2.7 V before CLK's fall, 1.0 V before its rise (tt, slow, fast); the 5 ns pulse
        0.55 / 0.01 / 0.32 V (0.03 V before). Diode transfer devices: an overlap costs charge,
@@ -182,13 +183,15 @@ on the pending list; both circuit faults caught). Each run's ``post.log`` under
      - XMN0E at 1/0.5 (a quarter of the channel charge) and a 12 fF PMOS gate capacitor on s0a
        (design failures, item 15); a clamp gated by not pump_on was tried and bypassed CLK
      - clkdrv block bench (jn_c2_max_v, en_h falling with pump_on low at CLK low and high);
-       ``rv_enfall.sp``; row jn_off
+       ``benches/blocks/clkdrv_enable.sp`` (cases c2_*; second-cut figures from the former
+       review deck rv_enfall); row jn_off
      - met: 0.19 / 0.19 / 0.17 V (block bench, tt / slow / fast); jn_off met
    * - C3
      - clkdrv: en_h and pump_on falling together: NAND4 stack node sb3 at -0.53 V (slow)
      - medium
      - a 47 fF PMOS gate capacitor on sb3 (item 15)
-     - ``benches/blocks/rv_enfall.sp``, ``rv_glitch.sp``
+     - ``benches/blocks/clkdrv_enable.sp`` (cases c3_*; second-cut figures from the former
+       review decks rv_enfall and rv_glitch)
      - met: 0.09-0.17 V (tt, slow, fast)
    * - C4
      - clkdrv: non-overlap gap 5.59 ns at ss, 3.0 V, 125 C, low res and cap (budget 2-5 ns)
@@ -202,7 +205,8 @@ on the pending list; both circuit faults caught). Each run's ``post.log`` under
        slow)
      - low
      - not fixed: a capacitor on sb1 slowed nb and overlapped the phases (item 15)
-     - ``benches/blocks/rv_glitch.sp``
+     - ``benches/blocks/clkdrv_enable.sp`` (cases c5_*; second-cut figures from the former
+       review deck rv_glitch)
      - open (pending: clkdrv_async_enable): 0.30 / 0.32 / 0.24 V (tt / slow / fast)
    * - X1
      - a runt of the gated clock (pump_on or en_h falling within ~3 ns after CLK's rise, pb
@@ -211,7 +215,8 @@ on the pending list; both circuit faults caught). Each run's ``post.log`` under
      - medium
      - four attempts recorded (design failures, item 13); the fourth kept: a 35 fF PMOS gate
        capacitor on sa
-     - clkdrv block bench, runt cases at 5.11 and 5.41 us; row jn_run
+     - clkdrv block bench, runt cases at 5.11 and 5.41 us; ``benches/blocks/clkdrv_enable.sp``
+       (cases x1_*); row jn_run
      - sa mended (block bench 0.17-0.19 V with the runts). In the whole circuit the NAND4's
        sb1/sb2 remain at 0.36-0.40 V (tt, fast) when pump_on falls with ng low: jn_run unmet
        (pending)

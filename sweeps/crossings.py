@@ -51,6 +51,7 @@ SIM = {
 BLOCKS = [
     ("pwrdown", "benches/blocks/pwrdown_ls.sp", []),
     ("clkdrv", "benches/blocks/clkdrv_nov.sp", []),
+    ("clkdrv_enable", "benches/blocks/clkdrv_enable.sp", []),
     ("pump_core", "benches/blocks/core_vout.sp", []),
     ("divider", "benches/blocks/divider_step.sp", []),
     ("comparator", "benches/blocks/comparator_tran.sp", []),
@@ -58,8 +59,10 @@ BLOCKS = [
 # the block figures the table shows, with the plan's budget where it has one
 BLOCK_FIGS = {
     "pwrdown": ["t_ls_rise_ns", "t_ls_fall_ns", "t_wake_order_ns", "i_sleep_na", "i_en_ua"],
-    "clkdrv": ["first_edges_rising", "t_stop_ns", "t_gap_ns", "t_edge_ns", "ovl_max_v",
-               "park_en_v", "park_pon_v"],
+    "clkdrv": ["first_edges_rising", "t_stop_ns", "t_enoff_pa_ns", "t_enoff_pb_ns", "t_gap_ns",
+               "t_edge_ns", "ovl_max_v", "jn_max_v", "park_en_v", "park_pon_v"],
+    "clkdrv_enable": ["ovl_max_v", "t_gap_min_ns", "t_gap_max_ns", "t_phase_min_ns",
+                      "t_cut_min_ns", "t_margin_min_ns", "jn_max_v", "i_en_idle_ua"],
     "pump_core": ["vout_v", "vd0_v", "iin_ua"],
     "divider": ["ratio", "i_div_ua", "err50_mv", "errend_mv"],
     "comparator": ["vth_up_mv", "vth_dn_mv", "hyst_mv", "t_dly_fall_ns", "t_dly_rise_ns",
@@ -70,8 +73,16 @@ BLOCK_FIGS = {
 BUDGET = {
     "pwrdown": {"t_ls_rise_ns": (None, 50), "t_ls_fall_ns": (None, 50),
                 "t_wake_order_ns": (0, None), "i_sleep_na": (None, 10)},
-    "clkdrv": {"first_edges_rising": (5, 5), "t_stop_ns": (None, 15), "t_gap_ns": (2, 5),
-               "t_edge_ns": (None, 2), "ovl_max_v": (None, 0.1)},
+    # clkdrv third cut: pump_on acts at CLK's next edge, so its stop is up to a half period
+    # (T/2 = 50 ns) plus the gate's ~2 ns (the block note's budget, the ripple budget's t_d + T/2);
+    # en_h's stop keeps the second cut's 15 ns
+    "clkdrv": {"first_edges_rising": (5, 5), "t_stop_ns": (None, 55), "t_enoff_pa_ns": (None, 15),
+               "t_enoff_pb_ns": (None, 15), "t_gap_ns": (2, 5), "t_edge_ns": (None, 2),
+               "ovl_max_v": (None, 0.1), "jn_max_v": (None, 0.3)},
+    # every enable instant of the review's cases C1-C5, X1, S1, S8 (the enable bench)
+    "clkdrv_enable": {"ovl_max_v": (None, 0.1), "t_gap_min_ns": (2, 5), "t_gap_max_ns": (2, 5),
+                      "jn_max_v": (None, 0.3), "t_margin_min_ns": (0.3, None),
+                      "t_phase_min_ns": (5, None)},
     "pump_core": {},
     "divider": {"err50_mv": (None, 1)},
     "comparator": {"hyst_mv": (5, 8), "t_dly_fall_ns": (None, 80), "t_dly_rise_ns": (None, 80),
@@ -303,7 +314,10 @@ def table(names):
           "checks (the block runner fails ngspice errors, failed measures and a deck's own "
           "FAIL lines). The last column lists the plan's block budgets missed (pwrdown: "
           "shifter delays < 50 ns, wake order > 0, sleep <= 10 nA; clkdrv: 5 rising first edges, "
-          "stop <= 15 ns, gap 2-5 ns, edges <= 2 ns, overlap <= 0.1 V; divider: 1 mV at 50 ns; "
+          "stop <= 55 ns from pump_on (a half period, third cut) and <= 15 ns from en_h, gap 2-5 ns, "
+          "edges <= 2 ns, overlap <= 0.1 V, junctions <= 0.3 V; clkdrv_enable: at every enable "
+          "instant of its cases overlap <= 0.1 V, gaps 2-5 ns, junctions <= 0.3 V, latch margin "
+          ">= 0.3 ns, no whole phase below 5 ns; divider: 1 mV at 50 ns; "
           "comparator: hysteresis 5-8 mV, delays <= 80 ns, <= 15 uA on, <= 10 nA off, ready "
           "0.3-0.8 us), each judged at every crossing although the plan names some at one "
           "corner; they are listed, not rows.", ""]

@@ -5,9 +5,11 @@ clkdrv block bench: sleep current from VIN with CLK running
 * low). The block's VIN current is averaged over 2-5 us (30 whole clock periods, after the
 * stack nodes' subthreshold settling). The next stage (three inverters per phase + 20 fF)
 * is powered from its own VIN copy, so the figure is the block's alone.
+* lst = 1 starts both latches' storage nodes at VIN (.ic, review S3): the clear (en_h low) must
+* take them to VSS and keep both phases low (park_sleep_v); latch_x0_v is their level at t = 0.
 .include ../../spice/clkdrv.spice
 
-.param vdd=3.3 pon=1
+.param vdd=3.3 pon=1 lst=0
 Vvin vin_s 0 {vdd}
 Rvin vin_s vin 1
 Vvinl vinl 0 {vdd}
@@ -19,6 +21,7 @@ Vpon pon_s 0 {pon*vdd}
 Rpon pon_s pump_on 1k
 
 Xdut clk pump_on en_h pa pb vin 0 clkdrv
+.ic v(xdut.xa)={lst*vdd} v(xdut.xb)={lst*vdd}
 
 XLA1P la1 pa vinl vinl sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XLA1N la1 pa 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -43,7 +46,7 @@ Clb3 lb3 0 10f
 
 .control
 set num_threads=1
-save i(vvin) v(pa) v(pb) v(clk)
+save i(vvin) v(pa) v(pb) v(clk) v(xdut.xa) v(xdut.xb)
 * a max step of 50 ps: coarser steps leave a charge-conservation error of the
 * toggling gate capacitances that reads as up to nA of false average current
 tran 0.02n 5u 0 0.05n
@@ -62,7 +65,11 @@ else
   if pbmax > pmax
     let park_sleep_v = pbmax
   end
-  print i_sleep_na park_sleep_v
+  let latch_x0_v = v(xdut.xb)[0]
+  if v(xdut.xa)[0] > latch_x0_v
+    let latch_x0_v = v(xdut.xa)[0]
+  end
+  print i_sleep_na park_sleep_v latch_x0_v
 end
 .endc
 .end

@@ -135,7 +135,8 @@ doc/blocks/ carry the figures; the run that showed each failure is named.
    overlap of 0.77-0.97 V at tt and slow (branch b's pull-down slowed) and were dropped. The
    35 fF on s0a delays ng on a re-enable with pump_on high, and the review case of a 5 ns low
    pulse of en_h in mid-pa then overlapped pa and pb by 0.80 V at tt (0.03 V before); a sweep
-   of six variants (`benches/blocks/rv_glitch.sp`, `rv_enfall.sp` and the block bench at tt,
+   of six variants (the former review decks rv_glitch and rv_enfall, now replaced by
+   `benches/blocks/clkdrv_enable.sp`, and the block bench at tt,
    slow and fast) kept XMN0E at 1/0.5 with 12 fF on s0a: C2 0.17-0.19 V, that overlap 0.55 V at
    tt, 0.01 V at slow, 0.32 V at fast. The case is a race of the asynchronous enable (review
    C1) and moves with any change of the NAND3's timing. Built so, the whole run (`signoff run
