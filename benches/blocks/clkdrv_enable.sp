@@ -42,7 +42,8 @@ clkdrv block bench: enables at any instant against the clock gate synchronised t
 * phase's fall to the other's rise), t_phase_min_ns (the shortest whole phase pulse, pulses
 * ended by en_h falling excluded), t_cut_min_ns (the shortest pulse that en_h's fall ended),
 * t_margin_min_ns (latch margin: from the gate clock closing, ckl or ckbl falling, to the latch
-* output moving as the latch opens; floor 0.3 ns), jn_max_v (largest forward bias of any drain
+* output moving as the latch opens; floor 0.3 ns), t_late_max_ns (a latch that closed as its
+* input moved and resolved after its gate clock rose: how late), jn_max_v (largest forward bias of any drain
 * or source junction of the block: V(node) - V(VIN) on every node a PMOS touches, V(VSS) -
 * V(node) on every node an NMOS touches; jn_p_node, jn_n_node name the worst nodes), and
 * i_en_idle_ua, i_en_run_ua (clock current enabled, pump_on low / high).
@@ -118,6 +119,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+* the data of an earlier run in this folder is not judged again
+shell rm -f scen.txt sw-*.txt
 * persistent state in variables (each tran makes a new plot; its vectors go with it)
 set jn_p_max_v = -10
 set jn_n_max_v = -10

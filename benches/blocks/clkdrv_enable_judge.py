@@ -16,9 +16,11 @@ Figures (50 % crossings, linear interpolation between the simulator's points):
   t_phase_min_ns   shortest whole pulse of pa or pb; pulses ended by en_h falling (en_h low
                    at the fall, or fallen within 10 ns before it) are counted apart
   t_cut_min_ns     shortest pulse that en_h's fall ended
-  t_margin_min_ns  latch margin: a latch output (ea, eb) moving while en_h is high, from the
-                   last fall of its gate clock (ckl, ckbl); negative (minus the time since the
-                   gate clock rose) if it moves while its gate clock is high
+  t_margin_min_ns  latch margin: a latch output (ea, eb) moving, with en_h high and its gate
+                   clock (ckl, ckbl) low, from the gate clock's last fall (floor 0.3 ns)
+  t_late_max_ns    a latch output moving while its gate clock is high: a latch that closed as
+                   its input moved and resolved after its gate opened (review S8), from the
+                   gate clock's rise; the phase then starts that much late
   jn_env_max_v     largest forward junction bias (the same as the deck's jn_max_v)
 """
 import glob
@@ -114,19 +116,22 @@ def judge(d, t_from, t_to):
                 gaps.append(c - lf[-1])
     r["gap_min"] = min(gaps) if gaps else None
     r["gap_max"] = max(gaps) if gaps else None
-    # latch margins
-    marg = []
+    # latch margins: a latch output moving while its gate clock is low (the latch opening, or
+    # transparent), from the gate clock's last fall; a move while the gate clock is high is a
+    # late resolution of a latch that closed as its input moved (review S8): its lateness
+    marg, late = [], []
     for e, g in (("ea", "ckl"), ("eb", "ckbl")):
         for c, s in x[e]:
             if level_at(t, d["en_h"], c) < vh or any(c - 10e-9 <= f <= c for f in en_falls):
                 continue  # moved by the clear (en_h low), asynchronous by design
             if level_at(t, d[g], c) > vh:
                 lr = [cg for cg, sg in x[g] if sg > 0 and cg < c]
-                marg.append(-(c - lr[-1]) if lr else -1.0)
+                late.append(c - lr[-1] if lr else 1.0)
             else:
                 lf = [cg for cg, sg in x[g] if sg < 0 and cg < c]
                 if lf:
                     marg.append(c - lf[-1])
+    r["late_max"] = max(late) if late else None
     r["margin_min"] = min(marg) if marg else None
     return r
 
@@ -138,7 +143,7 @@ def fmt(v, scale=1e9, unit="ns"):
 def line(name, r):
     return (f"case {name}: ovl {r['ovl']:.4f} V, gap {fmt(r['gap_min'])} .. {fmt(r['gap_max'])}, "
             f"phase min {fmt(r['phase_min'])}, cut min {fmt(r['cut_min'])}, "
-            f"latch margin {fmt(r['margin_min'])}, jn {r['jn']:.3f} V")
+            f"latch margin {fmt(r['margin_min'])}, late {fmt(r['late_max'])}, jn {r['jn']:.3f} V")
 
 
 def main():
@@ -177,7 +182,8 @@ def main():
                 agg = dict(r)
             else:
                 for key, better in (("ovl", max), ("jn", max), ("gap_min", min), ("gap_max", max),
-                                    ("phase_min", min), ("cut_min", min), ("margin_min", min)):
+                                    ("phase_min", min), ("cut_min", min), ("margin_min", min),
+                                    ("late_max", max)):
                     vals = [v for v in (agg[key], r[key]) if v is not None]
                     agg[key] = better(vals) if vals else None
         print(line(f"{fam} ({len(runs)} runs: sweep and bisection)", agg))
@@ -191,6 +197,7 @@ def main():
     figs = {"ovl_max_v": over("ovl", max), "t_gap_min_ns": over("gap_min", min),
             "t_gap_max_ns": over("gap_max", max), "t_phase_min_ns": over("phase_min", min),
             "t_cut_min_ns": over("cut_min", min), "t_margin_min_ns": over("margin_min", min),
+            "t_late_max_ns": over("late_max", max),
             "jn_env_max_v": over("jn", max)}
     for k, v in figs.items():
         if v is None:
