@@ -3,8 +3,9 @@
 * pump_on and en_h reach the phase gates only through latches clocked by CLK, so that a phase
 * starts and ends on CLK's edges; en_h low clears both latches at once (parks both phases).
 * Stack order rule: in every NMOS stack the input that turns off first sits at the VSS end, or
-* the node above the bottom device is held by a gate capacitor; in the PMOS stack the input
-* that rises first sits at the VIN end. No stack node is left at a rail with a moving gate.
+* the node above the bottom device is held up by a keeper; in the PMOS stack the input that
+* rises first sits at the VIN end. No stack node is left floating at a rail under a moving gate.
+* Gate capacitors (PMOS, source, drain and body on VIN) hold the slow nodes en_d0 and en_n.
 * Leakage rule (that note, Topology): an NMOS that can sit off alone across VIN in sleep is L = 1.
 
 .subckt clkdrv CLK pump_on en_h pa pb VIN VSS
@@ -104,10 +105,10 @@ XMCA1 xab xa VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.24
 XMCA2 xab xa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep (x low)
 XMKA xa enl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clear: holds x at VSS while en_h is low; overrides the feedback (0.42 PMOS through the TG) within ~0.5 ns. No stack: a NAND with en_h took its stack node 0.33 V below VSS as x fell
 XMFAP xaf xab VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ feedback inverter: minimum, the input gate overrides it through the TG
-XMFAN xaf xab VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMF_P; on in sleep
+XMFAN xaf xab VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as the feedback PMOS; on in sleep
 XMGAN xa lon xaf VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ feedback gate: minimum
-XMGAP xa lo xaf VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMG_N
-XMOAP ea xab VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ ea into gate a's 3/1 NMOS and 1.5/0.5 PMOS (~12 fF) in < 0.4 ns
+XMGAP xa lo xaf VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as the feedback NMOS
+XMOAP ea xab VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ ea into gate a's 2/1 NMOS, 1.5/0.5 PMOS and 1/0.5 keeper (~12 fF) in < 0.4 ns
 XMOAN ea xab VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ on in sleep (x_b high)
 Cw_xa xa VSS 1f $ local net
 Cw_xab xab VSS 1f $ local net
@@ -122,10 +123,10 @@ XMCB1 xbb xb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.24
 XMCB2 xbb xb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep (x low)
 XMKB xb enl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clear: holds x at VSS while en_h is low; overrides the feedback (0.42 PMOS through the TG) within ~0.5 ns. No stack: a NAND with en_h took its stack node 0.33 V below VSS as x fell
 XMFBP xbf xbb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ feedback inverter: minimum, the input gate overrides it through the TG
-XMFBN xbf xbb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMF_P; on in sleep
+XMFBN xbf xbb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as the feedback PMOS; on in sleep
 XMGBN xb hin xbf VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ feedback gate: minimum
-XMGBP xb hi xbf VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMG_N
-XMOBP eb xbb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ eb into gate b's 3/1 NMOS and 1.5/0.5 PMOS (~12 fF) in < 0.4 ns
+XMGBP xb hi xbf VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as the feedback NMOS
+XMOBP eb xbb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ eb into gate b's 2/1 NMOS, 1.5/0.5 PMOS and 1/0.5 keeper (~12 fF) in < 0.4 ns
 XMOBN eb xbb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ on in sleep (x_b high)
 Cw_xb xb VSS 1f $ local net
 Cw_xbb xbb VSS 1f $ local net

@@ -119,7 +119,7 @@ Other targets:
 |---|---|
 | `spice/` | one block a file: `pwrdown`, `clkdrv`, `pump_core`, `divider`, `comparator`; `mapump.spice` wires them; `CONVENTIONS.md` |
 | `model/` | the real-number SystemVerilog model, one module a file (`ladder`, `comparator`, `divider`, top `mapump_model`); block note `doc/blocks/model.md` |
-| `benches/` | `reg`, `off`, `sleep`, `rewake`: plain ngspice decks run by signoff; `model/`: the model bench's block-run decks; `core`: the drawn core open-loop; `pins.inc`, `fixture.inc`, `load.inc`: the shared pin drive and VOUT load; `blocks/`: block benches, the clkdrv review decks (`rv_*`) and their runner |
+| `benches/` | `reg`, `off`, `sleep`, `rewake`: plain ngspice decks run by signoff; `model/`: the model bench's block-run decks; `core`: the drawn core open-loop; `pins.inc`, `fixture.inc`, `load.inc`: the shared pin drive and VOUT load; `blocks/`: block benches (the clock driver's enable bench with its judging script) and their runner |
 | `meas/` | figures from the runs (numpy): waveform figures, stress over every device, the post-script; `model_bench.py`, the model bench (signoff's command bench `model`) |
 | `sizing/` | ngspice sweeps to gm/ID, transfer-device and delay tables; first-cut sizing (`tables/first_cut.md`) |
 | `layout/` | `pump_core.py` (gdstk) draws the pump core; `plot.py` draws a GDS's picture |

@@ -247,6 +247,46 @@ Block bench: `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --
   a further ~4 % of each MIM between the same plates (107 fF beside C1's 2.5 pF), which is part
   of Cp, not Cpar. The run now takes the wiring capacitance between a stage's own plates too.
 
+## Clean edges: the clock gate
+
+The third cut of the clock driver (block note "clkdrv: clock gating and non-overlap phases
+(third cut)"): pump_on and en_h through latches clocked by CLK. Unless named otherwise, the
+figures are from a 1.4 us scratch run of enable, starts and stops in mid-half (60 fF a phase;
+not kept), `python3 benches/blocks/run.py DECK --corner tt|slow|fast`, schematic; "jn" is the
+largest forward junction bias of a node of the block.
+
+21. **The enable delay node under a moving gate.** en_hd, held high by a weak 0.42/4 PMOS, fed
+    the NAND2 of e directly: pump_on's edges moved that device's drain and source and took
+    en_hd 0.67 V over VIN (tt). Fix: the weak node drives one inverter only, and two inverters
+    give en_hd.
+22. **The weak delay PMOS as the switch.** Gated by enl, the 0.42/4 PMOS dumped its channel
+    on the delay node as en_h fell: 0.30 V over VIN (tt). The second cut's delay (a minimum
+    switch, then the long PMOS with its gate on VSS) removed it, and then the pull-down's
+    channel charge, as en_h rose with the node floating at VSS for a moment, took it 0.31 V
+    (tt) and 0.39 V (slow) below VSS. Fix: a 12 fF PMOS gate capacitor on the node (part of
+    the delay, whose PMOS went from L 4 to L 2): below 0.2 V.
+23. **The latches' clear as a NAND2 (x, en_h).** With en_h at the drain end, the stack node
+    went 0.33 V (latch A) and 0.27 V (latch B) below VSS each time x fell (tt): x's device
+    turned off with the NAND's output still low. Fix: no stack; an inverter in the loop and an
+    NMOS 1/0.5 from x to VSS, gate enl, which overrides the minimum feedback.
+24. **A gate-clock delay of four inverters at L = 1.** The long devices' channel charge, dumped
+    on each stage's output as it turned off, took ck2 and ck3 0.20-0.29 V over VIN and ck2
+    0.23 V below VSS (tt). Fix: six stages of short, narrow devices (0.84/0.5 PMOS,
+    0.42/0.5 or 0.42/1 NMOS), ~0.9 ns in all.
+25. **e's NAND2 with 0.84 um PMOS.** The channel of pump_on's PMOS, forming as pump_on fell,
+    drew its charge from en_n: 0.21-0.23 V below VSS (tt, fast). Fix: 0.42 um PMOS, a larger
+    e inverter and a 12 fF PMOS gate capacitor on en_n.
+26. **A gate capacitor under the phase gates' enable device (as the second cut's sb3).** With
+    a 3/1 enable device and 47 fF on sa2: 0.21 V at fast when ea fell at a stop. Worse, the
+    capacitor was left at VSS by each stop and shared its charge with na at the first ckl rise
+    of the idle clock: pa rose to 36 mV at tt (`benches/blocks/clkdrv_nov.sp`, park_pon_v), a
+    pulse that would grow with the ratio; and when en_h cleared ea in the gap (ckl high, pbn
+    low, 5.413 us of the same bench) sa1 was left floating at VSS as ck stopped: 0.47 V below
+    VSS at tt. Fix: a keeper PMOS on sa2 (sb2), gate on ea (eb), which holds the node at VIN
+    while the enable is low, and a 2/1 enable device; at 0.42/0.5 the keeper let ckbl's edges
+    take sb2 0.25 V over VIN at slow, at 1/0.5 the block bench's worst node is 0.20-0.24 V
+    (ckl, xbf, ck3; `clkdrv_nov.sp` at tt, slow, fast).
+
 ## Bench faults met (not circuit failures, kept for the record)
 - The stacked pump capacitors' shared M4 plates float at DC, so ngspice's operating point
   failed ("singular matrix: check node xdut.xcore.xlb.m3") and fell back to a transient one
@@ -284,3 +324,8 @@ Block bench: `python3 benches/blocks/run.py benches/blocks/comparator_tran.sp --
   --corner tt --at iload=0`, on a patched copy).
 - The stacked-plate bench's `.meas` lines print `name = value from=...`, which the block runner's
   figure pattern does not read; its figures are read from the run's log.
+- The clock driver's enable bench first looped its sweeps in one ngspice session keeping every
+  transient: 3.8 GB after a few runs, and its per-run counters, made with `let` inside each
+  transient's plot, were gone at the next. State is now kept in `set` variables, each run's plot
+  destroyed after its data is written, and the bench clears its run folder's data files first
+  (a killed run's files had been judged with the next run's).

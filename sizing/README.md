@@ -33,6 +33,11 @@ generated and by which command.
 - Wake: C_L dV/dt = Ipump(V) - Io from VOUT(0) = VIN - VD to 5.7 V, C_L = 100 pF, Ipump from
   the equations with VD at the current. Ripple: 5 x 7 mV + Io (t_d + T)/C_L + q/C_L +
   I_burst t_d/C_L, t_d = T = 100 ns, I_burst = Ipump(6.0 V), q = I_burst/(2f).
+  The clock driver's third cut (block note "clkdrv: clock gating and non-overlap phases
+  (third cut)", section "Ripple budget with the third cut's loop delay") ends pumping at the end
+  of the running half period, so its loop delay is t_d + T/2: the same four terms with
+  t_d = 150 ns give 236 / 184 / 299 mV at tt / slow / fast (first-cut table above: 189 / 150 /
+  236 mV). That table stays the first cut's bound; the third cut's budget is restated there.
 - Leakages below ~6 pA at 6 V (tt, slow) are the simulator's gmin floor (1e-12 S), not the device.
 - The model has no parasitic NPN (source n+ / p-well / deep n-well): the body-source current it
   shows flows as junction current into the cathode; in silicon part of it is collected by the deep
