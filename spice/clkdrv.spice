@@ -78,17 +78,17 @@ Cw_ckbl ckbl VSS 4f $ crosses to gate b
 * --- latch clocks (review S1): latch A transparent only while ck and ckl are both low (lo),
 * latch B only while both are high (hi): each closes on ck's edge and opens only after ckl has
 * followed, so a latch never moves while its phase gate is open
-XMPL1 ml ck VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ ck at the VIN end: ck rises first, and ml is then pulled down through XMPL2 with lo (never left at VIN under a rising gate)
-XMPL2 lo ckl ml VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 2-high PMOS stack: 1.5 um, lo rises in < 0.4 ns
+XMPL1 ml ck VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 0.84 um: lo rises (latch A opens) late enough for a 0.3 ns latch margin at ff, 3.6 V, -40 C (0.28 ns at 1.5 um); ck at the VIN end: ck rises first, and ml is then pulled down through XMPL2 with lo (never left at VIN under a rising gate)
+XMPL2 lo ckl ml VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPL1
 XMNL1 lo ck VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ lo falls on ck at once; L = 1: off across VIN in sleep
 XMNL2 lo ckl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMNL1
 XMPL3 lon lo VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ lon = not lo, into two TG gates
-XMNL3 lon lo VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on in sleep (lo high)
+XMNL3 lon lo VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on in sleep (lo high); L = 1: lon falls (the opening) after lo has risen
 XMPH1 hin ck VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ hin rises on ck at once
 XMPH2 hin ckl VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPH1
-XMNH1 hin ckl sh VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ ckl at the drain end: ck falls first, and sh is then pulled up through XMNH1 with hin
-XMNH2 sh ck VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ ck at the VSS end; off under XMNH1 in sleep (stack)
-XMPH3 hi hin VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ hi = not hin, into two TG gates
+XMNH1 hin ckl sh VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum: hin falls (latch B opens) late, for the latch margin (as XMPL1); ckl at the drain end: ck falls first, and sh is then pulled up through XMNH1 with hin
+XMNH2 sh ck VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, as XMNH1; ck at the VSS end; off under XMNH1 in sleep (stack)
+XMPH3 hi hin VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ hi = not hin, into two TG gates; minimum: hi rises (the opening) late
 XMNH3 hi hin VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on in sleep (hin high)
 Cw_ml ml VSS 1f $ diffusion-shared stack node
 Cw_sh sh VSS 1f $ diffusion-shared stack node
@@ -167,7 +167,7 @@ XMNB5 pb nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 p
 
 * --- feedback a: pa -> slow-rising delay node pa_d -> two inverters -> pan (= not pa, late rise)
 XMPSA pa_x pa VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch: minimum, so pa's edges put little charge into pa_x
-XMPLA pa_d VSS pa_x VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ the delay: gate on VSS (no clock edge reaches pa_d through it); L 1.75 (second cut 2): gap ~13 % shorter, 2-5 ns over the crossings (review S9)
+XMPLA pa_d VSS pa_x VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.55 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ the delay: gate on VSS (no clock edge reaches pa_d through it); L 1.55 (second cut 2): the gap spans 2.2-5.2 ns over the crossings at L 1.75 (5.6 at L 2), centred in 2-5 ns at L 1.55 (review S9)
 XMNFA pa_d pa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep; pa_d need only fall within the phase
 XMPDA pa_db pa_d VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ its gate is pa_d's ~25 fF timing load: pa's fall moves pa_d < 0.15 V
 XMNDA pa_db pa_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMPDA
@@ -179,7 +179,7 @@ Cw_pan pan VSS 5f $ crosses from branch a to branch b
 
 * --- feedback b: as feedback a
 XMPSB pb_x pb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPSA
-XMPLB pb_d VSS pb_x VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.75 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPLA
+XMPLB pb_d VSS pb_x VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.55 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPLA
 XMNFB pb_d pb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMNFA
 XMPDB pb_db pb_d VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XMPDA
 XMNDB pb_db pb_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMNDA
