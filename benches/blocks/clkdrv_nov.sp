@@ -29,7 +29,7 @@ clkdrv block bench: park states, first edge, non-overlap gap, stop delay, edges,
 *   5.413       en_h falls 3 ns after CLK's rise starts (pb active): the same runt at EN falling
 *   5.552       en_h rises (CLK high)
 *   5.680       pump_on falls (CLK low) and stays low: the comparator idle
-*   5.800       en_h falls with pump_on low, CLK low (design review C2: the NAND3 stack node s0a)
+*   5.800       en_h falls with pump_on low, CLK low (design review C2; in the second cut, its NAND3 stack node s0a)
 *   5.900       en_h rises (pump_on low: no edge)
 *   6.030       en_h falls with pump_on low, CLK high
 *   6.150       en_h rises
