@@ -197,7 +197,8 @@ def main():
     figs = {"ovl_max_v": over("ovl", max), "t_gap_min_ns": over("gap_min", min),
             "t_gap_max_ns": over("gap_max", max), "t_phase_min_ns": over("phase_min", min),
             "t_cut_min_ns": over("cut_min", min), "t_margin_min_ns": over("margin_min", min),
-            "t_late_max_ns": over("late_max", max),
+            # no latch output moved while its gate clock was high: none late
+            "t_late_max_ns": over("late_max", max) or 0.0,
             "jn_env_max_v": over("jn", max)}
     for k, v in figs.items():
         if v is None:
