@@ -33,7 +33,7 @@ clkdrv block bench: enables at any instant against the clock gate synchronised t
 *   pon_r_rise / pon_r_fall  pump_on rising (en_h up at 5 ns), latch A / latch B closing
 *   pon_f_rise / pon_f_fall  pump_on falling (pumping from the start)
 *   en_r_rise  / en_r_fall   en_h rising with pump_on high (the clock starts as en_h rises)
-* a sweep of d (-2, -1, 0, 0.5, 1, 1.5, 2, 3, 4, 5 ns), then 10 bisection steps between the two
+* a sweep of d (-2, -1, 0, 0.5, 1, 1.5, 2, 3, 4, 5, 7, 10 ns), then 10 bisection steps between the two
 * neighbouring d whose outcome differs (the phase of that half present or not; for a falling
 * pump_on, absent or not): the latch's metastable point, to ~1 ps.
 *
@@ -208,7 +208,7 @@ foreach fam 1 2 3 4 5 6
   set oprev = -1
   set dlo = 0
   set dhi = 0
-  foreach dd -2 -1 0 0.5 1 1.5 2 3 4 5 99 99 99 99 99 99 99 99 99 99
+  foreach dd -2 -1 0 0.5 1 1.5 2 3 4 5 7 10 99 99 99 99 99 99 99 99 99 99
     if $dd = 99
       if $have = 0
         break
