@@ -329,3 +329,7 @@ largest forward junction bias of a node of the block.
   transient's plot, were gone at the next. State is now kept in `set` variables, each run's plot
   destroyed after its data is written, and the bench clears its run folder's data files first
   (a killed run's files had been judged with the next run's).
+- The enable bench's sweep of d first ended at 5 ns: at ss, 3.0 V, 125 C with low res and cap
+  en_h's metastable point lies beyond it (the enable delay is longest there), and the run failed
+  with "no metastable point bracketed" (`python3 benches/blocks/run.py
+  benches/blocks/clkdrv_enable.sp --corner ss_3v0_125_rclow`). The sweep now reaches 10 ns.
