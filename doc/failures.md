@@ -286,6 +286,14 @@ largest forward junction bias of a node of the block.
     while the enable is low, and a 2/1 enable device; at 0.42/0.5 the keeper let ckbl's edges
     take sb2 0.25 V over VIN at slow, at 1/0.5 the block bench's worst node is 0.20-0.24 V
     (ckl, xbf, ck3; `clkdrv_nov.sp` at tt, slow, fast).
+27. **A runt at the latch's metastable point (review S8), one crossing.** With the gate clock
+    six inverters after the latch clock, the bisection of pump_on rising before CLK's rise found
+    at sf, 3.6 V, 125 C a pump_on instant (0.159 ns before CLK's rise, to ~1 ps) at which latch A
+    resolved 0.92 ns after ckl rose and left a 0.55 ns pa pulse (`python3 benches/blocks/run.py
+    benches/blocks/clkdrv_enable.sp --corner sf_3v6_125`, schematic, case pon_r_rise); no
+    overlap (0.0015 V), junctions 0.18 V. At tt, slow, fast and the other crossings run the
+    shortest phase is 45-48 ns. Not fixed in this cut: the review's remedy is a longer gate-clock
+    delay (or a faster latch), which the next cut takes (block note, "Open points").
 
 ## Bench faults met (not circuit failures, kept for the record)
 - The stacked pump capacitors' shared M4 plates float at DC, so ngspice's operating point
