@@ -365,28 +365,28 @@ figures are from a 1.4 us scratch run of enable, starts and stops in mid-half (6
 not kept), `python3 benches/blocks/run.py DECK --corner tt|slow|fast`, schematic; "jn" is the
 largest forward junction bias of a node of the block.
 
-21. **The enable delay node under a moving gate.** en_hd, held high by a weak 0.42/4 PMOS, fed
+25. **The enable delay node under a moving gate.** en_hd, held high by a weak 0.42/4 PMOS, fed
     the NAND2 of e directly: pump_on's edges moved that device's drain and source and took
     en_hd 0.67 V over VIN (tt). Fix: the weak node drives one inverter only, and two inverters
     give en_hd.
-22. **The weak delay PMOS as the switch.** Gated by enl, the 0.42/4 PMOS dumped its channel
+26. **The weak delay PMOS as the switch.** Gated by enl, the 0.42/4 PMOS dumped its channel
     on the delay node as en_h fell: 0.30 V over VIN (tt). The second cut's delay (a minimum
     switch, then the long PMOS with its gate on VSS) removed it, and then the pull-down's
     channel charge, as en_h rose with the node floating at VSS for a moment, took it 0.31 V
     (tt) and 0.39 V (slow) below VSS. Fix: a 12 fF PMOS gate capacitor on the node (part of
     the delay, whose PMOS went from L 4 to L 2): below 0.2 V.
-23. **The latches' clear as a NAND2 (x, en_h).** With en_h at the drain end, the stack node
+27. **The latches' clear as a NAND2 (x, en_h).** With en_h at the drain end, the stack node
     went 0.33 V (latch A) and 0.27 V (latch B) below VSS each time x fell (tt): x's device
     turned off with the NAND's output still low. Fix: no stack; an inverter in the loop and an
     NMOS 1/0.5 from x to VSS, gate enl, which overrides the minimum feedback.
-24. **A gate-clock delay of four inverters at L = 1.** The long devices' channel charge, dumped
+28. **A gate-clock delay of four inverters at L = 1.** The long devices' channel charge, dumped
     on each stage's output as it turned off, took ck2 and ck3 0.20-0.29 V over VIN and ck2
     0.23 V below VSS (tt). Fix: six stages of short, narrow devices (0.84/0.5 PMOS,
     0.42/0.5 or 0.42/1 NMOS), ~0.9 ns in all.
-25. **e's NAND2 with 0.84 um PMOS.** The channel of pump_on's PMOS, forming as pump_on fell,
+29. **e's NAND2 with 0.84 um PMOS.** The channel of pump_on's PMOS, forming as pump_on fell,
     drew its charge from en_n: 0.21-0.23 V below VSS (tt, fast). Fix: 0.42 um PMOS, a larger
     e inverter and a 12 fF PMOS gate capacitor on en_n.
-26. **A gate capacitor under the phase gates' enable device (as the second cut's sb3).** With
+30. **A gate capacitor under the phase gates' enable device (as the second cut's sb3).** With
     a 3/1 enable device and 47 fF on sa2: 0.21 V at fast when ea fell at a stop. Worse, the
     capacitor was left at VSS by each stop and shared its charge with na at the first ckl rise
     of the idle clock: pa rose to 36 mV at tt (`benches/blocks/clkdrv_nov.sp`, park_pon_v), a
@@ -396,7 +396,7 @@ largest forward junction bias of a node of the block.
     while the enable is low, and a 2/1 enable device; at 0.42/0.5 the keeper let ckbl's edges
     take sb2 0.25 V over VIN at slow, at 1/0.5 the block bench's worst node is 0.20-0.24 V
     (ckl, xbf, ck3; `clkdrv_nov.sp` at tt, slow, fast).
-27. **A runt at the latch's metastable point (review S8), one crossing.** With the gate clock
+31. **A runt at the latch's metastable point (review S8), one crossing.** With the gate clock
     six inverters after the latch clock, the bisection of pump_on rising before CLK's rise found
     at sf, 3.6 V, 125 C a pump_on instant (0.159 ns before CLK's rise, to ~1 ps) at which latch A
     resolved 0.92 ns after ckl rose and left a 0.55 ns pa pulse (`python3 benches/blocks/run.py

@@ -290,7 +290,7 @@ extracted, other blocks schematic, no mismatch), 2026-12-25:
 
 - **Metastable runt (review S8).** At sf, 3.6 V, 125 C the bisection found a pump_on instant
   (0.159 ns before CLK's rise) at which latch A resolves 0.92 ns after its gate clock and pa
-  gives a 0.55 ns pulse (design failures, item 27); no overlap, junctions 0.18 V. Next: lengthen
+  gives a 0.55 ns pulse (design failures, item 31); no overlap, junctions 0.18 V. Next: lengthen
   the gate-clock delay (eight to ten stages, or a slower last stage), as the review proposed,
   and rerun the enable bench at the ten crossings.
 
