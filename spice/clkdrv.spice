@@ -49,8 +49,10 @@ Cw_sk sk VSS 1f $ diffusion-shared stack node
 Cw_ckn ckn VSS 2f $ local net
 Cw_ck ck VSS 4f $ to the latch clocks and the delay chain
 
-* --- gate clock ckl = ck delayed by six inverters (~1 ns): a latch that closes on ck as its input
-* moves has ~1 ns to settle before its phase gate opens (review S8); ckbl = not ckl. Short,
+* --- gate clock ckl = ck delayed by twelve inverters (~2 ns): a latch that closes on ck as its
+* input moves has ~2 ns to settle before its phase gate opens (review S8: with six, ~1 ns, a
+* capture 1 ps from the metastable point resolved 1.9 ns after ck at sf 3.6 V 125 C and left a
+* 0.55 ns pa pulse; design failures, item 31); ckbl = not ckl. Short,
 * narrow devices: a long device's channel charge, dumped on its output as it turns off, took
 * the stages of a four-inverter chain at L = 1 0.21-0.29 V past the rails
 XMPD1 ck1 ck VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum delay stage
@@ -63,8 +65,20 @@ XMPD4 ck4 ck3 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2
 XMND4 ck4 ck3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on in sleep (ck3 high)
 XMPD5 ck5 ck4 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPD1
 XMND5 ck5 ck4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep (ck4 low)
-XMPD6 ckl ck5 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ ckl into ~20 fF (gate a, NOR, NAND, ckbl inverter) in < 0.3 ns
-XMND6 ckl ck5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ on in sleep (ck5 high)
+XMPD6a ck6 ck5 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPD1: six stages more for S8's settling time
+XMND6a ck6 ck5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on in sleep (ck5 high)
+XMPD7a ck7 ck6 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPD1
+XMND7a ck7 ck6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep (ck6 low)
+XMPD8a ck8 ck7 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPD1
+XMND8a ck8 ck7 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on in sleep (ck7 high)
+XMPD9a ck9 ck8 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPD1
+XMND9a ck9 ck8 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep (ck8 low)
+XMPD10a ck10 ck9 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPD1
+XMND10a ck10 ck9 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on in sleep (ck9 high)
+XMPD11a ck11 ck10 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPD1
+XMND11a ck11 ck10 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep (ck10 low)
+XMPD6 ckl ck11 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ ckl into ~20 fF (gate a, NOR, NAND, ckbl inverter) in < 0.3 ns
+XMND6 ckl ck11 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ on in sleep (ck11 high)
 XMPD7 ckbl ckl VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ ckbl into gate b (~10 fF) in < 0.3 ns
 XMND7 ckbl ckl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ L = 1: off across VIN in sleep (ckl low)
 Cw_ck1 ck1 VSS 1f $ local net
@@ -72,6 +86,12 @@ Cw_ck2 ck2 VSS 1f $ local net
 Cw_ck3 ck3 VSS 1f $ local net
 Cw_ck4 ck4 VSS 1f $ local net
 Cw_ck5 ck5 VSS 1f $ local net
+Cw_ck6 ck6 VSS 1f $ local net
+Cw_ck7 ck7 VSS 1f $ local net
+Cw_ck8 ck8 VSS 1f $ local net
+Cw_ck9 ck9 VSS 1f $ local net
+Cw_ck10 ck10 VSS 1f $ local net
+Cw_ck11 ck11 VSS 1f $ local net
 Cw_ckl ckl VSS 5f $ to gate a, the latch clocks and ckbl
 Cw_ckbl ckbl VSS 4f $ crosses to gate b
 
@@ -91,6 +111,7 @@ XMNH2 sh ck VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.121
 XMPH3 hi hin VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ hi = not hin, into two TG gates; minimum: hi rises (the opening) late
 XMNH3 hi hin VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on in sleep (hin high)
 Cw_ml ml VSS 1f $ diffusion-shared stack node
+XMCML VSS ml VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gate capacitor, ~6 fF while ml is high: a 1 ns low pulse of en_h leaves ml floating at VIN under ck's rising gate, which kicked it 0.296 V over VIN at sf 3.6 V 125 C with the twelve-inverter ckl (enable bench, case c5_en_w1); the extra charge on ml also slows lo's rise, which only adds to the latch margin
 Cw_sh sh VSS 1f $ diffusion-shared stack node
 Cw_lo lo VSS 2f $ local net
 Cw_lon lon VSS 2f $ local net

@@ -155,7 +155,7 @@ end
 * worst junction node of this run, and the envelopes the judge reads per case
 let jp = v(pa) - v(vin)
 let jq = -v(pa)
-foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.en_x xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.ml xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pa_x xdut.pan xdut.pb_d xdut.pb_db xdut.pb_x xdut.pbn xdut.sa2 xdut.sb2 xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
+foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.en_x xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.ml xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pa_x xdut.pan xdut.pb_d xdut.pb_db xdut.pb_x xdut.pbn xdut.sa2 xdut.sb2 xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
   let jtmp = v($nd) - v(vin)
   let jp = (jp + jtmp + abs(jp - jtmp))/2
   let jm = vecmax(jtmp)
@@ -164,7 +164,7 @@ foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ckbl 
     set jn_p_node = $nd
   end
 end
-foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pan xdut.pb_d xdut.pb_db xdut.pbn xdut.sa1 xdut.sa2 xdut.sb1 xdut.sb2 xdut.se xdut.sh xdut.sk xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
+foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pan xdut.pb_d xdut.pb_db xdut.pbn xdut.sa1 xdut.sa2 xdut.sb1 xdut.sb2 xdut.se xdut.sh xdut.sk xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
   let jtmp = -v($nd)
   let jq = (jq + jtmp + abs(jq - jtmp))/2
   let jm = vecmax(jtmp)
@@ -275,7 +275,7 @@ foreach fam 1 2 3 4 5 6
     end
     let jp = v(pa) - v(vin)
     let jq = -v(pa)
-    foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.en_x xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.ml xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pa_x xdut.pan xdut.pb_d xdut.pb_db xdut.pb_x xdut.pbn xdut.sa2 xdut.sb2 xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
+    foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.en_x xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.ml xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pa_x xdut.pan xdut.pb_d xdut.pb_db xdut.pb_x xdut.pbn xdut.sa2 xdut.sb2 xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
       let jtmp = v($nd) - v(vin)
       let jp = (jp + jtmp + abs(jp - jtmp))/2
       let jm = vecmax(jtmp)
@@ -284,7 +284,7 @@ foreach fam 1 2 3 4 5 6
         set jn_p_node = $nd
       end
     end
-    foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pan xdut.pb_d xdut.pb_db xdut.pbn xdut.sa1 xdut.sa2 xdut.sb1 xdut.sb2 xdut.se xdut.sh xdut.sk xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
+    foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pan xdut.pb_d xdut.pb_db xdut.pbn xdut.sa1 xdut.sa2 xdut.sb1 xdut.sb2 xdut.se xdut.sh xdut.sk xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
       let jtmp = -v($nd)
       let jq = (jq + jtmp + abs(jq - jtmp))/2
       let jm = vecmax(jtmp)

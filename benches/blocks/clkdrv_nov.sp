@@ -270,7 +270,7 @@ let jn_max_v = -10
 let jn_p_max_v = -10
 let jn_n_max_v = -10
 * nodes that a PMOS drain or source touches (body on VIN)
-foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.en_x xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.ml xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pa_x xdut.pan xdut.pb_d xdut.pb_db xdut.pb_x xdut.pbn xdut.sa2 xdut.sb2 xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
+foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.en_x xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.ml xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pa_x xdut.pan xdut.pb_d xdut.pb_db xdut.pb_x xdut.pbn xdut.sa2 xdut.sb2 xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
   let jtmp = vecmax(v($nd) - v(vin))
   if jtmp > jn_p_max_v
     let jn_p_max_v = jtmp
@@ -278,7 +278,7 @@ foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ckbl 
   end
 end
 * nodes that an NMOS drain or source touches (body on VSS)
-foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pan xdut.pb_d xdut.pb_db xdut.pbn xdut.sa1 xdut.sa2 xdut.sb1 xdut.sb2 xdut.se xdut.sh xdut.sk xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
+foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pan xdut.pb_d xdut.pb_db xdut.pbn xdut.sa1 xdut.sa2 xdut.sb1 xdut.sb2 xdut.se xdut.sh xdut.sk xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
   let jtmp = vecmax(-v($nd))
   if jtmp > jn_n_max_v
     let jn_n_max_v = jtmp
@@ -293,7 +293,7 @@ print jn_max_v jn_p_max_v jn_n_max_v
 echo jn_p_node: $jn_p_node, jn_n_node: $jn_n_node
 * the same over the enable falls with pump_on low only (5.66-6.25 us, review C2)
 let jn_c2_max_v = -10
-foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pan xdut.pb_d xdut.pb_db xdut.pbn xdut.sa1 xdut.sa2 xdut.sb1 xdut.sb2 xdut.se xdut.sh xdut.sk xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
+foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pan xdut.pb_d xdut.pb_db xdut.pbn xdut.sa1 xdut.sa2 xdut.sb1 xdut.sb2 xdut.se xdut.sh xdut.sk xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
   let vlo = 10
   meas tran vlo min v($nd) from=5.66u to=6.25u
   if -vlo > jn_c2_max_v
