@@ -127,7 +127,7 @@ set jn_n_max_v = -10
 set jn_p_node = none
 set jn_n_node = none
 save v(pa) v(pb) v(en_h) v(pump_on) v(pvdd) v(vin) i(vvin)
-save v(xdut.ck) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(xdut.ck4) v(xdut.ck5) v(xdut.ckbl)
+save v(xdut.ck) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(xdut.ck4) v(xdut.ck5) v(xdut.ck6) v(xdut.ck7) v(xdut.ck8) v(xdut.ck9) v(xdut.ck10) v(xdut.ck11) v(xdut.ckbl)
 save v(xdut.ckl) v(xdut.ckn) v(xdut.e) v(xdut.ea) v(xdut.eb) v(xdut.en_d0) v(xdut.en_d1)
 save v(xdut.en_hd) v(xdut.en_n) v(xdut.en_x) v(xdut.enl) v(xdut.hi) v(xdut.hin) v(xdut.lo)
 save v(xdut.lon) v(xdut.ml) v(xdut.na) v(xdut.nb) v(xdut.pa_d) v(xdut.pa_db) v(xdut.pa_x)
