@@ -402,8 +402,12 @@ largest forward junction bias of a node of the block.
     resolved 0.92 ns after ckl rose and left a 0.55 ns pa pulse (`python3 benches/blocks/run.py
     benches/blocks/clkdrv_enable.sp --corner sf_3v6_125`, schematic, case pon_r_rise); no
     overlap (0.0015 V), junctions 0.18 V. At tt, slow, fast and the other crossings run the
-    shortest phase is 45-48 ns. Not fixed in this cut: the review's remedy is a longer gate-clock
-    delay (or a faster latch), which the next cut takes (block note, "Open points").
+    shortest phase is 45-48 ns. Fix: the gate clock twelve inverters
+    after the latch clock (~2 ns): the same bench gives no late resolution and a shortest whole
+    phase of 46.3 ns there (46.5-46.8 ns at tt, slow, fast). The longer delay let a 1 ns low
+    pulse of en_h leave the NOR's stack node ml floating at VIN under ck's rising gate: 0.296 V
+    over VIN at sf, 3.6 V, 125 C (case c5_en_w1, 0.253 V at tt); a 6 fF NMOS gate capacitor on
+    ml holds it (worst junction of the bench 0.220 V there, 0.197-0.231 V at tt, slow, fast).
 
 ## Bench faults met (not circuit failures, kept for the record)
 - The stacked pump capacitors' shared M4 plates float at DC, so ngspice's operating point

@@ -42,7 +42,7 @@ review of the first circuit, R13): every device of the block has its body on VIN
  en_h ──INV── enl ──switch + 0.42/2 PMOS (gate on VSS) + 12 fF── en_d0 ──INV──INV── en_hd (rises ~3 ns late)
  e = pump_on AND en_hd (NAND2, en_hd at the drain end; INV)
 
- CLK (VSS end), en_h ──NAND2── ckn ──INV── ck ──6 INV (~1 ns)── ckl ──INV── ckbl
+ CLK (VSS end), en_h ──NAND2── ckn ──INV── ck ──12 INV (~2 ns)── ckl ──INV── ckbl
                                             │                    │
                  lo = NOR(ck, ckl)  ◄───────┴────────────────────┤    (A transparent: ck, ckl both low)
                  hi = AND(ck, ckl)  ◄────────────────────────────┘    (B transparent: ck, ckl both high)
@@ -63,11 +63,14 @@ review of the first circuit, R13): every device of the block has its body on VIN
   A phase gate opens only while its latch holds, so a phase starts at a CLK edge and ends at the
   next one. Each latch is a transmission gate, an inverter and a feedback inverter through a
   second transmission gate (no clocked stack in the loop, review S7), and an output inverter.
-- **Gate clock ~1 ns after the latch clock (review S8).** ckl is ck through six inverters of
-  short, narrow devices (0.84/0.5 PMOS, 0.42/0.5 or 0.42/1 NMOS; about 1 ns by design): a
-  latch that closes as its input moves has that long to settle before its gate opens from idle
-  (from pumping, the non-overlap feedback adds the gap). The enable bench bisects to each
-  latch's metastable point and reports how late the latch then resolves (Figures).
+- **Gate clock ~2 ns after the latch clock (review S8).** ckl is ck through twelve minimum
+  inverters (L = 1 on every NMOS that sits off across VIN in sleep). A latch that closes on ck
+  as its input moves has ~2 ns to resolve before its phase gate opens. The first build had six
+  (~1 ns): at sf, 3.6 V, 125 C a pump_on instant 1 ps from latch A's metastable point resolved
+  0.92 ns after ckl and left a 0.55 ns pa pulse (design failures, item 31); with twelve the
+  same bisection leaves no late resolution and no phase under 46 ns. The NOR's stack node ml
+  carries a 6 fF NMOS gate capacitor: the longer delay let a 1 ns low pulse of en_h leave ml
+  floating at VIN under ck's rising gate (0.296 V over VIN at sf, 3.6 V, 125 C, before it).
 - **Clear and clock enable (review S3, S4, S6).** en_h low holds both latches' storage nodes
   at VSS (an NMOS 1/0.5 each, gate enl; it overrides the minimum feedback within ~0.5 ns), so
   both phases park within ~1.5 ns of en_h falling, whatever CLK does, and no latch state
@@ -192,6 +195,30 @@ clkdrv_nov.sp and clkdrv_enable.sp at the ten crossings and judges them by the b
 Schematic (ngspice, kit models, estimated wire loads), third cut, runs of 2026-12-25 with the
 commands above (clkdrv_nov.sp, clkdrv_enable.sp, clkdrv_sleep.sp) at tt, slow and fast.
 
+Figures of the landed block (twelve-inverter gate clock and ml's capacitor), schematic,
+2026-12-25: `clkdrv_enable.sp` at tt, slow, fast and sf_3v6_125; `clkdrv_nov.sp` at tt and fast;
+`clkdrv_sleep.sp` at fast (pon = 0, and lst = 1).
+
+| figure | budget | tt | slow | fast |
+|---|---|---|---|---|
+| enable bench: ovl_max_v, every case | <= 0.1 | 0.0017 | 0.0013 | 0.0015 |
+| enable bench: gap min / max, ns | 2-5 | 3.12 / 3.13 | 3.37 / 3.38 | 3.09 / 3.10 |
+| enable bench: shortest whole phase, ns (metastable points included) | >= 5 | 46.8 | 46.5 | 46.7 |
+| enable bench: latch margin, ns | >= 0.3 | 0.52 | 0.60 | 0.48 |
+| enable bench: latest resolution after the gate clock, ns | | none | none | none |
+| enable bench: jn_max_v (worst node) | <= 0.3 | 0.197 (sh) | 0.199 (sh) | 0.231 (ckbl) |
+| i_en_idle_ua / i_en_run_ua | small | 5.33 / 15.2 | 4.42 / 12.5 | 6.47 / 18.7 |
+| clkdrv_nov.sp: first edges rising, t_stop_ns, t_enoff pa / pb ns | 5, <= 55, <= 15 | 5, 32.5, 1.21 / 1.21 | not rerun | 5, 32.5, 1.09 / 1.10 |
+| clkdrv_nov.sp: t_gap_ns, t_edge_ns, ovl_max_v | 2-5, <= 2, <= 0.1 | 3.12, 0.50, 0.0017 | not rerun | 3.09, 0.54, 0.0014 |
+| clkdrv_nov.sp: jn_max_v, jn_c2_max_v | <= 0.3 | 0.186, 0.177 | not rerun | 0.231, 0.148 |
+| i_sleep_na, pon = 0 / lst = 1 | <= 10 at fast | | | 2.78 / 2.86 |
+
+At sf, 3.6 V, 125 C (the crossing of S8's runt) the enable bench gives overlap 0.0015 V, gap
+3.53 ns, shortest whole phase 46.3 ns, latch margin 0.55 ns, no late resolution, jn 0.220 V
+(ckbl). The other crossings are in the crossing table (doc/crossings.md, `make crossings`).
+
+The first build (six-inverter gate clock), for the record:
+
 | figure | budget | tt | slow | fast |
 |---|---|---|---|---|
 | park_en_v (pa, pb max while en_h low) | ~0 | 1.1e-07 | 9.4e-08 | 2e-07 |
@@ -223,15 +250,16 @@ are printed by each run (run.log in the run folder); at tt every case of part 1 
 0.0006-0.0017 V, and the worst junction of each run is a gate-clock or latch node (jn_p_node,
 jn_n_node above), not a stack node. The shortest whole phase over every case, the metastable
 points included, is 46.5 ns (tt, slow, fast) (the second cut's runts were ~1 ns); at one crossing a
-metastable point leaves a 0.55 ns pulse (next section, and Open points).
+metastable point left a 0.55 ns pulse in the first build (mended: twelve-inverter gate clock, above).
 
 ## At the crossings of the ranges
 
 Commands, for each crossing C of the table "Crossings of the ranges" (design review R11):
 `python3 benches/blocks/run.py benches/blocks/clkdrv_nov.sp --corner C` and
 `python3 benches/blocks/run.py benches/blocks/clkdrv_enable.sp --corner C` (what `make
-crossings` runs for this block), run one by one on 2026-12-25, schematic of this block; the
-project's crossing table (doc/crossings.md) is regenerated by the next `make crossings`.
+crossings` runs for this block), run one by one on 2026-12-25, schematic of this block, **first
+build (six-inverter gate clock)**; the landed block's figures at the crossings are in the
+project's crossing table (doc/crossings.md), from `make crossings`.
 
 | crossing | gap min / max ns | ovl V | shortest phase ns | latch margin ns | late ns | jn V (node) | t_enoff ns (nov) | first edges rising |
 |---|---|---|---|---|---|---|---|---|
@@ -259,7 +287,7 @@ Range over the ten crossings: gap 2.09-4.78 ns (budget 2-5); overlap at most 0.0
 | S5 | clock current while enabled | minimum clock tree; ck gated by en_h alone | i_en_idle 4.20 / 3.47 / 5.18 uA, pumping 14.0 / 11.5 / 17.4 uA (tt / slow / fast; the pumping figure includes driving the 2 x 60 fF load); whole circuit at tt, 20 uA: iin 0.1318 mA (second cut 0.131), efficiency 27.62 % (27.79) |
 | S6 | the self-timed stop's ck pulse | gone: cke = en_h (the clear makes the self-timed OR unneeded) | en_r_fall (en_h rising before CLK's fall: a ck runt with both latches at 0): no phase below 49.6 ns |
 | S7 | stack and latch nodes past the rails | latch feedback as inverter + TG; clear as a clamp (no stack); stack order rule; keepers under the phase gates' enable devices; gate capacitors on en_d0 and en_n; sk clamped in sleep | jn_max_v 0.206 / 0.213 / 0.270 V (tt / slow / fast, every case); crossings 0.270 V; whole circuit at tt, 20 uA: clkdrv 0.2351 V (second cut 0.22-0.39 V) |
-| S8 | metastability | gate clock six inverters (~1 ns by design) after the latch clock; bisection to each latch's metastable point | shortest whole phase 46.8 / 46.5 / 46.8 ns, latest resolution 0.30 / 0.14 / 0.28 ns after the gate clock (tt / slow / fast); **not met at sf, 3.6 V, 125 C: a 0.55 ns pa pulse** (Open points) |
+| S8 | metastability | gate clock twelve inverters (~2 ns) after the latch clock (six in the first build, which left a 0.55 ns pa pulse at sf, 3.6 V, 125 C: item 31); bisection to each latch's metastable point | shortest whole phase 46.8 / 46.5 / 46.7 ns, no late resolution (tt / slow / fast); sf, 3.6 V, 125 C: 46.3 ns, no late resolution |
 | S9 | gap 5.56 ns at ss, 3.0 V, 125 C | delay PMOS L 2 -> 1.55 | gap 3.12-3.13 / 3.37-3.38 / 3.09-3.10 ns at tt / slow / fast, 2.09-4.78 ns over the crossings |
 | S10 | leakage of the added devices in sleep | L = 1 on every NMOS that can sit off alone across VIN | i_sleep_na 0.20 / 0.17 / 2.45 nA (tt / slow / fast, pon = 1); fast pon = 0: 2.43 nA (budget 10) |
 
@@ -270,8 +298,8 @@ Range over the ten crossings: gap 2.09-4.78 ns (budget 2-5); overlap at most 0.0
   starts the phase of the next whole half (wake: up to one CLK period more after pump_on rises,
   +0.05-0.1 us against a wake of 2-5 us). The ripple budget carries t_d + T/2 (section above).
 - **Clock current while enabled.** ck, its delay chain, the latch clocks and the gate clocks run
-  at 10 MHz whenever en_h is high, pumping or not: 4.20 / 3.47 / 5.18 uA at tt / slow / fast with pump_on
-  low (the second cut drew nothing when idle). The model's VIN current (model note) does not
+  at 10 MHz whenever en_h is high, pumping or not: 5.33 / 4.42 / 6.47 uA at tt / slow / fast with pump_on
+  low (first build, six-inverter chain: 4.20 / 3.47 / 5.18 uA) (the second cut drew nothing when idle). The model's VIN current (model note) does not
   carry it yet.
 - **Sleep.** 0.20 / 0.17 / 2.45 nA at tt / slow / fast with pump_on high, CLK running (second cut 0.1 /
   0.08 / 1.97 nA).
@@ -288,11 +316,8 @@ extracted, other blocks schematic, no mismatch), 2026-12-25:
 
 ## Open points
 
-- **Metastable runt (review S8).** At sf, 3.6 V, 125 C the bisection found a pump_on instant
-  (0.159 ns before CLK's rise) at which latch A resolves 0.92 ns after its gate clock and pa
-  gives a 0.55 ns pulse (design failures, item 31); no overlap, junctions 0.18 V. Next: lengthen
-  the gate-clock delay (eight to ten stages, or a slower last stage), as the review proposed,
-  and rerun the enable bench at the ten crossings.
+- **Metastable runt (review S8).** Mended in the landed block (twelve-inverter gate clock);
+  the first build's 0.55 ns pa pulse at sf, 3.6 V, 125 C is design failures, item 31.
 
 - The row jn_run stays unmet by the core (stage-2 bottom plates at pump start, review X2; the
   pending list): this block's part in it is 0.2351 V at tt.
@@ -321,6 +346,30 @@ root, with the project's venv:
 python3 benches/blocks/run.py benches/blocks/clkdrv_nov.sp   --corner tt|slow|fast
 python3 benches/blocks/run.py benches/blocks/clkdrv_sleep.sp --corner tt|slow|fast [--param pon=0]
 ```
+
+Figures of the landed block (twelve-inverter gate clock and ml's capacitor), schematic,
+2026-12-25: `clkdrv_enable.sp` at tt, slow, fast and sf_3v6_125; `clkdrv_nov.sp` at tt and fast;
+`clkdrv_sleep.sp` at fast (pon = 0, and lst = 1).
+
+| figure | budget | tt | slow | fast |
+|---|---|---|---|---|
+| enable bench: ovl_max_v, every case | <= 0.1 | 0.0017 | 0.0013 | 0.0015 |
+| enable bench: gap min / max, ns | 2-5 | 3.12 / 3.13 | 3.37 / 3.38 | 3.09 / 3.10 |
+| enable bench: shortest whole phase, ns (metastable points included) | >= 5 | 46.8 | 46.5 | 46.7 |
+| enable bench: latch margin, ns | >= 0.3 | 0.52 | 0.60 | 0.48 |
+| enable bench: latest resolution after the gate clock, ns | | none | none | none |
+| enable bench: jn_max_v (worst node) | <= 0.3 | 0.197 (sh) | 0.199 (sh) | 0.231 (ckbl) |
+| i_en_idle_ua / i_en_run_ua | small | 5.33 / 15.2 | 4.42 / 12.5 | 6.47 / 18.7 |
+| clkdrv_nov.sp: first edges rising, t_stop_ns, t_enoff pa / pb ns | 5, <= 55, <= 15 | 5, 32.5, 1.21 / 1.21 | not rerun | 5, 32.5, 1.09 / 1.10 |
+| clkdrv_nov.sp: t_gap_ns, t_edge_ns, ovl_max_v | 2-5, <= 2, <= 0.1 | 3.12, 0.50, 0.0017 | not rerun | 3.09, 0.54, 0.0014 |
+| clkdrv_nov.sp: jn_max_v, jn_c2_max_v | <= 0.3 | 0.186, 0.177 | not rerun | 0.231, 0.148 |
+| i_sleep_na, pon = 0 / lst = 1 | <= 10 at fast | | | 2.78 / 2.86 |
+
+At sf, 3.6 V, 125 C (the crossing of S8's runt) the enable bench gives overlap 0.0015 V, gap
+3.53 ns, shortest whole phase 46.3 ns, latch margin 0.55 ns, no late resolution, jn 0.220 V
+(ckbl). The other crossings are in the crossing table (doc/crossings.md, `make crossings`).
+
+The first build (six-inverter gate clock), for the record:
 
 | figure | budget | tt | slow | fast |
 |---|---|---|---|---|
@@ -357,7 +406,7 @@ cost the overlap above, so the figure stays with the row jn_run (pending).
 
 Kept as written for the review; the built block differs where the review (S1-S10, above)
 asked: the latch clocks (S1), the clear and cke = en_h (S3, S4, S6), the latch loops and stack
-orders (S7), the six-inverter gate clock (S8), the delay PMOS's L (S9); and in one point the
+orders (S7), the twelve-inverter gate clock (S8), the delay PMOS's L (S9); and in one point the
 review did not raise: e takes en_h through a ~2 ns delay (en_hd), so that en_h rising in CLK
 high cannot start a part of pa.
 
