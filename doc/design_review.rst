@@ -167,17 +167,15 @@ on the pending list; both circuit faults caught). Each run's ``post.log`` under
        fast); a 5 ns low pulse of en_h in mid-pa races ng's fall against the NAND4's direct
        enable
      - medium
-     - not fixed: the non-overlap feedback cannot block a phase that was high for less than
-       its delay; next, synchronise pump_on and en_h to CLK (a change of plan, to be reviewed
-       first)
+     - the third cut (reviewed first, S1-S10): pump_on and en_h reach the phase gates only
+       through latches clocked by CLK, so a phase is a whole half period or nothing
      - ``benches/blocks/clkdrv_enable.sp`` (cases pon_r_*, en_r_*: sweep and bisection of the
        enable instant; c5_en_w5); the figures in this row are the second cut's, from the former
        review decks rv_rise_clkfall_fine, rv_rise_clkrise_fine and rv_glitch (removed with the
        third cut); the clkdrv block bench's slow pump_on rise at CLK's rise (4.91 us)
-     - open (pending: clkdrv_async_enable). With the stack-node capacitors (R13): up to
-       2.5-2.7 V before CLK's fall, 1.0 V before its rise (tt, slow, fast); the 5 ns pulse
-       0.55 / 0.01 / 0.32 V (0.03 V before). Diode transfer devices: an overlap costs charge,
-       no shoot-through; no row of the specification fails
+     - met (third cut, schematic): overlap at most 0.0017 V at tt, slow, fast over every
+       enable instant swept and bisected, shortest whole phase 46.5 ns; the ten crossings in
+       the crossing table (``make crossings``). Second cut, for the record: up to 2.5-2.7 V
    * - C2
      - clkdrv: en_h falling while pump_on is low (shutdown while the comparator is idle) takes
        the NAND3 stack node s0a to -0.56 V (tt), -0.64 V (ss, 3.6 V, -40 C)
@@ -198,18 +196,20 @@ on the pending list; both circuit faults caught). Each run's ``post.log`` under
    * - C4
      - clkdrv: non-overlap gap 5.59 ns at ss, 3.0 V, 125 C, low res and cap (budget 2-5 ns)
      - low
-     - not fixed: the delay PMOS loses mobility with no overdrive gain at that crossing; no row
-       is affected
-     - clkdrv block bench at the crossing
-     - open, listed (pending: clkdrv_async_enable): 5.56 ns in the rerun
+     - the third cut's delay PMOS at L = 1.55 instead of 2 (review S9)
+     - clkdrv block bench and enable bench at the crossings (``make crossings``)
+     - met: gap 2.09-4.78 ns over the ten crossings (first build of the third cut; the landed
+       block's in the crossing table), 3.09-3.38 ns at tt, slow, fast
    * - C5
      - clkdrv: a 1 ns low glitch of pump_on or en_h during pa takes sb1 to -0.31/-0.34 V (tt,
        slow)
      - low
-     - not fixed: a capacitor on sb1 slowed nb and overlapped the phases (item 15)
+     - the third cut has no NAND4: pulses of pump_on reach the phases only through the latches;
+       en_h's pulses clear them (a phase cut short, never a runt)
      - ``benches/blocks/clkdrv_enable.sp`` (cases c5_*; second-cut figures from the former
        review deck rv_glitch)
-     - open (pending: clkdrv_async_enable): 0.30 / 0.32 / 0.24 V (tt / slow / fast)
+     - met (third cut): worst junction of the bench 0.197 / 0.199 / 0.231 V (tt / slow /
+       fast), overlap at most 0.0017 V; second cut 0.30 / 0.32 / 0.24 V
    * - X1
      - a runt of the gated clock (pump_on or en_h falling within ~3 ns after CLK's rise, pb
        active) floats clkdrv's NAND2 stack node sa: -0.45 V (block bench, tt), -0.51 V (whole
@@ -327,6 +327,79 @@ on the pending list; both circuit faults caught). Each run's ``post.log`` under
      - measurement test (``tests/test_meas.py``) and datasheet reader test; the reg runs of
        ``signoff run signoff/mapump.toml``
      - recorded: datasheet section "Wake-up current"
+   * - S1
+     - third-cut plan: the latches race the phase gates at the latch's opening edge (latch
+       output 0.08-0.22 ns after the gate clock closed, reviewer's sketch)
+     - medium
+     - latch A transparent only while ck and ckl are both low (NOR), latch B only while both
+       are high (AND); each latch clock's opening edge slowed
+     - ``benches/blocks/clkdrv_enable.sp`` (latch margin, floor 0.3 ns)
+     - met: 0.52 / 0.60 / 0.48 ns at tt / slow / fast (schematic); crossings in the crossing table
+   * - S2
+     - the plan's four-term ripple budget with the loop delay grown by T/2: 236 / 184 / 299 mV
+       (tt / slow / fast) against the plan's 200 mV
+     - medium
+     - restated with measured terms plus (I_burst + Io) T/2 / C_L (block note "clkdrv",
+       section on the ripple budget; sizing note): 157 / 112 / 184 mV
+     - reg bench, row ripple (250 mV) at every corner and crossing
+     - met: ripple in the README's results table and the crossing table
+   * - S3
+     - latch B has no defined state in sleep
+     - medium
+     - both latches cleared while en_h is low (NMOS on each storage node, gate enl)
+     - ``benches/blocks/clkdrv_sleep.sp --param lst=1`` (latches started at VIN)
+     - met: park_sleep_v ~2e-7 V, i_sleep 2.86 nA at fast
+   * - S4
+     - parking on en_h falling took up to T/2 and needed CLK running
+     - medium
+     - the clear parks both phases at once, with or without CLK
+     - ``benches/blocks/clkdrv_nov.sp`` (t_enoff); off bench
+     - met: 1.21 / 1.09 ns at tt / fast; rows discharge and jn_off in the README's results
+   * - S5
+     - clock current while enabled (5.6-7.0 uA in the reviewer's sketch; the second cut drew
+       nothing when idle)
+     - low
+     - minimum clock tree, ck gated by en_h alone; figure printed by the enable bench
+     - ``benches/blocks/clkdrv_enable.sp`` (i_en_idle_ua); rows iin_20u and efficiency
+     - recorded: 5.33 / 4.42 / 6.47 uA (tt / slow / fast); iin and efficiency in the README's
+       results table. The model's VIN current does not carry it yet (block note, Open points)
+   * - S6
+     - the self-timed stop (cke = en_h OR ea OR eb) ends one order of events with a ~1 ns ck pulse
+     - low
+     - gone with S3's clear: cke = en_h
+     - ``benches/blocks/clkdrv_enable.sp`` (case en_r_fall)
+     - answered
+   * - S7
+     - stack and latch nodes past the rails in the plan's structure (-0.77 V, +0.39 V in the
+       sketch)
+     - high
+     - latch feedback as inverter + transmission gate; clear as a clamp; feedback, gate clock
+       and enable ordered from the drain end with a keeper under the enable; gate capacitors
+       on slow nodes and on the NOR's stack node ml
+     - ``benches/blocks/clkdrv_enable.sp`` and ``clkdrv_nov.sp`` (jn_max_v, every node); rows
+       jn_run, jn_off
+     - met: 0.197 / 0.199 / 0.231 V (tt / slow / fast), 0.220 V at sf 3.6 V 125 C; jn_run and
+       jn_off in the README's results table
+   * - S8
+     - metastability: a capture near a latch's metastable point can leave a short phase
+     - low
+     - gate clock twelve inverters (~2 ns) after the latch clock; the first build's six left a
+       0.55 ns pa pulse at sf, 3.6 V, 125 C (design failures, item 31)
+     - ``benches/blocks/clkdrv_enable.sp`` (sweep and bisection of each enable instant)
+     - met: no late resolution, shortest whole phase 46.3-46.8 ns at tt, slow, fast and sf,
+       3.6 V, 125 C
+   * - S9
+     - non-overlap gap 2.40-5.56 ns over the crossings (C4)
+     - low
+     - delay PMOS L 2 -> 1.55 um
+     - clkdrv benches at the crossings
+     - met: see C4
+   * - S10
+     - sleep leakage of the added devices; the wake one period later
+     - low
+     - L = 1 on every NMOS that can sit off alone across VIN in sleep
+     - ``benches/blocks/clkdrv_sleep.sp``; rows sleep and wake
+     - met: 2.78 nA at fast (pon = 0; budget 10 nA); sleep and wake rows in the README's results
 
 R14: the stacked plate
 ----------------------
