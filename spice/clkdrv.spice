@@ -33,6 +33,7 @@ XMCED VIN en_d0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=
 Cw_en_d1 en_d1 VSS 1f $ local net
 Cw_en_hd en_hd VSS 2f $ local net
 Cw_se se VSS 1f $ diffusion-shared stack node
+XMCSE VIN se VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gate capacitor, ~35 fF while se is low: at EN's fall en_hd can turn XMNE1 off before the comparator takes pump_on low, and pump_on's fall then kicked se, floating at VSS between two off devices, to 0.54 V below VSS (off bench at ss, 3.6 V, -40 C)
 Cw_en_n en_n VSS 1f $ local net
 XMCEN VIN en_n VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gate capacitor, ~12 fF while en_n is low: XMPE2's channel, forming as pump_on falls, draws its charge from en_n (0.21-0.23 V below VSS without it)
 Cw_e e VSS 3f $ to both latches
