@@ -76,8 +76,8 @@ XMPD9a ck9 ck8 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.
 XMND9a ck9 ck8 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep (ck8 low)
 XMPD10a ck10 ck9 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPD1
 XMND10a ck10 ck9 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on in sleep (ck9 high)
-XMPD11a ck11 ck10 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPD1
-XMND11a ck11 ck10 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep (ck10 low)
+XMPD11a ck11 ck10 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: holds ck11 against the Miller charge of the 2/1 ckl stage it drives (0.297 V over VIN at ff, 3.6 V, -40 C, high res and cap, 40 uA, with 0.84 um)
+XMND11a ck11 ck10 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um, as XMPD11a; L = 1: off across VIN in sleep (ck10 low)
 XMPD6 ckl ck11 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ ckl into ~20 fF (gate a, NOR, NAND, ckbl inverter) in < 0.3 ns
 XMND6 ckl ck11 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ on in sleep (ck11 high)
 XMPD7 ckbl ckl VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ ckbl into gate b (~10 fF) in < 0.3 ns
@@ -114,6 +114,7 @@ XMNH3 hi hin VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.12
 Cw_ml ml VSS 1f $ diffusion-shared stack node
 XMCML VSS ml VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gate capacitor, ~6 fF while ml is high: a 1 ns low pulse of en_h leaves ml floating at VIN under ck's rising gate, which kicked it 0.296 V over VIN at sf 3.6 V 125 C with the twelve-inverter ckl (enable bench, case c5_en_w1); the extra charge on ml also slows lo's rise, which only adds to the latch margin
 Cw_sh sh VSS 1f $ diffusion-shared stack node
+XMCSH VIN sh VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gate capacitor, ~12 fF while sh is low: ck's fall, coupled through XMNH2 into sh and hin before XMPH1 lifts hin, took sh 0.306 V below VSS at ff, 3.6 V, -40 C, high res and cap (reg, 40 uA)
 Cw_lo lo VSS 2f $ local net
 Cw_lon lon VSS 2f $ local net
 Cw_hin hin VSS 2f $ local net
