@@ -409,6 +409,19 @@ largest forward junction bias of a node of the block.
     over VIN at sf, 3.6 V, 125 C (case c5_en_w1, 0.253 V at tt); a 6 fF NMOS gate capacitor on
     ml holds it (worst junction of the bench 0.220 V there, 0.197-0.231 V at tt, slow, fast).
 
+32. **Two stack nodes and a delay stage past the rails at the crossings of the ranges.** The
+    crossing runs of the landed design (`python3 sweeps/crossings.py -j 3`, core extracted, other
+    blocks schematic) found three nodes of the clock driver that its block benches had not:
+    (a) at EN's fall, en_hd turned XMNE1 off before the comparator took pump_on low, and
+    pump_on's fall then kicked se, floating at VSS between two off devices, to 0.539 V below
+    VSS (off bench, ss, 3.6 V, -40 C; row jn_off); (b) ck's fall, coupled through XMNH2, took sh
+    0.306 V below VSS (reg, ff, 3.6 V, -40 C, high res and cap, 40 uA); (c) with (b) mended,
+    the ckl stage's Miller charge took ck11, driven by a minimum stage, 0.297 V over VIN there.
+    Fix: a 35 fF PMOS gate capacitor on se (0.139 V in the same off run), a 12 fF one on sh, and
+    ck11's stage at 2/1 um (0.285 V at that crossing, now on ck8; `signoff sim
+    sweeps/crossings.toml reg --corner ff_3v6_m40_rchigh --at iload=40u --samples 0`). The
+    enable bench at tt, fast and that crossing is unchanged within 0.01 V and 0.01 ns.
+
 ## Bench faults met (not circuit failures, kept for the record)
 - The stacked pump capacitors' shared M4 plates float at DC, so ngspice's operating point
   failed ("singular matrix: check node xdut.xcore.xlb.m3") and fell back to a transient one

@@ -84,6 +84,11 @@ review of the first circuit, R13): every device of the block has its body on VIN
   that of pump_on rising 0.08 ns), so ck has closed latch A before e reaches it: en_h rising in CLK high gives pb at CLK's fall,
   never a part of pa; en_h rising near CLK's fall gives a ck runt with both latches at 0,
   harmless. en_hd falls fast (a short en_h low pulse takes e low before it ends).
+- **Stack nodes found at the crossings.** se (under en_n's en_hd device) carries a 35 fF PMOS gate
+  capacitor: at EN's fall en_hd can turn its device off before the comparator takes pump_on
+  low, and pump_on's fall then kicked se 0.54 V below VSS (off bench, ss, 3.6 V, -40 C); sh
+  (hin's stack) a 12 fF one, and ck11's stage is 2/1 um against the ckl stage's Miller charge
+  (design failures, item 32).
 - **Phase gates and their stacks (review S7).** na = NAND3(pbn, ckl, ea), nb = NAND3(pan,
   ckbl, eb), NMOS 3/0.5, 3/0.5 and 2/1 from the drain end. pbn (pan) falls only while ckl
   (ckbl) is low, with sa1 (sb1) then pulled up through it; ckl falls either with ea on (sa2 at
