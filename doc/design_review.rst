@@ -14,9 +14,10 @@ tooling or record.
 Unless a row says otherwise, figures come from ``signoff run signoff/mapump.toml`` (tt, slow,
 fast; 10 mismatch seeds on the mismatch row) with the pump core **drawn and extracted**
 (parasitic capacitance) and the other blocks as schematics: the run of this landing, whose
-figures the README's results table gives row by row (``signoff run signoff/mapump.toml -j 4``,
-2026-12-25, with the model bench and the comparator's second cut: 22 spec items passed; jn_run
-on the pending list; both circuit faults caught). Each run's ``post.log`` under
+figures the README's results table gives row by row (``signoff run signoff/mapump.toml -j 5``,
+2026-12-25, the core's drivers sized apart, the clock driver's third cut and the comparator's
+window change: every spec item met, jn_run included; both circuit faults caught). Rows of
+earlier landings keep the figures of their own runs where they say so. Each run's ``post.log`` under
 ``build/signoff/mapump/spec/`` names the worst device of every stress figure.
 
 .. list-table::
@@ -219,9 +220,9 @@ on the pending list; both circuit faults caught). Each run's ``post.log`` under
        capacitor on sa
      - clkdrv block bench, runt cases at 5.11 and 5.41 us; ``benches/blocks/clkdrv_enable.sp``
        (cases x1_*); row jn_run
-     - sa mended (block bench 0.17-0.19 V with the runts). In the whole circuit the NAND4's
-       sb1/sb2 remain at 0.36-0.40 V (tt, fast) when pump_on falls with ng low: jn_run unmet
-       (pending)
+     - sa mended (block bench 0.17-0.19 V with the runts); the NAND4, whose sb1/sb2 stayed at
+       0.36-0.40 V in the whole circuit, is gone in the third cut: jn_run met (README's results;
+       the clock driver's part at most 0.286 V over the mismatch samples)
    * - X2
      - every pump start: the stage-2 bottom plates k2 dip to -0.64/-0.66 V (F2's NMOS drain
        junction) while D2 empties C2 into C3
@@ -317,7 +318,8 @@ on the pending list; both circuit faults caught). Each run's ``post.log`` under
        20 uA); row jn_run; ``signoff run signoff/pump_core.toml`` (DRC, LVS, layout fault)
      - met in the core: its part of vjn_max_v 0.126 / 0.100 / 0.147 V at tt / slow / fast
        (``signoff sim signoff/mapump.toml reg --corner C --at iload=20u --samples 0``, extracted
-       core); start-up bench at most 0.176 V; jn_run's whole figure in the README's results
+       core); start-up bench at most 0.176 V; jn_run met: at most 0.286 V over every run and
+       mismatch sample of ``signoff run signoff/mapump.toml``
    * - R20
      - wake inrush: VIN's current peaks at 13.9 mA at tt as the ladders first pump
      - low
@@ -326,7 +328,8 @@ on the pending list; both circuit faults caught). Each run's ``post.log`` under
        gives them at each corner and load, each naming its run
      - measurement test (``tests/test_meas.py``) and datasheet reader test; the reg runs of
        ``signoff run signoff/mapump.toml``
-     - recorded: datasheet section "Wake-up current"
+     - recorded: datasheet section "Wake-up current": peak 14.0 / 11.7 / 15.7 mA, mean 0.52 /
+       0.43 / 0.62 mA over the wake (tt / slow / fast, 20 uA; ``signoff run signoff/mapump.toml``)
    * - S1
      - third-cut plan: the latches race the phase gates at the latch's opening edge (latch
        output 0.08-0.22 ns after the gate clock closed, reviewer's sketch)

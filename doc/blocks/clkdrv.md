@@ -324,8 +324,8 @@ extracted, other blocks schematic, no mismatch), 2026-12-25:
 - **Metastable runt (review S8).** Mended in the landed block (twelve-inverter gate clock);
   the first build's 0.55 ns pa pulse at sf, 3.6 V, 125 C is design failures, item 31.
 
-- The row jn_run stays unmet by the core (stage-2 bottom plates at pump start, review X2; the
-  pending list): this block's part in it is 0.2351 V at tt.
+- The row jn_run is met in the landed design (README's results); this block's part at most
+  0.286 V over the runs and mismatch samples (`signoff run signoff/mapump.toml`; the core's at most 0.151 V).
 - The model's VIN current and loop delay do not yet carry the third cut's clock current and
   T/2 (review S5, S10: the model bench's t_en rerun).
 - The block does not itself wait for the head switch or the comparator bias at enable (R1):
