@@ -149,8 +149,11 @@ Other targets:
   (review K2). Pumping now stops at the end of the running half period (up to T/2 more loop
   delay, review S2), which the restated ripple budget carries. The model's VIN current does not
   yet carry the clock driver's enabled current (5.3 uA at tt; block note "clkdrv").
-- **Crossings of the ranges** (`make crossings`, not signed off; `doc/crossings.md`): rerun on
-  the landed design; the table lists every miss it found.
+- **Crossings of the ranges** (`python3 sweeps/crossings.py -j 3`, i.e. `make crossings`, not
+  signed off; `doc/crossings.md`): rerun on the landed design (core extracted, other blocks
+  schematic): regulated at all ten crossings and three loads, every row held and every block
+  budget met, the clock driver's enable bench included (overlap at most 0.0022 V, gap 2.09-4.78
+  ns, junctions at most 0.245 V): no misses.
 - **Planted faults:** `d2_body_at_source` ties D2's body to its source in the schematic and the
   drawing (`signoff/mapump.toml`: function_tt fails); `div_bottom_unit_twice` draws the divider's
   bottom unit at twice its length, which moves the model's divider ratio from 0.200 to 0.325
