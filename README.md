@@ -98,11 +98,14 @@ first (`.ci/install`: Debian packages, then the Python requirements in a virtual
 
 The project needs `signoff`, its sign-off command (`signoff help`). Only a run that ends
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list (`signoff/pending`). CI (`.ci/run`) runs `make test` and prints that list. Measured on 2026-12-25:
-`.ci/run` on a clean clone with an empty HOME, 8 cores (two other design runs sharing them),
-took 25.7 minutes (1540 s; layout, pytest with the model's build, `signoff run` on both
-configurations with the model bench and three faults: mapump SIGNOFF OPEN, pump_core SIGNOFF
-PASS). The model bench adds about 5 minutes a corner, run in parallel with the other benches.
+list (`signoff/pending`). CI (`.ci/run`) runs `make test` and prints that list. Last measured on 2026-12-25, on a clean
+clone of commit 46526c3 with an empty HOME and a bare environment (`env -i`; the venv came up on
+the system's Python 3.13): exit 0, mapump **SIGNOFF PASS** (23 of 23 spec items, both circuit
+faults caught) and pump_core **SIGNOFF PASS** (layout fault caught), in 42.0 minutes (2518 s) on
+8 cores, of which the first ~20 minutes shared the cores with a `make crossings` run (-j 3). That
+figure is over the 30-minute aim; the run alone was not timed this landing (the previous
+landing's CI alone took 25.7 minutes, with a lighter clock driver). The model bench adds about
+5 minutes a corner, run in parallel with the other benches.
 
 Other targets:
 - `make model` builds the real-number model from source (Verilator, build/model/Vmapump_model);
