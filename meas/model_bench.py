@@ -23,7 +23,7 @@ import numpy as np
 
 from . import raw, wave
 from .netlist import devices, parse
-from .post import env_number
+from .post import check_stop, env_number, stop_time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches/model"
@@ -46,7 +46,8 @@ def fail(msg):
 
 def run_deck(d, name):
     """Run one deck in the run folder; return its raw vectors. A non-zero exit, an error
-    line in the log or a missing raw file fails the bench."""
+    line in the log, a missing raw file or a transient that stops short of its deck's stop time
+    fails the bench."""
     log = d / f"{name}.log"
     r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=open(log, "w"),
                        stderr=subprocess.STDOUT, timeout=1500)
@@ -62,6 +63,11 @@ def run_deck(d, name):
         fail(f"{name}.sp wrote no {path.name} (see {log})")
     _, data = raw.read(str(path))
     path.unlink()
+    if "time" in data:  # a transient ends at its deck's stop time, or it stopped short
+        try:
+            check_stop(data["time"], stop_time(d / f"{name}.sp"), f"{name}.raw")
+        except SystemExit as e:
+            fail(str(e))
     return data
 
 

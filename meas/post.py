@@ -4,6 +4,10 @@ usage (from the project's root, as signoff runs it): python3 -m meas.post reg|of
 
 Reads $SIGNOFF_DIR/<bench>.raw (written by the deck) and the netlist that ran
 ($SIGNOFF_DIR/run.sp), prints each figure as 'name = value', and deletes the raw file.
+The raw file holds every point that ngspice computed (the decks set no output grid), and its
+last point must be the deck's stop time (the tran line's TSTOP): a run that stops short (an
+output that lost its end) is refused, since its last-10-us window would otherwise be taken
+from wherever it stopped.
 A figure that does not exist (a wake-up that never settles, say) is not printed: its reason goes
 to stderr and to the log as a comment, and signoff fails its row as giving no value. The run's
 other figures stand, so that a run in which VOUT never settles still reports that it did not
@@ -29,6 +33,35 @@ def spice_number(s):
     return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
 
 
+def stop_time(netlist):
+    """TSTOP of the netlist's transient (`tran TSTEP TSTOP ...` in its control block, or a
+    `.tran` card), in s. A netlist with no transient, more than one, or a TSTOP that is not a
+    number stops the script."""
+    found = []
+    with open(netlist) as f:
+        for line in f:
+            tok = line.split()
+            if tok and tok[0].lower() in ("tran", ".tran"):
+                found.append(tok)
+    if len(found) != 1:
+        raise SystemExit(f"post: {netlist} has {len(found)} transient lines, not one")
+    tok = found[0]
+    if len(tok) < 3:
+        raise SystemExit(f"post: {netlist}: a tran line with no stop time: {' '.join(tok)}")
+    try:
+        return spice_number(tok[2])
+    except ValueError:
+        raise SystemExit(f"post: {netlist}: the tran line's stop time {tok[2]!r} is not a number")
+
+
+def check_stop(t, tstop, what):
+    """Refuses a run whose last computed point is not the deck's stop time."""
+    if t.size < 2 or abs(t[-1] - tstop) > 1e-6 * tstop:
+        last = t[-1] * 1e6 if t.size else float("nan")
+        raise SystemExit(f"post: {what} ends at {last:.6f} us, not at the deck's stop time "
+                         f"{tstop*1e6:.6f} us: the run stopped short")
+
+
 def env_number(name, default=None):
     v = os.environ.get(name)
     if v is None or v == "":
@@ -49,6 +82,8 @@ class Run:
         self.t = self.d["time"]
         self.raw_path = path
         self.netlist = os.path.join(self.dir, "run.sp")
+        check_stop(self.t, stop_time(self.netlist), path)
+        print(f"# {self.t.size} computed points, the last at {self.t[-1]*1e6:.4f} us")
         self.devs = devices(self.netlist)
         self.failed = []
 

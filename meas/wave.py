@@ -3,6 +3,11 @@
 Each function takes a time vector t (s) and one or more sampled waveforms, and returns a
 figure in the unit its row prints; where a figure does not exist (a waveform never settles,
 an edge never comes) it raises MeasureError with the reason, never a number.
+
+The benches write every point that ngspice computed, and those crowd into the edges. Peaks
+(ripple, stress) are taken on the computed points themselves, where the edges are; means are
+weighted by time; a fit or a count of samples runs on a uniform grid resampled from the computed
+points (GRID), so that it does not move with the simulator's steps.
 """
 import numpy as np
 
@@ -10,6 +15,7 @@ VOUT_NOM = 6.0
 BAND = 0.04          # vout_mean row: 6.0 V +/- 4 %
 SETTLE = 0.05        # wake row: within 5 % of the final mean
 WINDOW = 10e-6       # the rows' window: the last 10 us
+GRID = 0.5e-9        # uniform grid of fits and sample counts: 20,000 points over the window
 
 
 class MeasureError(Exception):
@@ -17,10 +23,33 @@ class MeasureError(Exception):
 
 
 def _window(t, t0, t1):
+    """The computed points in [t0, t1]; the window must span at least 3 points of GRID and
+    hold at least 2 computed points."""
     m = (t >= t0) & (t <= t1)
-    if m.sum() < 3:
-        raise MeasureError(f"fewer than 3 samples between {t0*1e6:.3f} and {t1*1e6:.3f} us")
+    if m.sum() < 2 or (t1 - t0) < 2 * GRID:
+        raise MeasureError(f"no window between {t0*1e6:.3f} and {t1*1e6:.3f} us")
     return m
+
+
+def uniform(t, y, t0, t1, step=GRID):
+    """y resampled (linear interpolation between the computed points) on a uniform grid from t0
+    to t1: (tu, yu). The run must cover [t0, t1]."""
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"the run ({t[0]*1e6:.3f} to {t[-1]*1e6:.3f} us) does not cover "
+                           f"{t0*1e6:.3f} to {t1*1e6:.3f} us")
+    n = int(np.floor((t1 - t0) / step + 1e-9)) + 1
+    if n < 3:
+        raise MeasureError(f"fewer than 3 grid points between {t0*1e6:.3f} and {t1*1e6:.3f} us")
+    tu = t0 + step * np.arange(n)
+    return tu, np.interp(tu, t, y)
+
+
+def trend_v(t, y, t0, t1):
+    """Change of y's linear trend over [t0, t1] (V), fitted on the uniform GRID resampled from
+    the computed points (an unweighted fit over the computed points would lean towards the
+    edges, where they crowd)."""
+    tu, yu = uniform(t, y, t0, t1)
+    return float(np.polyfit(tu - t0, yu, 1)[0] * (t1 - t0))
 
 
 def mean(t, y, t0, t1):
@@ -85,18 +114,19 @@ def regulated(t, vout, gate, vhigh, width=WINDOW):
 def wake_us(t, en, ven, vout, width=WINDOW):
     """EN rising through 50 % to VOUT settled within 5 % of its final mean for good (us).
 
-    The final mean is that of the last `width`. VOUT must be steady there (its linear trend
-    over the window under 2 % of the mean) and inside the band at the end: a waveform that
-    never settles raises MeasureError."""
+    The final mean is that of the last `width` (weighted by time). VOUT must be steady there
+    (its linear trend over the window under 2 % of the mean, fitted on the uniform GRID
+    resampled from the computed points) and inside the band at the end: a waveform that never
+    settles raises MeasureError."""
     t_en = edge(t, en, ven / 2, +1)
     t0, t1 = last_window(t, width)
-    m = _window(t, t0, t1)
+    _window(t, t0, t1)
     final = mean(t, vout, t0, t1)
     if final <= 0:
         raise MeasureError(f"VOUT final mean {final:.3f} V is not positive")
-    slope = np.polyfit(t[m] - t0, vout[m], 1)[0]
-    if abs(slope * width) > 0.02 * final:
-        raise MeasureError(f"VOUT never settles: it moves {slope*width*1e3:.0f} mV over the last "
+    drift = trend_v(t, vout, t0, t1)
+    if abs(drift) > 0.02 * final:
+        raise MeasureError(f"VOUT never settles: it moves {drift*1e3:.0f} mV over the last "
                            f"{width*1e6:.0f} us (final mean {final:.3f} V)")
     out = np.abs(vout - final) > SETTLE * final
     out &= t >= t_en
@@ -134,8 +164,7 @@ def mean_current(t, i_source, width=WINDOW):
 def wake_current(t, i_source, t_en, wake_s):
     """The supply's current through the wake-up, from EN rising (t_en) to VOUT settled
     (t_en + wake_s): (peak, mean) in A, delivered current positive (ngspice's branch current of
-    the supply's voltage source, as in mean_current). The peak is that of the samples given (a
-    deck that writes on a fixed grid sees a spike shorter than its step only in part)."""
+    the supply's voltage source, as in mean_current). The peak is that of the computed points."""
     if wake_s <= 0:
         raise MeasureError(f"no wake-up interval (wake {wake_s*1e6:.3f} us)")
     m = _window(t, t_en, t_en + wake_s)

@@ -9,6 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from meas import raw, stress, wave  # noqa: E402
 from meas.netlist import devices, dut_pin  # noqa: E402
+from meas import post  # noqa: E402
 from meas.post import Run, spice_number  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -267,3 +268,51 @@ def test_junction_figure_by_block():
     got = stress.by_block(devs, data, np.ones(n, bool), "jn", vin="vin")
     assert list(got) == ["xdut.x2", "xdut.x3", "xdut.x4", "xdut.x5"]  # a flat cell: one a device
     assert got["xdut.x2"][0] == pytest.approx(0.2)
+
+
+# --- the computed points: a run that stops short, and points crowded into bursts
+
+def test_stop_time_of_the_deck(tmp_path):
+    assert post.stop_time(CASES / "stop_31u.sp") == pytest.approx(31e-6)
+    none = tmp_path / "none.sp"
+    none.write_text("* no transient\nR1 a 0 1k\n.end\n")
+    with pytest.raises(SystemExit, match="0 transient lines"):
+        post.stop_time(none)
+    symbolic = tmp_path / "symbolic.sp"
+    symbolic.write_text("* a stop time that is not a number\n.control\ntran 0.5n $&ts\n.endc\n.end\n")
+    with pytest.raises(SystemExit, match="not a number"):
+        post.stop_time(symbolic)
+
+
+def test_a_run_that_stops_short_is_refused(tmp_path, monkeypatch):
+    # the reg bench's raw file as a run that lost its last 10 us would write it
+    t = np.arange(0, 21e-6 + 1e-12, 1e-9)
+    names = ["time", "v(vout)"]
+    head = ("Title: t\nDate: x\nPlotname: Transient Analysis\nFlags: real\n"
+            f"No. Variables: 2\nNo. Points: {t.size}\nVariables:\n"
+            + "".join(f"\t{i}\t{n}\tx\n" for i, n in enumerate(names)))
+    arr = np.column_stack([t, np.full(t.size, 6.0)])
+    (tmp_path / "reg.raw").write_bytes((head + "Binary:\n").encode() + arr.astype("<f8").tobytes())
+    (tmp_path / "run.sp").write_text((CASES / "stop_31u.sp").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="stopped short"):
+        Run("reg")
+    # the same run to its stop time is read
+    post.check_stop(np.append(t, 31e-6), 31e-6, "reg.raw")
+
+
+def test_crowded_points_give_the_wake_of_their_uniform_grid():
+    w = load("wake_crowded")
+    t, en, v = w["t"], w["en"], w["vout"]
+    t0, t1 = t[-1] - 10e-6, t[-1]
+    tu, vu = wave.uniform(t, v, 0.0, t1)
+    _, eu = wave.uniform(t, en, 0.0, t1)
+    assert np.diff(tu) == pytest.approx(wave.GRID)
+    # the trend is that of the waveform, not of where its points crowd
+    m = t >= t0
+    unweighted = np.polyfit(t[m] - t0, v[m], 1)[0] * 10e-6
+    assert wave.trend_v(t, v, t0, t1) == pytest.approx(wave.trend_v(tu, vu, t0, t1), abs=1e-4)
+    assert abs(unweighted - wave.trend_v(t, v, t0, t1)) > 1e-3
+    assert wave.wake_us(t, en, 1.8, v) == pytest.approx(wave.wake_us(tu, eu, 1.8, vu), abs=0.01)
+    assert wave.vout_mean_v(t, v) == pytest.approx(wave.vout_mean_v(tu, vu), abs=1e-4)
+    assert 80.0 <= wave.ripple_mv(t, v) <= 85.0  # the 80 mV cycle and the ramp's last 4 mV

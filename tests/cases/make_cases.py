@@ -51,3 +51,21 @@ save("discharge", [t3, en3, v3], ["t", "en", "vout"],
 slow = np.where(t < 1e-6, 0.0, 2.7 + 0.08e6 * x)
 save("never_settles", [t, en, slow], ["t", "en", "vout"],
      "VOUT ramps 80 mV/us to the end: no wake figure exists")
+
+# 5. the wake ramp of case 2 with a limit cycle on it, on points as a simulator computes them:
+#    VOUT rises for 0.6 us while the clock pumps (points crowded 2 ns apart) and falls for 1.7 us
+#    while it is gated off (points 50 ns apart), a 2.3 us cycle of 80 mV. Over the last 10 us
+#    most points sit on the rising parts, and the window ends on a rising part: an unweighted
+#    fit over these points finds a trend that the waveform does not have.
+T5, TR5 = 2.3e-6, 0.6e-6
+starts = np.arange(1e-6, 31e-6, T5)
+tc = np.unique(np.concatenate([np.arange(0, 31e-6 + 1e-12, 50e-9)]
+                              + [s0 + np.arange(0, TR5, 2e-9) for s0 in starts]))
+tc = tc[tc <= 31e-6]
+ph = np.mod(tc - 1e-6, T5)
+cyc = np.where(ph < TR5, -0.04 + 0.08 * ph / TR5, 0.04 - 0.08 * (ph - TR5) / (T5 - TR5))
+xc = np.clip(tc - 1e-6, 0, None)
+vc = np.where(tc < 1e-6, 0.0, 6.0 - 3.3 * np.exp(-xc / 3e-6)
+              + 0.6 * np.exp(-((tc - 8e-6) / 1e-6) ** 2) + cyc)
+save("wake_crowded", [tc, np.where(tc >= 1e-6, 1.8, 0.0), vc], ["t", "en", "vout"],
+     "wake ramp of the wake case plus an 80 mV limit cycle, its points crowded where VOUT rises")
