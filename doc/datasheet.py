@@ -13,6 +13,8 @@ Everything it reports comes from runs, none of it is typed in here:
   report.json, figure pump_core.area_um2;
 - the words: the README's opening, the top-level block note's pins and enable sequence, the top
   level's netlist (its estimate of the macro's size) and signoff/pending (what is open).
+The one exception is the application section (APPLICATION below): fixed words for the integrator
+whose figures are the rows' limits, the operating range and arithmetic on them, no run.
 An input that is missing or unreadable stops the script with the command that makes it; nothing
 is skipped.
 """
@@ -45,6 +47,35 @@ PNG_MAX_BYTES = 60_000
 RIPPLE_WINDOW_S = 2e-6  # the end of each transistor run shown in the ripple plot
 COLOURS = {"tt": "#1f77b4", "slow": "#2ca02c", "fast": "#d62728"}
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# The application section: fixed words (its figures are the rows' limits, VIN's range and
+# arithmetic on them; none comes from a run).
+APPLICATION = [
+    "## Application: the load switch's gate", "",
+    "VOUT drives the gate of a load switch on the same chip: a 5 V-gate NMOS (such as "
+    "nfet_g5v0d10v5) with its drain on the supply and its source on the load. VOUT is referred to "
+    "VSS, not to the switch's source, so the switch's gate-source voltage is VOUT less its source's.", "",
+    "- In regulation, with the source near VIN, the gate-source voltage is 2.4-3.0 V (6.0 V less "
+    "VIN, 3.0-3.6 V).",
+    "- Turned on into a large load capacitance, or with its source shorted, the source stays low "
+    "while VOUT rises to 6.0 V (up to 6.24 V, the top of the vout_mean row's band). The switch's "
+    "gate oxide then sees all of VOUT, over the 5.5 V that a 5 V gate takes (the oxide rows' limit).",
+    "- For how long: the source rises at the rate the switch charges the load, I_switch / C_load, "
+    "and the gate sees more than 5.5 V until the source has risen from 0 to VOUT - 5.5 V = 0.74 V "
+    "at the band's top: t = C_load x 0.74 V / I_switch. For example, 1 uF charged at 100 mA: 7.4 us; 100 uF "
+    "at 10 mA: 7.4 ms. This is arithmetic, not a run; the band bounds VOUT's mean, and the "
+    "ripple's peaks add half its peak-to-peak (up to 0.125 V by the ripple row's limit). With the "
+    "source shorted the gate sees all of VOUT for as long as the short lasts with EN high.", "",
+    "The integrator adds one of these:", "",
+    "- A gate-source clamp: a diode stack or a clamp NMOS from the switch's gate to its source, "
+    "holding the gate-source voltage under 5.5 V and off at the regulation voltage above. Its "
+    "current comes out of VOUT and the pump must supply it: the rows are judged at up to 20 uA of load "
+    "(40 uA on the stretch row vout_40u_slow), and the clamp's current in regulation counts "
+    "against that.",
+    "- A switch whose gate is rated for VOUT against its source: a thick-gate device rated for "
+    "the gate voltage. sky130's nfet_g5v0d10v5 is not one: as its name says, it takes 10.5 V at its "
+    "drain but 5.0 V at its gate.", "",
+    "A clamp referred to the switch's source is a candidate mode of a later variant of the macro; "
+    "this one has none.", ""]
 
 
 # ---------------------------------------------------------------- the rows and their figures
@@ -428,6 +459,7 @@ def main(argv=None):
          "(From the block note \"mapump: top level\", section \"Pins\".)", "",
          "## Enable sequence", "", section(ROOT / "doc/blocks/mapump.md", "Enable sequence"), "",
          "(From the block note \"mapump: top level\", section \"Enable sequence\".)", ""]
+    L += APPLICATION
 
     # operating conditions: the locked corners, the pin table's levels and the rows' loads
     L += ["## Operating conditions", "",
