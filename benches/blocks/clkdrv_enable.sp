@@ -127,13 +127,8 @@ set jn_n_max_v = -10
 set jn_p_node = none
 set jn_n_node = none
 save v(pa) v(pb) v(en_h) v(pump_on) v(pvdd) v(vin) i(vvin)
-save v(xdut.ck) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(xdut.ck4) v(xdut.ck5) v(xdut.ck6) v(xdut.ck7) v(xdut.ck8) v(xdut.ck9) v(xdut.ck10) v(xdut.ck11) v(xdut.ckbl)
-save v(xdut.ckl) v(xdut.ckn) v(xdut.e) v(xdut.ea) v(xdut.eb) v(xdut.en_d0) v(xdut.en_d1)
-save v(xdut.en_hd) v(xdut.en_n) v(xdut.en_x) v(xdut.enl) v(xdut.hi) v(xdut.hin) v(xdut.lo)
-save v(xdut.lon) v(xdut.ml) v(xdut.na) v(xdut.nb) v(xdut.pa_d) v(xdut.pa_db) v(xdut.pa_x)
-save v(xdut.pan) v(xdut.pb_d) v(xdut.pb_db) v(xdut.pb_x) v(xdut.pbn) v(xdut.sa1) v(xdut.sa2)
-save v(xdut.sb1) v(xdut.sb2) v(xdut.se) v(xdut.sh) v(xdut.sk) v(xdut.xa) v(xdut.xab) v(xdut.xaf)
-save v(xdut.xb) v(xdut.xbb) v(xdut.xbf)
+* the block's internal nodes (save) and the junction measure's node lists ($jn_pmos_nodes, $jn_nmos_nodes)
+.include clkdrv_nodes.inc
 
 * ---------------- part 1: the scenario
 alterparam scen=1
@@ -155,7 +150,7 @@ end
 * worst junction node of this run, and the envelopes the judge reads per case
 let jp = v(pa) - v(vin)
 let jq = -v(pa)
-foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.en_x xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.ml xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pa_x xdut.pan xdut.pb_d xdut.pb_db xdut.pb_x xdut.pbn xdut.sa2 xdut.sb2 xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
+foreach nd $jn_pmos_nodes
   let jtmp = v($nd) - v(vin)
   let jp = (jp + jtmp + abs(jp - jtmp))/2
   let jm = vecmax(jtmp)
@@ -164,7 +159,7 @@ foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 x
     set jn_p_node = $nd
   end
 end
-foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pan xdut.pb_d xdut.pb_db xdut.pbn xdut.sa1 xdut.sa2 xdut.sb1 xdut.sb2 xdut.se xdut.sh xdut.sk xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
+foreach nd $jn_nmos_nodes
   let jtmp = -v($nd)
   let jq = (jq + jtmp + abs(jq - jtmp))/2
   let jm = vecmax(jtmp)
@@ -275,7 +270,7 @@ foreach fam 1 2 3 4 5 6
     end
     let jp = v(pa) - v(vin)
     let jq = -v(pa)
-    foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.en_x xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.ml xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pa_x xdut.pan xdut.pb_d xdut.pb_db xdut.pb_x xdut.pbn xdut.sa2 xdut.sb2 xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
+    foreach nd $jn_pmos_nodes
       let jtmp = v($nd) - v(vin)
       let jp = (jp + jtmp + abs(jp - jtmp))/2
       let jm = vecmax(jtmp)
@@ -284,7 +279,7 @@ foreach fam 1 2 3 4 5 6
         set jn_p_node = $nd
       end
     end
-    foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pan xdut.pb_d xdut.pb_db xdut.pbn xdut.sa1 xdut.sa2 xdut.sb1 xdut.sb2 xdut.se xdut.sh xdut.sk xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
+    foreach nd $jn_nmos_nodes
       let jtmp = -v($nd)
       let jq = (jq + jtmp + abs(jq - jtmp))/2
       let jm = vecmax(jtmp)

@@ -83,13 +83,8 @@ Clb3 lb3 0 10f
 .control
 set num_threads=1
 save v(clk) v(pump_on) v(en_h) v(pa) v(pb) v(pvdd) v(vin)
-save v(xdut.ck) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(xdut.ck4) v(xdut.ck5) v(xdut.ck6) v(xdut.ck7) v(xdut.ck8) v(xdut.ck9) v(xdut.ck10) v(xdut.ck11) v(xdut.ckbl)
-save v(xdut.ckl) v(xdut.ckn) v(xdut.e) v(xdut.ea) v(xdut.eb) v(xdut.en_d0) v(xdut.en_d1)
-save v(xdut.en_hd) v(xdut.en_n) v(xdut.en_x) v(xdut.enl) v(xdut.hi) v(xdut.hin) v(xdut.lo)
-save v(xdut.lon) v(xdut.ml) v(xdut.na) v(xdut.nb) v(xdut.pa_d) v(xdut.pa_db) v(xdut.pa_x)
-save v(xdut.pan) v(xdut.pb_d) v(xdut.pb_db) v(xdut.pb_x) v(xdut.pbn) v(xdut.sa1) v(xdut.sa2)
-save v(xdut.sb1) v(xdut.sb2) v(xdut.se) v(xdut.sh) v(xdut.sk) v(xdut.xa) v(xdut.xab) v(xdut.xaf)
-save v(xdut.xb) v(xdut.xbb) v(xdut.xbf)
+* the block's internal nodes (save) and the junction measure's node lists ($jn_pmos_nodes, $jn_nmos_nodes)
+.include clkdrv_nodes.inc
 tran 0.05n 6.25u 0 0.1n
 let vdd = v(pvdd)[0]
 let vh = vdd/2
@@ -270,7 +265,7 @@ let jn_max_v = -10
 let jn_p_max_v = -10
 let jn_n_max_v = -10
 * nodes that a PMOS drain or source touches (body on VIN)
-foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.en_x xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.ml xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pa_x xdut.pan xdut.pb_d xdut.pb_db xdut.pb_x xdut.pbn xdut.sa2 xdut.sb2 xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
+foreach nd $jn_pmos_nodes
   let jtmp = vecmax(v($nd) - v(vin))
   if jtmp > jn_p_max_v
     let jn_p_max_v = jtmp
@@ -278,7 +273,7 @@ foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 x
   end
 end
 * nodes that an NMOS drain or source touches (body on VSS)
-foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pan xdut.pb_d xdut.pb_db xdut.pbn xdut.sa1 xdut.sa2 xdut.sb1 xdut.sb2 xdut.se xdut.sh xdut.sk xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
+foreach nd $jn_nmos_nodes
   let jtmp = vecmax(-v($nd))
   if jtmp > jn_n_max_v
     let jn_n_max_v = jtmp
@@ -293,7 +288,7 @@ print jn_max_v jn_p_max_v jn_n_max_v
 echo jn_p_node: $jn_p_node, jn_n_node: $jn_n_node
 * the same over the enable falls with pump_on low only (5.66-6.25 us, review C2)
 let jn_c2_max_v = -10
-foreach nd pa pb xdut.ck xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ckbl xdut.ckl xdut.ckn xdut.e xdut.ea xdut.eb xdut.en_d0 xdut.en_d1 xdut.en_hd xdut.en_n xdut.enl xdut.hi xdut.hin xdut.lo xdut.lon xdut.na xdut.nb xdut.pa_d xdut.pa_db xdut.pan xdut.pb_d xdut.pb_db xdut.pbn xdut.sa1 xdut.sa2 xdut.sb1 xdut.sb2 xdut.se xdut.sh xdut.sk xdut.xa xdut.xab xdut.xaf xdut.xb xdut.xbb xdut.xbf
+foreach nd $jn_nmos_nodes
   let vlo = 10
   meas tran vlo min v($nd) from=5.66u to=6.25u
   if -vlo > jn_c2_max_v
