@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Delay and edge time of a 5 V inverter against its load, and the final clock driver's size.
+"""Delay and edge time of a 5 V inverter against its load.
 
 Inverter: pfet_g5v0d10v5 Wp = 2 Wn over nfet_g5v0d10v5 Wn = 1 .. 32 um, l = 0.5 um, supply VIN,
 driven by a 0-VIN pulse with 2 ns edges; loads 50 fF .. 3 pF; at tt, slow and fast.
 Delay: input 50% to output 50%; edge: output 10-90% (rise) and 90-10% (fall).
-Writes tables/delay_<corner>.csv, and tables/driver.csv: each Wn into one pump capacitor's
-bottom plate, 2.5 pF + 0.15 pF parasitic, at every corner, with the choice (the smallest Wn
-whose slower edge is <= 5 ns, 10% of the 50 ns half-period, at slow).
+Writes tables/delay_<corner>.csv. The pump's final drivers are not sized here: they are sized
+apart per stage against the hold below them (block note "pump_core: head switch, precharge
+diode and two antiphase Dickson ladders", section "Drivers").
 """
 import numpy as np
 
@@ -14,7 +14,7 @@ import sweep as S
 
 WNS = (1, 2, 4, 8, 16, 32)
 LOADS = (50e-15, 100e-15, 200e-15, 500e-15, 1e-12, 2e-12, 3e-12)
-L, EDGE, CPUMP, CBOT, EDGE_MAX = 0.5, 2e-9, 2.5e-12, 0.15e-12, 5e-9
+L, EDGE = 0.5, 2e-9
 CMD = "python3 sizing/delay.py"
 T0, PW = 5e-9, 200e-9  # input rises at T0, falls at T0 + PW + EDGE
 
@@ -54,26 +54,17 @@ def measure(t, vin, v, vdd):
 
 
 def main():
-    drv = []
     for c in S.CORNERS:
         b, ctl, vdd = deck(c)
         folder, _ = S.run("delay", c, b, ctl)
         d = S.wrdata(folder / "tran.txt")
         t, vin = d["time"], d["v(in)"]
-        rows, at_pump = [], {}
+        rows = []
         for wn in WNS:
             m = np.array([measure(t, vin, d[f"v(o{wn}_{k})"], vdd) for k in range(len(LOADS))])
             rows += [[wn, cl * 1e15] + list(x * 1e9) for cl, x in zip(LOADS, m)]
-            at_pump[wn] = [np.interp(CPUMP + CBOT, LOADS, m[:, j]) * 1e9 for j in range(4)]
         S.write_table(f"delay_{c}.csv", ["wn_um", "cload_ff", "tphl_ns", "tplh_ns", "tfall_ns", "trise_ns"], rows, CMD)
-        drv += [[c, wn] + at_pump[wn] for wn in WNS]
-        print(f"{c}: into {(CPUMP + CBOT) * 1e12:.2f} pF, edge fall/rise ns: " +
-              ", ".join(f"Wn={wn}: {at_pump[wn][2]:.1f}/{at_pump[wn][3]:.1f}" for wn in WNS))
-    slow = {r[1]: max(r[4], r[5]) for r in drv if r[0] == "slow"}
-    pick = min([wn for wn in WNS if slow[wn] <= EDGE_MAX * 1e9] or [max(WNS)])
-    S.write_table("driver.csv", ["corner", "wn_um", "tphl_ns", "tplh_ns", "tfall_ns", "trise_ns", "chosen"],
-                  [r + ["yes" if r[1] == pick else ""] for r in drv], CMD)
-    print(f"final driver: Wn = {pick} um, Wp = {2 * pick} um (slower edge at slow {slow[pick]:.2f} ns <= {EDGE_MAX * 1e9:g} ns)")
+        print(f"{c}: delay_{c}.csv, {len(rows)} rows")
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ generated and by which command.
 | `sweep.py` | shared helpers: MOS lines with as/ad/ps/pd, a deck with the corner's header, one `ngspice -b` run with `set num_threads=1` (stops on an error), wrdata and printed figures read back with numpy, the table writer/reader | - |
 | `gmid.py` | DC sweep of nfet/pfet_g5v0d10v5, w = 10 um, l = 0.5/1/2/4 um, \|Vds\| = VIN/2, \|Vgs\| 0..VIN; gm, gds, id are the model's own; constant-current Vt at \|ID\| = 100 nA W/L (same \|Vds\|); A_vt read from the kit (`sw_mm_vth0_*` in `models_global.spice`: sigma(Vt) of one device = A_vt/sqrt(W L)) | `gmid_<nfet\|pfet>_<corner>.csv` (Vgs in 0.1 V rows; ID/W in uA/um, gm/ID, gm/gds per l), `vt_avt.csv` |
 | `transfer.py` | the isolated-body transfer device as the pump uses it (gate = drain = body = anode, source = cathode, deep n-well diode ps2dn a = VSS, c = anode, area (w+10)(l+12)) against the plain one (body at its source), l = 0.5 um, w = 5/10/20/40 um: VD from 1 uA to 2 mA, the body-source junction's share of the current, model Vt at 10 uA, reverse leakage at 6 V, node capacitance at 3 V (AC, 1 MHz) | `transfer_<corner>.csv`, `transfer_summary.csv` |
-| `delay.py` | 5 V inverter (Wp = 2 Wn, Wn = 1..32 um, l = 0.5 um) driven by a 0-VIN pulse with 2 ns edges into 50 fF..3 pF: 50% delays and 10-90% edges; the final clock driver for one pump capacitor (2.5 pF + 0.15 pF bottom plate): the smallest Wn whose slower edge is <= 5 ns (10% of the half-period) at slow | `delay_<corner>.csv`, `driver.csv` |
+| `delay.py` | 5 V inverter (Wp = 2 Wn, Wn = 1..32 um, l = 0.5 um) driven by a 0-VIN pulse with 2 ns edges into 50 fF..3 pF: 50% delays and 10-90% edges. The pump's final drivers are not sized from it: they are sized apart per stage against the hold below them (block note "pump_core: head switch, precharge diode and two antiphase Dickson ladders", section "Drivers") | `delay_<corner>.csv` |
 | `size.py` | the specification's equations with the tables: Cpar, Vout_oc, R_out, Vout at 25 and 45 uA, the worst reverse voltage 2dV - VD, the wake estimate, the four-term ripple budget, per corner; the width of the transfer device; a Cp sweep (slow needs, fast allows) and the proposal | `first_cut.md` |
 
 ## Conventions and limits of the first cut

@@ -49,5 +49,6 @@ Chosen: w = 20 um, l = 0.5 um (within 20 mV of the best Vout at 45 uA, smallest)
 - Slow limits strength. At Cp = 2.5 pF: wake at 25 uA 7.3 us (pumping budget 12 us), Vout 7.09 V at 25 uA: enough for wake and 20 uA. At 45 uA 5.90 V: not enough for the 40 uA stretch (6.1 V wanted). Wake <= 12 us needs Cp >= 2 pF; 45 uA at 6.1 V needs Cp >= 2.75 pF.
 - Fast limits ripple and oxide. At Cp = 2.5 pF and full swing the four-term ripple is 236 mV (budget 200 mV; I_burst 101 uA) and an inner device sees 2dV - VD = 6.35 V unloaded (tt 5.59 V; limit 5.5 V). The ripple allows Cp <= 1.75 pF at full swing into 100 pF, <= 2.75 pF with 40 pF more on VOUT, <= 2.5 pF with the clock swing limited to 3.0 V, <= 4 pF with both.
 - The oxide alone needs a clock swing <= 3.25 V at tt and <= 3.14 V at fast, so the plan's swing limit (~3.0 V) is needed anyway; it leaves slow (VIN = 3.0 V) untouched.
-- Proposal: transfer devices w = 20 um, l = 0.5 um (deep n-well 30 x 12.5 um); Cp = 2.5 pF per capacitor with the swing limited to 3.0 V; final driver Wn = 8 um, Wp = 16 um (edge <= 5 ns into 2.65 pF at every corner, tables/driver.csv). For the 40 uA stretch, Cp = 2.75 pF with the swing limit and the 40 pF VOUT MIM (fast ripple 155 mV).
+- Proposal: transfer devices w = 20 um, l = 0.5 um (deep n-well 30 x 12.5 um); Cp = 2.5 pF per capacitor with the swing limited to 3.0 V. For the 40 uA stretch, Cp = 2.75 pF with the swing limit and the 40 pF VOUT MIM (fast ripple 155 mV).
+- Final drivers: this first cut gave all three one size, Wn = 8 um, Wp = 16 um (from the delay tables: the smallest Wn whose slower edge into one capacitor's bottom plate, 2.65 pF, is <= 5 ns at slow; at tt and fast too). That size is superseded: the built drivers are sized apart per stage against the hold below them (block note "pump_core: head switch, precharge diode and two antiphase Dickson ladders", section "Drivers").
 - First cut only: the equations ignore the non-overlap gap, the drivers' own drop, VD at the peak (not mean) current and the Miller factor on the bridging (anode-cathode) capacitance; the core bench measures Vout_oc, R_out, VD and Cpar/Cp in transistors.
