@@ -36,7 +36,7 @@ def mos(name, dev, d, g, s, b, w, l):
 def run(name, cname, body, control):
     """Write build/sizing/<name>_<corner>/run.sp (corner header + body + .control) and run
     ngspice -b on it. Returns (run folder, stdout). Stops on an error or a failed analysis."""
-    lines, _ = blockrun.header(cname, None)
+    lines, _ = blockrun.header(cname, None, corner(cname))
     folder = BUILD / f"{name}_{cname}"
     folder.mkdir(parents=True, exist_ok=True)
     deck = lines + list(body) + [".control", "set num_threads=1", "set wr_singlescale",
