@@ -67,7 +67,7 @@ APPLICATION = [
     "source shorted the gate sees all of VOUT for as long as the short lasts with EN high.", "",
     "The integrator adds one of these:", "",
     "- A gate-source clamp: a diode stack or a clamp NMOS from the switch's gate to its source, "
-    "holding the gate-source voltage under 5.5 V and off at the regulation voltage above. Its "
+    "holding the gate-source voltage under 5.5 V and drawing nothing at the 2.4-3.0 V that it sees in regulation. Its "
     "current comes out of VOUT and the pump must supply it: the rows are judged at up to 20 uA of load "
     "(40 uA on the stretch row vout_40u_slow), and the clamp's current in regulation counts "
     "against that.",

@@ -56,7 +56,7 @@ VOUT drives the gate of a load switch on the same chip: a 5 V-gate NMOS (such as
 
 The integrator adds one of these:
 
-- A gate-source clamp: a diode stack or a clamp NMOS from the switch's gate to its source, holding the gate-source voltage under 5.5 V and off at the regulation voltage above. Its current comes out of VOUT and the pump must supply it: the rows are judged at up to 20 uA of load (40 uA on the stretch row vout_40u_slow), and the clamp's current in regulation counts against that.
+- A gate-source clamp: a diode stack or a clamp NMOS from the switch's gate to its source, holding the gate-source voltage under 5.5 V and drawing nothing at the 2.4-3.0 V that it sees in regulation. Its current comes out of VOUT and the pump must supply it: the rows are judged at up to 20 uA of load (40 uA on the stretch row vout_40u_slow), and the clamp's current in regulation counts against that.
 - A switch whose gate is rated for VOUT against its source: a thick-gate device rated for the gate voltage. sky130's nfet_g5v0d10v5 is not one: as its name says, it takes 10.5 V at its drain but 5.0 V at its gate.
 
 A clamp referred to the switch's source is a candidate mode of a later variant of the macro; this one has none.
