@@ -1,6 +1,7 @@
 # mapump: make sim (the reg bench at typical, 20 uA and 0 uA), make test (pytest, then signoff on every
 # configuration in signoff/), make blocks (the block benches at tt, slow and fast), make crossings
-# (block benches, reg and off at the crossings of the ranges: doc/crossings.md), make layout (the
+# (block benches, reg and off at the crossings of the ranges: doc/crossings.md), make grid (the
+# step limit of the whole-circuit decks against a 0.1 ns reference: doc/grid.md), make layout (the
 # drawn pump core, build/layout/pump_core.gds), make layout-png (its picture in doc/), make model
 # (the real-number model in Verilator, build/model/Vmapump_model) and make datasheet
 # (doc/datasheet.md and its curves doc/datasheet_*.png, from the last make signoff's runs).
@@ -12,7 +13,7 @@ export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test pytest signoff blocks crossings sizing cases layout layout-png model datasheet clean
+.PHONY: all setup sim test pytest signoff blocks crossings grid sizing cases layout layout-png model datasheet clean
 
 all: test
 
@@ -46,6 +47,13 @@ blocks:
 # included, and exits non-zero when a run gave no figure or a row missed. Not signed off.
 crossings: setup
 	$(PYTHON) sweeps/crossings.py
+
+# the proof's grid (design review R26): the whole-circuit decks' step limit judged against a
+# reference (every computed point, 0.1 ns step cap) at the corners, the worst mismatch seed, the
+# 40 uA crossings and the off crossing; writes the generated table doc/grid.md and exits non-zero
+# when a run failed or no candidate passes. Not signed off; about an hour on 8 cores.
+grid: layout
+	$(PYTHON) sweeps/grid.py
 
 sizing: setup
 	$(PYTHON) sizing/gmid.py && $(PYTHON) sizing/transfer.py && $(PYTHON) sizing/delay.py && $(PYTHON) sizing/size.py

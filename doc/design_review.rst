@@ -5,7 +5,8 @@ One row a finding of every review held on mapump: the plan's review (R1-R10), it
 (M1), the review of the first circuit (R11-R15), and the review of the clock driver's changed
 structure (C1-C5), with what the runs of the crossings added (X1-X4), the review of the
 comparator's second cut (K1-K6), the diagnosis of the start-up junctions and the wake inrush
-(R19, R20), and the review of the clock driver's third cut before it was built (S1-S10). Each
+(R19, R20), the review of the clock driver's third cut before it was built (S1-S10), and the
+review of the clean-edges landing with the review of its cost plan (R21-R27, P1-P5). Each
 row gives the failing case, its severity, the fix or the reason for none, the test or run that
 covers it, and its status. Severity: **high**, a locked row fails or a device is damaged;
 **medium**, a row fails at a crossing of the ranges or a plan budget is missed; **low**, margin,
@@ -403,6 +404,118 @@ earlier landings keep the figures of their own runs where they say so. Each run'
      - L = 1 on every NMOS that can sit off alone across VIN in sleep
      - ``benches/blocks/clkdrv_sleep.sp``; rows sleep and wake
      - met: 2.78 nA at fast (pon = 0; budget 10 nA); sleep and wake rows in the README's results
+   * - R21
+     - CI took 132 minutes on a clean clone (7,944 s, other ngspice runs sharing the cores for
+       about 50 of them), past the 120 minutes after which a landing is refused; the reg deck's
+       step was capped at its 0.5 ns print step
+     - high
+     - the step limit set apart from the output grid (``tran 0.5n 31u 0 TMAX``), chosen against
+       a reference (R26, P1-P3); the lean clock driver (P4) is the other lever, left to its own
+       issue
+     - the proof's grid (``make grid``: generated table "The proof's grid"); side-by-side timing
+       (``python3 sweeps/timing.py``: generated table "The reg bench's cost, side by side"); CI
+     - open: no cap coarser than 0.5 ns holds the stress figures on the landed netlist (1, 2 and
+       5 ns each miss at least one point; 1 ns reads 5.53 V of oxide and 2 ns 7.78 V at ff 3.6 V
+       -40 C high res and cap, 40 uA, on the clock driver's floating stack node sa1), so the cap
+       stays 0.5 ns and the reg bench costs what it did (timing table); CI's time alone is in the
+       README
+   * - R22
+     - the README's CI time (42.0 minutes) was measured with the cores shared
+     - low
+     - CI timed alone on a clean clone, with the machine and the sum of ngspice's CPU time
+       (every whole-circuit deck prints ``rusage all``)
+     - README, section on set-up and commands
+     - answered by this landing's CI run (README)
+   * - R23
+     - ripple at fast 158 mV (121 mV before the third cut); efficiency 27.1 % (27.8 %): the
+       synchronised gate's T/2 and its gate clock's 5.3 uA
+     - low
+     - no row fails; the model's loop delay and VIN current, and a clock driver that does not
+       switch while gated off, are the lean clock driver's and the fail-safe issue's
+     - rows ripple and efficiency
+     - open (carried to the lean clock driver); with peaks and means on every computed point the
+       efficiency at tt, 20 uA reads 26.65 % (0.5 ns cap) against the reference's 26.75 %
+   * - R24
+     - clkdrv.spice's device comments carry the history of its failures (34 lines over 160
+       characters)
+     - low
+     - one short reason a device, the history in the failure notes
+     - the lean clock driver's review
+     - open (carried to the lean clock driver)
+   * - R25
+     - sizing/tables/driver.csv no longer described the split drivers; the clock driver's two
+       benches repeated one junction node list
+     - low
+     - the table and its generator's part removed (the first-cut note records the single size as
+       superseded); one include (``benches/blocks/clkdrv_nodes.inc``) for both benches
+     - ``benches/blocks/clkdrv_nov.sp`` and ``clkdrv_enable.sp`` at tt before and after: every
+       figure identical
+     - answered
+   * - R26
+     - every stress figure was a maximum over the 0.5 ns grid of ``.options interp``, which drops
+       the computed points at the edges
+     - medium
+     - the decks write every computed point; peaks from the computed points, means weighted by
+       time, the wake's trend fit on a uniform grid resampled from them (P5); a reference per
+       point with a 0.1 ns cap over the whole run
+     - the proof's grid: reg at tt, slow, fast (20 uA), at the worst mismatch seed (tt, 20 uA,
+       seed 5) and at the ten crossings (40 uA), off at ff 3.6 V -40 C high res and cap, rewake at
+       tt, slow, fast (20 uA); extracted core
+     - answered, no row missed by a reference: the reference reads worse than the signed-off grid
+       on oxide, up to 4.658 V against 4.529 V (D2 of ladder B, vgd, ss 3.6 V -40 C, 40 uA), and
+       on the deep n-well, down to -0.0168 V against -0.0045 V (pocket of ladder A's D0, 5 ns
+       after EN rises, sf 3.6 V 125 C, 40 uA; limits 5.5 V and -0.05 V); it reads the junctions
+       lower (0.19-0.25 V against the grid's 0.16-0.29 V)
+   * - R27
+     - the load switch's gate sees all of VOUT (up to 6.24 V) while its source is held low, over
+       the 5.5 V of a 5 V gate
+     - medium
+     - the datasheet states the exposure (t = C_load x 0.74 V / I_switch, arithmetic) and what the
+       integrator adds (a gate-source clamp, or a switch whose gate is rated for VOUT)
+     - datasheet, section "Application: the load switch's gate"
+     - answered; a source-referenced clamp stays a candidate mode
+   * - P1
+     - settings judged against figures blind to sub-0.5 ns peaks
+     - medium
+     - every setting judged one-sided against the 0.1 ns reference
+     - the proof's grid
+     - answered
+   * - P2
+     - an output that stops early still gives figures (a 5 ns cap with ``interp`` lost the last
+       10 us)
+     - medium
+     - the post-scripts (and the model bench's transient runs) refuse a run whose last point is
+       not the deck's stop time; the grid's table and the timing table give each run's points
+     - ``tests/test_meas.py`` (a run that stops short is refused)
+     - answered
+   * - P3
+     - a numerical change judged together with a redesign, at tt alone, on one pair of runs
+     - medium
+     - chosen on the landed netlist alone; tolerance a tenth of the row's smallest margin over
+       every old and reference run; the worst mismatch seed and the 40 uA crossings; the loop's
+       figures over the reg and rewake benches
+     - the proof's grid
+     - answered: no cap is taken. 1, 2 and 5 ns miss at two to six points (the deep n-well's dip
+       at wake, junctions, and at 2 and 5 ns a burst moved by a whole cycle); 0.2 ns misses two
+       junction figures; the signed-off 0.5 ns cap, with every computed point, misses one (the
+       deep n-well at sf 3.6 V 125 C, 40 uA: -0.0134 V against -0.0168 V, 1.02 tolerances) and
+       stays. The junction figures move with the step by up to 0.09 V, against tolerances of
+       0.8-1.5 mV
+   * - P4
+     - a settling delay that is not an inverter chain could slow one edge of ck or stop while
+       gated off
+     - medium
+     - about 2 ns on both edges, running on every CLK edge while en_h is high
+     - the lean clock driver's enable bench
+     - open (the lean clock driver)
+   * - P5
+     - without ``interp`` the points crowd into bursts and move an unweighted fit
+     - medium
+     - the wake's trend fit on a uniform 0.5 ns grid resampled from the computed points; means
+       weighted by time; peaks on the computed points
+     - ``tests/test_meas.py`` (points crowded into bursts give the wake and trend of their
+       resampled grid; an unweighted fit over them does not)
+     - answered
 
 R14: the stacked plate
 ----------------------

@@ -5,10 +5,11 @@
 .param iload=20u t_en_on=1u t_en_width=100u
 .include pins.inc
 .include load.inc
-.options interp
+* every computed point, the step capped at 0.5 ns: as the reg bench
 .control
 set num_threads=1
-tran 0.5n 31u
+tran 0.5n 31u 0 0.5n
+rusage all
 set filetype=binary
 write wake.raw v(en) v(vout) v(vin) v(xdut.pump_on) i(VVIN)
 .endc

@@ -423,6 +423,21 @@ largest forward junction bias of a node of the block.
     enable bench at tt, fast and that crossing is unchanged within 0.01 V and 0.01 ns.
 
 ## Bench faults met (not circuit failures, kept for the record)
+- The reg, off and rewake decks wrote a 0.5 ns output grid (`.options interp`), which keeps its
+  own instants and drops the computed points between them, so every stress figure was a maximum
+  over interpolations that miss the edges' peaks (design review R26). Against a reference that
+  writes every computed point with a 0.1 ns step cap, the grid read the oxide up to 0.13 V low
+  (4.529 V against 4.658 V, ss 3.6 V -40 C, 40 uA), the deep n-well up to 12 mV high (-0.0045 V
+  against -0.0168 V, sf 3.6 V 125 C, 40 uA) and the efficiency 0.37 % high at tt, 20 uA (VIN's
+  current spikes fall between its instants). The decks now write every computed point (`make
+  grid`; block note "mapump: top level", section on the whole-circuit decks' transient).
+- A coarser step cap does not follow the clock driver's third cut: its 1 fF stack nodes between
+  off devices (sa1, sb1 in the phase gates) swing past the rails by numerical error, which the
+  figures on every computed point then report: oxide 5.53 V with a 1 ns cap, 7.78 V with 2 ns,
+  11.85 V with 5 ns on XMNA2 at ff, 3.6 V, -40 C, high res and cap, 40 uA (the 0.1 ns reference
+  reads 4.635 V), and junctions 0.05-0.1 V over the reference at most points. The cap stays at
+  0.5 ns; the lean clock driver, with no such floating nodes, is where a coarser step is judged
+  again (`python3 sweeps/grid.py`).
 - The stacked pump capacitors' shared M4 plates float at DC, so ngspice's operating point
   failed ("singular matrix: check node xdut.xcore.xlb.m3") and fell back to a transient one
   (signoff noted it on reg, off and sleep). The benches now set `.options rshunt=1e12`, a
