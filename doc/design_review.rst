@@ -14,10 +14,12 @@ tooling or record.
 
 Unless a row says otherwise, figures come from ``signoff run signoff/mapump.toml`` (tt, slow,
 fast; 10 mismatch seeds on the mismatch row) with the pump core **drawn and extracted**
-(parasitic capacitance) and the other blocks as schematics: the run of this landing, whose
-figures the README's results table gives row by row (``signoff run signoff/mapump.toml -j 5``,
-2026-12-25, the core's drivers sized apart, the clock driver's third cut and the comparator's
-window change: every spec item met, jn_run included; both circuit faults caught). Rows of
+(parasitic capacitance) and the other blocks as schematics: the run of the clean-edges landing
+(``signoff run signoff/mapump.toml -j 5``, 2026-12-25, the core's drivers sized apart, the clock
+driver's third cut and the comparator's window change: every spec item met, jn_run included; both
+circuit faults caught), whose decks wrote a 0.5 ns output grid. Rows R21-R27 and P1-P5 name their
+own runs (the proof's grid); the README's results table now gives the figures of this landing's
+CI run, on every computed point. Rows of
 earlier landings keep the figures of their own runs where they say so. Each run's ``post.log`` under
 ``build/signoff/mapump/spec/`` names the worst device of every stress figure.
 
