@@ -85,8 +85,6 @@ def sim_job(point, bench, corner, ats, setting, samples=0):
     return (f"{point}__{setting}", cmd)
 
 
-
-
 def done(name):
     log = RUNS / f"{name}.out"
     return log.exists() and log.read_text().rstrip().endswith("# exit 0")
