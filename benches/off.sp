@@ -4,11 +4,8 @@
 .param iload=0 t_en_on=1u t_en_width=30u
 .include pins.inc
 .include load.inc
-* every point that ngspice computes is written, with no output grid (a fixed grid keeps only its
-* own instants and drops the computed points at the edges, where the stress figures' peaks are);
-* the step is capped at 0.5 ns, set apart from the print step: the cap at which the rows were
-* signed off (the proof's grid: every cap tried from 0.2 to 5 ns misses a 0.1 ns reference at some
-* point, 0.5 ns at the fewest); every node is kept for the stress figures
+* as the reg bench (its comment gives the reasons): every computed point written, no output grid,
+* the step capped at 0.5 ns; every node is kept for the stress figures
 .control
 set num_threads=1
 tran 0.5n 45u 0 0.5n

@@ -17,11 +17,8 @@ VEN en_s 0 pwl(0 0 1u 0 1.002u {ven} 1.15u {ven} 1.152u 0 2.15u 0 2.152u {ven} 8
 + 8.152u 0 8.45u 0 8.452u {ven})
 .include fixture.inc
 .include load.inc
-* every point that ngspice computes is written, with no output grid (a fixed grid keeps only its
-* own instants and drops the computed points at the edges, where the stress figures' peaks are);
-* the step is capped at 0.5 ns, set apart from the print step: the cap at which the rows were
-* signed off (the proof's grid: every cap tried from 0.2 to 5 ns misses a 0.1 ns reference at some
-* point, 0.5 ns at the fewest); every node is kept for the stress figures
+* as the reg bench (its comment gives the reasons): every computed point written, no output grid,
+* the step capped at 0.5 ns; every node is kept for the stress figures
 .control
 set num_threads=1
 tran 0.5n 25u 0 0.5n

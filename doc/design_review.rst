@@ -436,7 +436,8 @@ earlier landings keep the figures of their own runs where they say so. Each run'
        switch while gated off, are the lean clock driver's and the fail-safe issue's
      - rows ripple and efficiency
      - open (carried to the lean clock driver); with peaks and means on every computed point the
-       efficiency at tt, 20 uA reads 26.65 % (0.5 ns cap) against the reference's 26.75 %
+       efficiency at tt, 20 uA reads 26.65 % (this landing's CI run, 0.5 ns cap, extracted core)
+       against the 0.1 ns reference's 26.75 % (the proof's grid)
    * - R24
      - clkdrv.spice's device comments carry the history of its failures (34 lines over 160
        characters)
