@@ -168,7 +168,7 @@ foreach nd $jn_nmos_nodes
     set jn_n_node = $nd
   end
 end
-wrdata scen.txt v(pa) v(pb) v(xdut.ea) v(xdut.eb) v(xdut.ckl) v(xdut.ckbl) v(en_h) v(pump_on) jp jq
+wrdata scen.txt v(pa) v(pb) v(xdut.ea) v(xdut.eb) v(xdut.hi) v(xdut.lo) v(en_h) v(pump_on) jp jq
 destroy all
 
 * ---------------- part 2: input edges d ns before a CLK edge; sweep, then bisection
@@ -292,7 +292,7 @@ foreach fam 1 2 3 4 5 6
     set k = "$&kn"
     let dps = $dnow*1e12
     set fn = sw-{$fname}-{$k}.txt
-    wrdata $fn v(pa) v(pb) v(xdut.ea) v(xdut.eb) v(xdut.ckl) v(xdut.ckbl) v(en_h) v(pump_on) jp jq
+    wrdata $fn v(pa) v(pb) v(xdut.ea) v(xdut.eb) v(xdut.hi) v(xdut.lo) v(en_h) v(pump_on) jp jq
     echo sweep $fname run $k d_ps $&dps outcome $o
     destroy all
   end
