@@ -53,23 +53,23 @@ Cw_ck ck VSS 3f $ to the latch clocks
 
 * --- settling delay: ckl = ck delayed by t_s (~3 ns at tt) on both edges: two stages of a
 * minimum inverter into a poly resistor and MOS gate capacitors, and a restoring inverter. The
-* RC, not the inverters, sets t_s: it spans 2.5-3.9 ns over the devices', supply, temperature
-* and res/cap corners together (a current-starved stage spanned x3), and each ck edge crosses
-* the two equal inverters' threshold once rising and once falling (equal edges)
+* RC, not the inverters, sets most of t_s, which follows the devices' corner far less than a
+* current-starved stage's (gap 2.7-5.0 ns against x3 over every corner and res/cap pairing), and
+* each ck edge crosses the two equal inverters' threshold once rising and once falling
 XMPD1 x1 ckn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum inverter: its drive is small beside R
 XMND1 x1 ckn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPD1
-XRD1 x1 y1 VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ ~75 kohm: t_s with y1's capacitors
+XRD1 x1 y1 VSS sky130_fd_pr__res_high_po w=0.35 l=49 $ ~46 kohm: t_s with y1's capacitors
 XMCY1N VSS y1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ gate capacitor on while y1 is high: a MOS, so that C follows the devices, not the MIM corner
 XMCY1P VIN y1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ gate capacitor on while y1 is low: the sum flat over the swing
 XMRY1 y1 enl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ resets y1 while en_h is low: t_s restarts at every return of en_h
-XMPD2 x2 y1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPD1; the same threshold as XMPD3's inverter
-XMND2 x2 y1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPD1
-XRD2 x2 y2 VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ as XRD1
+XMPD2 x2 y1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ L = 1: its crowbar current under y1's ramp; the same threshold as XMPD3's
+XMND2 x2 y1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPD2
+XRD2 x2 y2 VSS sky130_fd_pr__res_high_po w=0.35 l=49 $ as XRD1
 XMCY2N VSS y2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as XMCY1N
 XMCY2P VIN y2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as XMCY1P
 XMRY2 y2 en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ resets y2 (ckl low) while en_h is low, as XMRY1
-XMPD3 ckl y2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ restores y2's ramp; as XMPD2 (equal thresholds: equal edges)
-XMND3 ckl y2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPD3; on in sleep
+XMPD3 ckl y2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ restores y2's ramp; as XMPD2 (equal thresholds: equal edges)
+XMND3 ckl y2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPD3; on in sleep
 Cw_x1 x1 VSS 1f $ local net
 Cw_y1 y1 VSS 2f $ local net
 Cw_x2 x2 VSS 1f $ local net
@@ -85,15 +85,15 @@ XMPL2 lon ckn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2
 XMPL3 lon ckln VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPL2
 XMNL2 lon ckln sl VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ ckln at the drain end: ckn turns off first
 XMNL3 sl ckn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ ckn at the VSS end
-XCSL sl VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 10 fF: as XCSH
-XMPL4 lo lon VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as XMPH3, against gate b's stack
+XCSL sl VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 5 fF: as XCSH
+XMPL4 lo lon VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPH3
 XMNL4 lo lon VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ lo falls on ck at once; off across VIN in sleep: L = 1
 XMPH1 hin ck VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ hin rises on ck at once
 XMPH2 hin ckl VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMPH1
 XMNH1 hin ckl sh VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ ckl at the drain end: ck turns off first
 XMNH2 sh ck VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ ck at the VSS end; off in sleep under XMNH1
-XCSH sh VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 10 fF: takes XMNH2's channel charge at ck's fall before hin lifts sh
-XMPH3 hi hin VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: holds hi at VIN against gate a's stack rising under it at a clear
+XCSH sh VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 5 fF: takes XMNH2's channel charge at ck's fall before hin lifts sh
+XMPH3 hi hin VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ hi into ~10 fF in < 0.4 ns; drives hi at VIN while gate a's stack rises under it at a clear
 XMNH3 hi hin VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ hi falls on ck at once (latch B closes, pa's window ends); as XMNL4
 Cw_ckln ckln VSS 1f $ local net
 Cw_sl sl VSS 1f $ diffusion-shared stack node
@@ -110,8 +110,8 @@ XMIAP xa lon e VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436
 XMCA1 xab xa VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ storage inverter
 XMCA2 xab xa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep (xa low)
 XMKA xa enl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clear: overrides the feedback in ~0.5 ns, no stack
-XMFAP xaf xab VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ feedback inverter: minimum, overridden through the TG
-XMFAN xaf xab VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMFAP; on in sleep
+XMFAP xaf xab VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ feedback inverter, 0.84 um: holds xaf against the gates' channel charge at every latch-clock edge; the minimum TG still lets the input and the clear override it
+XMFAN xaf xab VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMFAP; on in sleep
 XMGAN xa lon xaf VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ feedback TG: minimum
 XMGAP xa lo xaf VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMGAN
 XMOAP ea xab VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ ea into gate a and its keeper (~12 fF) in < 0.4 ns
@@ -127,8 +127,8 @@ XMIBP xb hin e VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436
 XMCB1 xbb xb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMCA1
 XMCB2 xbb xb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMCA2
 XMKB xb enl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMKA
-XMFBP xbf xbb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMFAP
-XMFBN xbf xbb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMFAN
+XMFBP xbf xbb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMFAP
+XMFBN xbf xbb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMFAN
 XMGBN xb hin xbf VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMGAN
 XMGBP xb hi xbf VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMGAP
 XMOBP eb xbb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMOAP
@@ -144,7 +144,7 @@ XMPA1 na hi VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 p
 XMPA2 na pbn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPA1
 XMPA3 na ea VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPA1
 XMNA1 na pbn sa1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3-high stack: na falls in < 0.6 ns
-XMNA2 sa1 hi sa2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as XMNA1
+XMNA2 sa1 hi sa2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the clock: 2 um, less of hi's charge and kick
 XMNA3 sa2 ea VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ L = 1: as XMNB3; 2 um: less channel charge on sa2
 XMKAS sa2 ea VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ keeper: sa2 at VIN while ea is low, never floating at VSS under ea's fall
 Cw_sa1 sa1 VSS 1f $ diffusion-shared stack node
@@ -156,7 +156,7 @@ XMPB1 nb lo VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 p
 XMPB2 nb pan VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPA1
 XMPB3 nb eb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as XMPA1
 XMNB1 nb pan sb1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as XMNA1
-XMNB2 sb1 lo sb2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as XMNA1
+XMNB2 sb1 lo sb2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as XMNA2
 XMNB3 sb2 eb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ L = 1: off alone across VIN in sleep (pan, lo high)
 XMKBS sb2 eb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMKAS
 Cw_sb1 sb1 VSS 1f $ diffusion-shared stack node
