@@ -6,8 +6,9 @@ usage (from the project's root): python3 sweeps/grid.py [-j N] [--table] [--only
        --table rewrites doc/grid.md from the runs in build/grid/runs/ without simulating.
 
 Settings (benches/grid/*_step.sp, through sweeps/grid.toml):
-  old    the decks as signed off before: the 0.5 ns output grid (.options interp), the step
-         capped at 0.5 ns (tran's default cap is its print step)
+  old    the decks as landed: every computed point written, the step capped at 0.5 ns (the
+         setting chosen by the first study, on the clock driver's third cut; that study's table
+         is doc/grid.md at commit 8fdb740)
   ref    the reference: every computed point, the step capped at 0.1 ns over the whole run
   cand   each candidate step limit, every computed point written
 The old runs go through `signoff sim`; the reference and the candidates rerun each point's old
@@ -42,8 +43,8 @@ crossings = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(crossings)
 SIM, row_limits = crossings.SIM, crossings.row_limits
 
-CANDIDATES = ["0.2n", "0.5n", "1n", "2n", "5n"]
-SETTINGS = {"old": ["tmax=0.5n", "interp=1"], "ref": ["tmax=0.1n", "interp=0"]}
+CANDIDATES = ["1n", "2n"]
+SETTINGS = {"old": ["tmax=0.5n", "interp=0"], "ref": ["tmax=0.1n", "interp=0"]}
 SETTINGS.update({c: [f"tmax={c}", "interp=0"] for c in CANDIDATES})
 
 # (point, bench, corner, --at values); the crossings at 40 uA as sweeps/crossings.py runs them
@@ -321,8 +322,9 @@ def table():
             "transient's settings as parameters); the mismatch seed's runs are that sample's netlist "
             "rerun with each setting. The choice made from it, and why: block note \"mapump: top "
             "level\", section on the whole-circuit decks' transient.", "",
-            "Settings: **old** = the decks as signed off before this study (0.5 ns output grid by "
-            "`.options interp`, step capped at 0.5 ns); **ref** = every computed point, step capped at "
+            "Settings: **old** = the decks as landed (every computed point, step capped at 0.5 ns: the "
+            "first study's choice, on the clock driver's third cut; its table is this file at commit "
+            "8fdb740); **ref** = every computed point, step capped at "
             "0.1 ns over the whole run; " + ", ".join(f"**{c}** = every computed point, step capped at "
                                                       f"{c[:-1]} ns" for c in CANDIDATES) + ".", "",
             "Tolerance: a tenth of the row's smallest margin over every old and reference run of this "
