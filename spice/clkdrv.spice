@@ -24,9 +24,9 @@ XMPEB2 en_hd en_d1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 a
 XMNEB2 en_hd en_d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on in sleep
 XMPE1 en_n en_hd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static input: minimum
 XMPE2 en_n pump_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum: little channel charge drawn from en_n
-XMNE1 en_n en_hd se VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ en_hd at the drain end: off alone across VIN in sleep with pump_on high, L = 1
-XMNE2 se pump_on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pump_on at the VSS end; off across VIN in sleep (keeper on): L = 1
-XMKSE se pump_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ keeper: se never floats at VSS under pump_on's fall (en_hd may fall first at EN's fall)
+XMNE1 en_n en_hd se VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ en_hd at the drain end; L = 1: off alone across VIN in sleep
+XMNE2 se pump_on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pump_on at the VSS end; L = 1: off across VIN in sleep
+XMKSE se pump_on VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ keeper: se never floats at VSS under pump_on's fall
 XCEN en_n VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 12.5 fF: holds en_n against pump_on's edges through two gates
 XMPE3 e en_n VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ e into two latch inputs in < 0.3 ns
 XMNE3 e en_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ half the PMOS; on in sleep
@@ -59,10 +59,10 @@ Cw_ck ck VSS 3f $ to the latch clocks
 XMPD1 x1 ckn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum inverter: its drive is small beside R
 XMND1 x1 ckn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPD1
 XRD1 x1 y1 VSS sky130_fd_pr__res_high_po w=0.35 l=49 $ ~46 kohm: t_s with y1's capacitors
-XMCY1N VSS y1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ gate capacitor on while y1 is high: a MOS, so that C follows the devices, not the MIM corner
-XMCY1P VIN y1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ gate capacitor on while y1 is low: the sum flat over the swing
-XMRY1 y1 enl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ resets y1 while en_h is low: t_s restarts at every return of en_h
-XMPD2 x2 y1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ L = 1: its crowbar current under y1's ramp; the same threshold as XMPD3's
+XMCY1N VSS y1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ gate capacitor, on while y1 is high: C follows the devices' corner
+XMCY1P VIN y1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ gate capacitor, on while y1 is low: the sum flat over the swing
+XMRY1 y1 enl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ resets y1 while en_h is low: t_s restarts at each enable
+XMPD2 x2 y1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ L = 1: less crowbar under y1's ramp; XMPD3's threshold
 XMND2 x2 y1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPD2
 XRD2 x2 y2 VSS sky130_fd_pr__res_high_po w=0.35 l=49 $ as XRD1
 XMCY2N VSS y2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as XMCY1N
@@ -93,8 +93,8 @@ XMPH2 hin ckl VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2
 XMNH1 hin ckl sh VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ ckl at the drain end: ck turns off first
 XMNH2 sh ck VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ ck at the VSS end; off in sleep under XMNH1
 XCSH sh VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 5 fF: takes XMNH2's channel charge at ck's fall before hin lifts sh
-XMPH3 hi hin VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ hi into ~10 fF in < 0.4 ns; drives hi at VIN while gate a's stack rises under it at a clear
-XMNH3 hi hin VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ hi falls on ck at once (latch B closes, pa's window ends); as XMNL4
+XMPH3 hi hin VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ hi into ~10 fF in < 0.4 ns; holds hi against gate a's stack
+XMNH3 hi hin VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ hi falls on ck at once; as XMNL4
 Cw_ckln ckln VSS 1f $ local net
 Cw_sl sl VSS 1f $ diffusion-shared stack node
 Cw_sh sh VSS 1f $ diffusion-shared stack node
@@ -110,7 +110,7 @@ XMIAP xa lon e VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436
 XMCA1 xab xa VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ storage inverter
 XMCA2 xab xa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L = 1: off across VIN in sleep (xa low)
 XMKA xa enl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clear: overrides the feedback in ~0.5 ns, no stack
-XMFAP xaf xab VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ feedback inverter, 0.84 um: holds xaf against the gates' channel charge at every latch-clock edge; the minimum TG still lets the input and the clear override it
+XMFAP xaf xab VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ feedback inverter: holds xaf against the gates' edges
 XMFAN xaf xab VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as XMFAP; on in sleep
 XMGAN xa lon xaf VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ feedback TG: minimum
 XMGAP xa lo xaf VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMGAN
@@ -146,7 +146,7 @@ XMPA3 na ea VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 p
 XMNA1 na pbn sa1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3-high stack: na falls in < 0.6 ns
 XMNA2 sa1 hi sa2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the clock: 2 um, less of hi's charge and kick
 XMNA3 sa2 ea VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ L = 1: as XMNB3; 2 um: less channel charge on sa2
-XMKAS sa2 ea VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ keeper: sa2 at VIN while ea is low, never floating at VSS under ea's fall
+XMKAS sa2 ea VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ keeper: sa2 never floats at VSS under ea's fall
 Cw_sa1 sa1 VSS 1f $ diffusion-shared stack node
 Cw_sa2 sa2 VSS 1f $ diffusion-shared stack node
 Cw_na na VSS 3f $ local net
