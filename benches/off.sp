@@ -5,10 +5,12 @@
 .include pins.inc
 .include load.inc
 * as the reg bench (its comment gives the reasons): every computed point written, no output grid,
-* the step capped at 0.5 ns; every node is kept for the stress figures
+* the step capped at 1 ns and held to 0.1 ns after each EN edge, chgtol 1e-15 C; every node is
+* kept for the stress figures
 .control
 set num_threads=1
-tran 0.5n 45u 0 0.5n
+option chgtol=1e-15
+tran 0.5n 45u 0 1n
 rusage all
 set filetype=binary
 write off.raw

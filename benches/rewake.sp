@@ -17,11 +17,24 @@ VEN en_s 0 pwl(0 0 1u 0 1.002u {ven} 1.15u {ven} 1.152u 0 2.15u 0 2.152u {ven} 8
 + 8.152u 0 8.45u 0 8.452u {ven})
 .include fixture.inc
 .include load.inc
+* the step held to 0.1 ns over the first 20 ns after each edge of EN, as pins.inc does for one pulse
+VBPW0 bpw0 0 PULSE(0 1m 1u 0.1n 0.1n 0.1n 0.4n 50)
+VBPW1 bpw1 0 PULSE(0 1m 1.15u 0.1n 0.1n 0.1n 0.4n 50)
+VBPW2 bpw2 0 PULSE(0 1m 2.15u 0.1n 0.1n 0.1n 0.4n 50)
+VBPW3 bpw3 0 PULSE(0 1m 8.15u 0.1n 0.1n 0.1n 0.4n 50)
+VBPW4 bpw4 0 PULSE(0 1m 8.45u 0.1n 0.1n 0.1n 0.4n 50)
+RBPW0 bpw0 0 1k
+RBPW1 bpw1 0 1k
+RBPW2 bpw2 0 1k
+RBPW3 bpw3 0 1k
+RBPW4 bpw4 0 1k
 * as the reg bench (its comment gives the reasons): every computed point written, no output grid,
-* the step capped at 0.5 ns; every node is kept for the stress figures
+* the step capped at 1 ns and held to 0.1 ns after each EN edge, chgtol 1e-15 C; every node is
+* kept for the stress figures
 .control
 set num_threads=1
-tran 0.5n 25u 0 0.5n
+option chgtol=1e-15
+tran 0.5n 25u 0 1n
 rusage all
 set filetype=binary
 write rewake.raw

@@ -43,9 +43,47 @@ crossings = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(crossings)
 SIM, row_limits = crossings.SIM, crossings.row_limits
 
-CANDIDATES = ["1n", "2n"]
+# a candidate is a step cap, or a step cap with ngspice's charge tolerance chgtol tightened from
+# its default 1e-14 C to 1e-15 C ("_c15"): the local truncation error is judged on each capacitor's
+# charge, and at 1e-14 C (10 fF x 1 V) a node of 1-2 fF may move by most of a volt in one step
+# "_w": the step also held to 0.1 ns over the first 20 ns after each edge of EN (a source of
+# breakpoints, as the decks' EN_WINDOW lines), where the level shifter and the head switch move
+CANDIDATES = ["1n", "2n", "0.5n_c15", "1n_c15", "1n_c15_w", "2n_c15_w"]
 SETTINGS = {"old": ["tmax=0.5n", "interp=0"], "ref": ["tmax=0.1n", "interp=0"]}
-SETTINGS.update({c: [f"tmax={c}", "interp=0"] for c in CANDIDATES})
+for _c in CANDIDATES:
+    _t, _, _q = _c.partition("_c")
+    _q, _w = _q.removesuffix("_w"), _q.endswith("_w")
+    SETTINGS[_c] = ([f"tmax={_t}", "interp=0"] + ([f"chgtol=1e-{_q}"] if _q else [])
+                    + (["window=1"] if _w else []))
+
+
+def describe(c):
+    t, _, q = c.partition("_c")
+    return (f"step capped at {t[:-1]} ns" + (f", chgtol 1e-{q.removesuffix('_w')} C" if q else "")
+            + (", 0.1 ns over 20 ns after each EN edge" if c.endswith("_w") else ""))
+
+
+# EN's edges of each bench (the decks' own stimulus), for the "_w" windows: the reg and off
+# decks' EN pulse (pins.inc) from t_en_on for t_en_width, the rewake deck's five edges
+REWAKE_EDGES = ["1u", "1.15u", "2.15u", "8.15u", "8.45u"]
+
+
+def en_window(sp, bench):
+    """The breakpoint sources of the "_w" setting for a netlist: a 1 mV PULSE of 50 periods of
+    0.4 ns (corners every 0.1 ns) on its own node from each EN edge. A netlist whose deck already
+    has them (pins.inc and rewake.sp carry them since the fourth cut's landing) gets none."""
+    if re.search(r"^VBPW0 ", sp, re.M):
+        return ""
+    if bench == "rewake_step":
+        edges = REWAKE_EDGES
+    else:
+        on = re.findall(r"\bt_en_on=(\S+)", sp)
+        wid = re.findall(r"\bt_en_width=(\S+)", sp)
+        if not on or not wid:
+            raise SystemExit("grid: no t_en_on / t_en_width in a netlist of the window setting")
+        edges = [on[-1], f"{{{on[-1]}+{wid[-1]}}}"]
+    return "".join(f"VBPW{k} bpw{k} 0 PULSE(0 1m {t} 0.1n 0.1n 0.1n 0.4n 50)\nRBPW{k} bpw{k} 0 1k\n"
+                   for k, t in enumerate(edges))
 
 # (point, bench, corner, --at values); the crossings at 40 uA as sweeps/crossings.py runs them
 POINTS = [(c, "reg_step", c, ["iload=20u"]) for c in ("tt", "slow", "fast")]
@@ -163,6 +201,8 @@ def rerun(src, point, setting):
     sp = (dst / "run.sp").read_text()
     vals = dict(kv.split("=") for kv in SETTINGS[setting])
     for k, v in vals.items():
+        if k in ("chgtol", "window"):
+            continue                             # an option of the transient, and sources, set below
         sp, n = re.subn(rf"^\.param {k}=\S+$", f".param {k}={v}", sp, flags=re.M)
         if n == 0:
             raise SystemExit(f"grid: no .param {k}= line in {src}/run.sp")
@@ -171,7 +211,9 @@ def rerun(src, point, setting):
         raise SystemExit(f"grid: no control block with the study's tran line in {src}/run.sp")
     if vals["interp"] != "0":
         raise SystemExit("grid: a rerun writes every computed point (interp=0)")
-    sp = sp[:m.start()] + (f".options acct\n.tran {m.group(1)} {m.group(2)} 0 {vals['tmax']}\n") + sp[m.end():]
+    opts = "acct" + (f" chgtol={vals['chgtol']}" if "chgtol" in vals else "")
+    win = en_window(sp, bench) if vals.get("window") == "1" else ""
+    sp = sp[:m.start()] + win + (f".options {opts}\n.tran {m.group(1)} {m.group(2)} 0 {vals['tmax']}\n") + sp[m.end():]
     (dst / "run.sp").write_text(sp)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(run_dir(point, setting) / "spice"))
     with open(dst / "run.log", "w") as log:
@@ -239,13 +281,14 @@ TT_ONLY = {"efficiency": ("tt", SEED_POINT), "input_current": ("tt", SEED_POINT)
 
 
 def margins():
-    """The smallest margin of each row over every old and reference run of the study, at the
-    points where the row applies."""
+    """The smallest margin of each row over every reference run of the study, at the points where
+    the row applies. (The first study took the old runs too; on the fourth cut an old run misreads
+    a junction past its limit at one crossing, which would make the tolerance negative.)"""
     out = {}
     for point, bench, *_ in POINTS + [(SEED_POINT, "reg_step")]:
         rows = {f: r for f, r in dict(STRESS[bench], **LOOP[bench]).items()
                 if point in TT_ONLY.get(r, (point,))}
-        for setting in ("old", "ref"):
+        for setting in ("ref",):
             for f in folders(point, setting):
                 figs = figures(f)[0]
                 for fig, row in rows.items():
@@ -325,10 +368,10 @@ def table():
             "Settings: **old** = the decks as landed (every computed point, step capped at 0.5 ns: the "
             "first study's choice, on the clock driver's third cut; its table is this file at commit "
             "8fdb740); **ref** = every computed point, step capped at "
-            "0.1 ns over the whole run; " + ", ".join(f"**{c}** = every computed point, step capped at "
-                                                      f"{c[:-1]} ns" for c in CANDIDATES) + ".", "",
-            "Tolerance: a tenth of the row's smallest margin over every old and reference run of this "
-            "table. A stress figure passes when it reads no more than the tolerance below the reference "
+            "0.1 ns over the whole run; " + ", ".join(f"**{c}** = every computed point, {describe(c)}"
+                                                      for c in CANDIDATES) + ".", "",
+            "Tolerance: a tenth of the row's smallest margin over every reference run of this table "
+            "(an old run may misread past a limit). A stress figure passes when it reads no more than the tolerance below the reference "
             "(one-sided; for a minimum row, above it); a loop figure when it lies within the tolerance of "
             "the reference. Each candidate's cell gives its change against the reference in units of the "
             "tolerance (negative: towards the optimistic side for a stress figure).", "",

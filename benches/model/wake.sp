@@ -5,10 +5,12 @@
 .param iload=20u t_en_on=1u t_en_width=100u
 .include pins.inc
 .include load.inc
-* every computed point, the step capped at 0.5 ns: as the reg bench
+* every computed point, the step capped at 1 ns, 0.1 ns after EN's edges, chgtol 1e-15 C: as the
+* reg bench
 .control
 set num_threads=1
-tran 0.5n 31u 0 0.5n
+option chgtol=1e-15
+tran 0.5n 31u 0 1n
 rusage all
 set filetype=binary
 write wake.raw v(en) v(vout) v(vin) v(xdut.pump_on) i(VVIN)

@@ -422,6 +422,67 @@ largest forward junction bias of a node of the block.
     sweeps/crossings.toml reg --corner ff_3v6_m40_rchigh --at iload=40u --samples 0`). The
     enable bench at tt, fast and that crossing is unchanged within 0.01 V and 0.01 ns.
 
+## Lean clock driver: the fourth cut
+
+The fourth cut of the clock driver (block note "clkdrv: clock gating and non-overlap phases"):
+the latch clocks are also the phase clocks, and the settling delay is both the latches'
+settling time and the gap. Unless named otherwise, the figures are from scratch runs of
+`benches/blocks/clkdrv_nov.sp` (or of a copy with the change) with `python3
+benches/blocks/run.py DECK --corner C`, schematic, 2026-12-26; "jn" is the largest forward
+junction bias of a node of the block.
+
+33. **lo as the NOR's output.** With lo = NOR(ck, ckl) driving gate b's clock device, en_h
+    falling during pb cleared eb, the keeper lifted sb2 and sb1 under the conducting clock
+    device, and its channel coupled lo 0.31 V over VIN (tt, 3.587 us), the NOR's two-high
+    PMOS stack being too weak to hold it. Fix: lo from an inverter (lon = NAND(ckn, ckln), the
+    mirror image of hin = NAND(ck, ckl)); hi's inverter met the same coupling in gate a, 0.25 V
+    over VIN with a 1.5 um PMOS and a 3 um clock device: with a 2 um clock device, 0.18 V.
+34. **e's NAND2 with pump_on at the drain end.** Put there so that en_hd, turning off first at
+    EN's fall, sat at the VSS end: with pump_on low, en_hd's fall left se floating at VSS
+    between two off devices, 0.50 V below VSS (tt, en_h falling with pump_on low). Fix: the
+    third cut's order (en_hd at the drain end) with a keeper PMOS (gate pump_on) on se in place
+    of its 35 fF capacitor: se is pulled up as pump_on falls, and never floats at VSS.
+35. **A current-starved settling delay.** Two starved inverters (minimum switches, static-gate
+    devices of L 0.5-1 PMOS / 1-2 NMOS) into 27-29 fF MIMs: gap 2.43-4.90 ns over the crossings
+    of the ranges run (tt 3.4 ns); the review of the plan (L3) found 1.79 ns at ff, 3.6 V, -40 C
+    with low res and cap and 5.72 ns at ss, 3.0 V, 125 C with high res and cap, pairings the
+    crossings do not run, since the MIM follows the res/cap corner and the starved current the
+    devices' mobility. With MOS gate capacitors: 2.09-5.90 ns (x2.8) over the crossings. Fix: a
+    minimum inverter into a poly resistor (res_high_po) and MOS gate capacitors, twice, then a
+    restoring inverter: the resistor sets most of t_s and follows temperature and supply far less
+    (gap 2.7-5.0 ns over every corner and pairing at 52 um; the landed 49 um in the block note).
+36. **Crowbar current of the settling delay and the merged clocks.** The first build drew
+    7.07 uA of VIN at tt enabled with pump_on low (third cut 5.75 uA; a scratch deck with
+    each section on its own supply): 3.0 uA in the settling delay, most of it the RC ramps
+    through L = 0.5 inverters, and 2.8 uA in the latch clocks (3 um hi and lo drivers, 3 um clock
+    devices in the phase gates, 10 fF MIMs on the NANDs' stack nodes). Fix: the restoring
+    inverters at L = 1, 1.5 um drivers, 2 um clock devices, 5 fF MIMs: 5.81 uA (pumping 13.4 uA,
+    third cut 16.3 uA).
+37. **The latch's feedback node read over a coarse step.** In the whole circuit (reg bench at
+    tt, 20 uA, every computed point, `signoff sim sweeps/grid.toml reg_step --corner tt --at
+    iload=20u --at tmax=T`) the node between latch A's feedback inverter and its transmission
+    gate (xaf, 1-2 fF, kicked by the gate's channel at every latch-clock edge) read 0.296 V at a
+    0.5 ns step cap, against 0.165-0.18 V on the block bench at 0.1 ns; 0.23 V at 0.2 ns. A jam
+    latch (no feedback gate; weak feedback inverter on xa) read 0.21 V at 0.5 ns, but a fresh
+    review found its write of a 1 within 0.06-0.12 V of the storage inverter's threshold at
+    125 C (review J1): not built. Fix: feedback inverters 0.84 um: 0.261 V at 0.5 ns (xbf), and
+    no node of the block above 0.26 V at 1 or 2 ns on the block bench; in the whole circuit the
+    coarser caps move the worst node to the keepers (0.286-0.287 V at 1 and 2 ns). The cure was
+    numerical (item 38).
+38. **Junctions read past their limit by the decks' own step control.** The proof's grid on the
+    fourth cut (`make grid`, table "The proof's grid") read jn_run with the landed decks (every
+    computed point, 0.5 ns cap) at 0.3097 V at ff, 3.6 V, -40 C, high res and cap, 40 uA,
+    0.3053 V at ss, 3.6 V, -40 C and 0.3009 V at sf, 3.6 V, 125 C (clock-driver nodes), and
+    0.2898 V at fast, where the 0.1 ns references read 0.19-0.25 V; efficiency at tt 26.72 %
+    against the reference's 26.95 %. Cause: ngspice judges its local truncation error on each
+    capacitor's charge, and at its default chgtol of 1e-14 C a node of 1-2 fF may move by most
+    of a volt in one step unseen; and the level shifter's edge at EN's rise was under-resolved
+    (pwrdown's input inverter 0.210 V against 0.224 V at tt) by any cap of 0.5 ns or more.
+    Fix: chgtol tightened to 1e-15 C, the step held to 0.1 ns over 20 ns after each EN edge,
+    and the cap raised to 1 ns (the grid's candidate 1n_c15_w): at most 0.277 V at the same
+    crossing, 0.2349 V at tt (reference 0.2238 V), efficiency 26.82 %, and 15 % fewer points
+    than the 0.5 ns decks (62,543 against 73,200 at tt, 20 uA).
+
 ## Bench faults met (not circuit failures, kept for the record)
 - The reg, off and rewake decks wrote a 0.5 ns output grid (`.options interp`), which keeps its
   own instants and drops the computed points between them, so every stress figure was a maximum
