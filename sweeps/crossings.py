@@ -9,12 +9,13 @@ usage (from the project's root): python3 sweeps/crossings.py [--only NAME,...] [
 
 Schematic only: every block as transistors with its estimated wire loads. Design runs, not a
 sign-off; the locked rows are judged here by their limits, at each crossing, by this script.
-At most three simulations run at once, each on one core.
+Three simulations run at once by default, each on one core (-j N: up to the machine's cores).
 """
 import argparse
 import concurrent.futures as cf
 import datetime
 import importlib.util
+import os
 import pathlib
 import re
 import subprocess
@@ -352,7 +353,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--only", help="crossings, with commas between them")
     ap.add_argument("--table", action="store_true", help="rewrite the table from the logs")
-    ap.add_argument("-j", type=int, default=WORKERS, help="simulations at once (at most 3)")
+    ap.add_argument("-j", type=int, default=WORKERS, help="simulations at once (3 by default)")
     a = ap.parse_args()
     names = a.only.split(",") if a.only else list(CROSSINGS)
     for x in names:
@@ -365,7 +366,7 @@ def main():
     LOGS.mkdir(parents=True, exist_ok=True)
     if not a.table:
         js = jobs(names)
-        with cf.ThreadPoolExecutor(max(1, min(a.j, WORKERS))) as ex:
+        with cf.ThreadPoolExecutor(max(1, min(a.j, os.cpu_count() or 1))) as ex:
             for name, rc in ex.map(run_job, js):
                 print(f"{name}: exit {rc}", flush=True)
     misses = table(list(CROSSINGS))
