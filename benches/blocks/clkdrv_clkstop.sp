@@ -164,6 +164,11 @@ save v(clk) v(pump_on) v(en_h) v(pa) v(pb) v(pvdd) v(vin)
 * the block's internal nodes (save) and the junction measure's node lists ($jn_pmos_nodes, $jn_nmos_nodes)
 .include clkdrv_nodes.inc
 tran 0.05n 63.4u 0 0.1n
+* a transient that stopped early (its time step collapsed) is no run
+let tlast = vecmax(time)
+if tlast < 63.4u - 1p
+  echo FAIL: the run ended at $&tlast s, before 63.4 us
+end
 let vdd = v(pvdd)[0]
 let vh = vdd/2
 let v10 = vdd/10

@@ -193,6 +193,11 @@ save v(clk) v(pa) v(pb) v(en_h) v(pump_on) v(pvdd) v(vin) i(vvin)
 alterparam scen=1
 reset
 tran 0.05n 17.4u 0 0.1n
+* a transient that stopped early (its time step collapsed) is no run: meas keeps no error for it
+let tlast = vecmax(time)
+if tlast < 17.4u - 1p
+  echo FAIL: part 1 ended at $&tlast s, before 17.4 us
+end
 let vdd = v(pvdd)[0]
 let ivin = -i(vvin)
 let is1 = -1
@@ -361,6 +366,11 @@ foreach fam 1 2 3 4 5 6 7 8 9 10
       end
       reset
       tran 0.05n $tstop 0 0.1n
+      let tlast = vecmax(time)
+      let tend = $tstop
+      if tlast < tend - 1p
+        echo FAIL: $fname: the run for d = $dnow ended at $&tlast s, before $tstop
+      end
       let vh = v(pvdd)[0]/2
       let v10 = v(pvdd)[0]/10
       let t1 = $tedge

@@ -9,7 +9,7 @@ latch A's output ea (pa), lo for latch B's output eb (pb). jp, jq: the largest f
 bias over the block's PMOS-touched and NMOS-touched nodes at each instant.
 Prints one line per case and per family and the overall figures as "name = value" (read by
 run.py). Prints a "FAIL:" line, so that the run fails, when a file is missing, unreadable or has
-other columns, a case has no data, a family is unknown or an expected one is missing, a family's
+other columns, a run's data ends before its transient's stop, a case has no data, a family is unknown or an expected one is missing, a family's
 runs are not numbered 1..N, or a bisection found no bracket or did not end at 1 ps.
 
 Figures (crossings at VIN/2 unless named, linear interpolation between the simulator's points):
@@ -312,6 +312,11 @@ def main():
                 continue
             if np.ptp(dd["dsw"]) > 0:
                 fail.append(f"{fam} run {k}: d not constant in its file")
+                continue
+            t_end = 5.2e-6 if spec["mode"] == 2 else 330e-9  # the deck's tran stop
+            if dd["t"][-1] < t_end - 1e-12:
+                fail.append(f"{fam} run {k}: its run ends at {dd['t'][-1] * 1e9:.3f} ns, "
+                            f"before {t_end * 1e9:.0f} ns")
                 continue
             r = judge(dd, 0.0, 1.0)
             if r is None:
