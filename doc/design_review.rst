@@ -5,8 +5,10 @@ One row a finding of every review held on mapump: the plan's review (R1-R10), it
 (M1), the review of the first circuit (R11-R15), and the review of the clock driver's changed
 structure (C1-C5), with what the runs of the crossings added (X1-X4), the review of the
 comparator's second cut (K1-K6), the diagnosis of the start-up junctions and the wake inrush
-(R19, R20), the review of the clock driver's third cut before it was built (S1-S10), and the
-review of the clean-edges landing with the review of its cost plan (R21-R27, P1-P5). Each
+(R19, R20), the review of the clock driver's third cut before it was built (S1-S10), the
+review of the clean-edges landing with the review of its cost plan (R21-R27, P1-P5), and the
+review of the clock driver's fourth cut before it was built (L1-L17) and of its proposed jam
+latch (J1-J7). Each
 row gives the failing case, its severity, the fix or the reason for none, the test or run that
 covers it, and its status. Severity: **high**, a locked row fails or a device is damaged;
 **medium**, a row fails at a crossing of the ranges or a plan budget is missed; **low**, margin,
@@ -477,6 +479,166 @@ earlier landings keep the figures of their own runs where they say so. Each run'
        integrator adds (a gate-source clamp, or a switch whose gate is rated for VOUT)
      - datasheet, section "Application: the load switch's gate"
      - answered; a source-referenced clamp stays a candidate mode
+   * - L1
+     - fourth-cut plan: phase gates' stack with the enable at the drain end and the clock at the
+       VSS end, no keeper: pbn falling onto stack nodes left floating at VSS by hi's fall
+       (-0.67 to -0.78 V, reviewer's sketch)
+     - high
+     - the third cut's order kept: feedback at the drain end, clock in the middle, enable (L = 1)
+       at the VSS end with its 1/0.5 keeper
+     - ``benches/blocks/clkdrv_nov.sp``, ``clkdrv_enable.sp`` (jn_max_v with its node)
+     - answered: built so; stack nodes at most 0.18 V at tt (block bench, 0.1 ns cap)
+   * - L2
+     - a coarse step misreads the floating nodes (idle stack node -0.214 V at 0.02 ns, -0.300 V at
+       0.5-1 ns)
+     - high
+     - L1; every candidate judged against 0.1 ns references on the new netlist
+     - the proof's grid on the fourth cut
+     - answered: the decks take chgtol 1e-15 C, a 1 ns cap and 0.1 ns after EN's edges (design
+       failures, item 38)
+   * - L3
+     - t_s with MIM loads follows the res/cap corner: 1.79 ns at ff 3.6 V -40 C rc low, 5.72 ns at
+       ss 3.0 V 125 C rc high, pairings the crossings do not run
+     - high
+     - the settling delay rebuilt as inverter + poly resistor + MOS gate capacitors (design
+       failures, item 35)
+     - ``clkdrv_nov.sp`` at ff 3.6 V -40 C (rc low) and ss 3.0 V 125 C (rc high), the extreme
+       pairings
+     - answered: see the block note's figures
+   * - L4
+     - sf and fs at 3.6 V, 125 C with low res and cap not run
+     - medium
+     - the enable bench (every bisection, both latches, the 5 us case) run there
+     - ``clkdrv_enable.sp --corner sf_3v6_125 --rc low`` and ``fs_3v6_125 --rc low``
+     - answered: block note's figures
+   * - L5
+     - the benches still judged the third cut's gate clocks (ckl, ckbl), skipped unknown families
+     - high
+     - gate clocks hi (pa) and lo (pb); every family judged, an unknown or missing one fails; node
+       lists from the subcircuit
+     - ``clkdrv_enable_judge.py``
+     - answered
+   * - L6
+     - the bisection stopped at a varying distance (0.5-3 ps)
+     - medium
+     - bisection to a fixed 1 ps
+     - ``clkdrv_enable.sp``
+     - answered
+   * - L7
+     - a runt below VIN/2 is invisible to 50 % counts
+     - medium
+     - runt_max_v (largest pa or pb in a half with no whole phase) and outcomes counted at 10 %
+     - ``clkdrv_enable.sp``
+     - answered: block note's figures
+   * - L8
+     - an en_h low pulse shorter than t_s lets hi rise again at once, with no settling time
+     - medium
+     - en_h low resets the settling delay (y1, y2) at once: t_s restarts at each return of en_h
+     - ``clkdrv_enable.sp`` (en_h pulses of 1-5 ns)
+     - answered: block note's figures
+   * - L9
+     - the plan did not carry the stack-node capacitors (ml, sh, se)
+     - medium
+     - ml gone (lo from a NAND and an inverter); sh and sl 5 fF MIMs; se a keeper (design
+       failures, item 34)
+     - block benches (jn_max_v)
+     - answered
+   * - L10
+     - no en_h high pulses; en_h rising only with pump_on high
+     - medium
+     - en_h high pulses of 1, 2.5, 5 ns near both CLK edges, pump_on high and low; the en_h
+       sweeps with pump_on low too
+     - ``clkdrv_enable.sp``
+     - answered: block note's figures
+   * - L11
+     - CLK stopped high or low not benched
+     - medium
+     - ``benches/blocks/clkdrv_clkstop.sp``: stops of 5 us, pumping and idle, pump_on and en_h
+       edges in a stop, restart, a 1 us ramp; the note says that a stopped CLK holds the running
+       phase
+     - ``clkdrv_clkstop.sp`` at the corners and crossings
+     - answered: block note's figures
+   * - L12
+     - crowbar current of the RC ramps (1.1-1.8 uA)
+     - medium
+     - restoring inverters at L = 1, hi and lo drivers 1.5 um, clock devices 2 um, 5 fF MIMs
+       (design failures, item 36)
+     - scratch deck with a supply a section
+     - answered: 5.81 uA enabled and idle at tt (third cut 5.75 uA), pumping 13.4 uA (16.3 uA)
+   * - L13
+     - the merge loads the latch clocks; a slow lo closes latch A late
+     - medium
+     - lo from an inverter (mirror image of hi), both 1.5/1.5 um
+     - ``clkdrv_enable.sp`` (latch margin, late resolution)
+     - answered: block note's figures
+   * - L14
+     - leakage of eb's device and the delay's switch in sleep
+     - low
+     - L = 1 where an NMOS sits off alone across VIN
+     - ``clkdrv_sleep.sp`` at fast
+     - answered: block note's figures
+   * - L15
+     - overlap rests on t_s alone
+     - low
+     - stated in the note; 10 % gaps printed
+     - ``clkdrv_enable.sp``
+     - answered
+   * - L16
+     - hi and lo switch both phase gates' clock inputs while idle
+     - low
+     - recorded: inherent in the merge, counted in the enabled idle current
+     - block note, "What switches"
+     - recorded
+   * - L17
+     - the 5 us case costs 15 times a short family
+     - low
+     - swept only near the short family's metastable point, then bisected; timed
+     - ``clkdrv_enable.sp``
+     - answered: block note
+   * - J1
+     - a jam latch (the change proposed for the xaf kick) writes a 1 within 0.06-0.12 V of the
+       storage inverter's threshold at 125 C; a feedback NMOS 1.3 times stronger sticks
+     - high
+     - not built: the fourth cut keeps its transmission-gate latch
+     - review by reading and latch-alone runs
+     - answered (not built)
+   * - J2
+     - the jam latch writes a 1 slowly (0.72 ns at ss 3.0 V -40 C)
+     - medium
+     - as J1
+     - as J1
+     - answered (not built)
+   * - J3
+     - the jam latch's regeneration time constant grows by 1.3-1.6 times
+     - medium
+     - as J1
+     - as J1
+     - answered (not built)
+   * - J4
+     - kickback onto e while a jam latch is written
+     - low
+     - as J1
+     - as J1
+     - answered (not built)
+   * - J5
+     - the kick moves to xa, held only by the weak feedback device
+     - low
+     - as J1
+     - as J1
+     - answered (not built)
+   * - J6
+     - the xaf kick is a step-cap artefact (0.165 V at 0.1 ns); a gate capacitor or a finer
+       step is the smaller fix
+     - high
+     - feedback inverters 0.84 um, and the decks' chgtol and EN windows (L2)
+     - the proof's grid on the fourth cut; design failures items 37, 38
+     - answered
+   * - J7
+     - the comparison was not like for like (no 0.2 ns figure, tt alone)
+     - low
+     - the grid's table gives every point
+     - the proof's grid
+     - answered
    * - P1
      - settings judged against figures blind to sub-0.5 ns peaks
      - medium

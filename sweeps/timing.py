@@ -79,6 +79,11 @@ def account(folder):
     tran = re.search(r"^tran ([^\n]*)$", (folder / "run.sp").read_text(), re.M).group(1)
     interp = bool(re.search(r"^\.options[^\n]*\binterp\b", (folder / "run.sp").read_text(), re.M | re.I))
     got["tran"] = f"tran {tran}" + (", .options interp" if interp else ", every computed point")
+    opts = re.findall(r"^option (chgtol=\S+)$", (folder / "run.sp").read_text(), re.M)
+    if opts:
+        got["tran"] += ", " + ", ".join(opts)
+    if re.search(r"^VBPW0 ", (folder / "run.sp").read_text(), re.M):
+        got["tran"] += ", 0.1 ns after EN's edges"
     return got
 
 
@@ -99,6 +104,7 @@ def main():
     for name, tree in (("old", wt), ("new", ROOT)):
         src = first_run(tree, BUILD / f"{name}_first", args.corner, args.iload)
         sides[name] = (prepare(src, BUILD / f"{name}_timed"), tree)
+    load0 = os.getloadavg()[0]
     procs = {}
     for name, (folder, tree) in sides.items():
         spice = folder.parents[3] / "spice"
@@ -108,6 +114,7 @@ def main():
     for name, p in procs.items():
         if p.wait():
             raise SystemExit(f"timing: ngspice of the {name} side exited {p.returncode}")
+    load1 = os.getloadavg()[0]
     got = {name: account(folder) for name, (folder, _) in sides.items()}
     sh(["git", "worktree", "remove", "--force", str(wt)], ROOT)
     ratio = got["old"]["seconds"] / got["new"]["seconds"]
@@ -119,7 +126,9 @@ def main():
         "**drawn and extracted** and the other blocks as **schematics**: the netlist that "
         f"`signoff sim signoff/mapump.toml reg` writes at commit {args.old} (old) and at "
         f"{head}{' with uncommitted changes' if dirty else ''} (new), run again by ngspice at "
-        f"the same time, one thread each, on a machine of {os.cpu_count()} cores.", "",
+        f"the same time, one thread each, on a machine of {os.cpu_count()} cores (load average "
+        f"over the last minute {load0:.1f} as they started, {load1:.1f} as they ended: other runs "
+        "on the machine show there).", "",
         "| side | transient | accepted time points | points written | last time point (us) | "
         "ngspice's transient analysis time (s) |",
         "|---|---|---|---|---|---|"]
