@@ -437,16 +437,20 @@ earlier landings keep the figures of their own runs where they say so. Each run'
      - no row fails; the model's loop delay and VIN current, and a clock driver that does not
        switch while gated off, are the lean clock driver's and the fail-safe issue's
      - rows ripple and efficiency
-     - open (carried to the lean clock driver); with peaks and means on every computed point the
-       efficiency at tt, 20 uA reads 26.65 % (this landing's CI run, 0.5 ns cap, extracted core)
-       against the 0.1 ns reference's 26.75 % (the proof's grid)
+     - partly answered by the fourth cut: enabled with pump_on low it draws 5.80 / 4.71 / 7.38 uA
+       at tt / slow / fast (third cut 5.33 / 4.42 / 6.47), pumping 12.7 / 10.7 / 15.4 uA (15.2 /
+       12.5 / 18.7); the settling delay and the latch clocks still switch while pump_on is low
+       (review L16). Efficiency at tt, 20 uA: 26.95 % at the 0.1 ns reference (third cut's
+       26.75 %), 26.82 % with the decks' setting (the proof's grid). The model's VIN current is
+       the fail-safe issue's
    * - R24
      - clkdrv.spice's device comments carry the history of its failures (34 lines over 160
        characters)
      - low
      - one short reason a device, the history in the failure notes
      - the lean clock driver's review
-     - open (carried to the lean clock driver)
+     - answered: one reason a device, no line over 160 characters; the history in design failures,
+       items 25-38
    * - R25
      - sizing/tables/driver.csv no longer described the split drivers; the clock driver's two
        benches repeated one junction node list
@@ -517,13 +521,13 @@ earlier landings keep the figures of their own runs where they say so. Each run'
      - gate clocks hi (pa) and lo (pb); every family judged, an unknown or missing one fails; node
        lists from the subcircuit
      - ``clkdrv_enable_judge.py``
-     - answered
+     - answered; the node lists are checked against the netlist by hand (no generator)
    * - L6
      - the bisection stopped at a varying distance (0.5-3 ps)
      - medium
      - bisection to a fixed 1 ps
      - ``clkdrv_enable.sp``
-     - answered
+     - partly: the bisection stops at 1 ps everywhere; no fit of the latch's time constant
    * - L7
      - a runt below VIN/2 is invisible to 50 % counts
      - medium
@@ -535,7 +539,8 @@ earlier landings keep the figures of their own runs where they say so. Each run'
      - medium
      - en_h low resets the settling delay (y1, y2) at once: t_s restarts at each return of en_h
      - ``clkdrv_enable.sp`` (en_h pulses of 1-5 ns)
-     - answered: block note's figures
+     - answered in the circuit; the width of en_h's low pulse is not bisected (pulses of 1, 2.5,
+       5 ns are benched)
    * - L9
      - the plan did not carry the stack-node capacitors (ml, sh, se)
      - medium
@@ -557,7 +562,9 @@ earlier landings keep the figures of their own runs where they say so. Each run'
        edges in a stop, restart, a 1 us ramp; the note says that a stopped CLK holds the running
        phase
      - ``clkdrv_clkstop.sp`` at the corners and crossings
-     - answered: block note's figures
+     - answered for stops (every restart whole, gaps 3.18-4.23 ns); a 1 us CLK ramp overlaps the
+       phases by 0.146-0.240 V at 3.6 V, 125 C (lo decoded from the clock NAND's own output):
+       listed miss, carried to the fail-safe issue
    * - L12
      - crowbar current of the RC ramps (1.1-1.8 uA)
      - medium
@@ -671,8 +678,16 @@ earlier landings keep the figures of their own runs where they say so. Each run'
        gated off
      - medium
      - about 2 ns on both edges, running on every CLK edge while en_h is high
-     - the lean clock driver's enable bench
-     - open (the lean clock driver)
+     - the lean clock driver's enable bench (``benches/blocks/clkdrv_enable.sp``): both latches
+       bisected to 1 ps at tt, slow, fast, the ten crossings and sf and fs at 3.6 V, 125 C with
+       low res and cap, and again after 5 us gated off
+     - answered by the fourth cut: the settling delay is an RC of poly resistors and MOS gate
+       capacitors, the same on both of ck's edges (gap 3.17-4.24 ns on the enable bench, 2.61-4.84
+       ns over the extreme res/cap pairings), running on every CLK edge while en_h is high; no
+       late resolution anywhere, latch margin 3.28-4.67 ns, shortest whole phase 45.2-46.1 ns,
+       the 5 us family's metastable points within 0.4 ps of the short family's (block note
+       "clkdrv"; schematic). The bench cannot run at sf, 3.0 V, -40 C (part 1's step collapses;
+       listed miss)
    * - P5
      - without ``interp`` the points crowd into bursts and move an unweighted fit
      - medium

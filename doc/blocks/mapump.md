@@ -51,54 +51,49 @@ and the whole circuit's figures are in its section "Results"; neither is repeate
 ## The whole-circuit decks' transient (the proof's grid)
 
 The reg, off and rewake benches and the model bench's whole-circuit wake run write **every point
-that ngspice computes**, with the step capped at 0.5 ns as its own argument (`tran 0.5n 31u 0
-0.5n`), and print ngspice's account (`rusage all`). Before this they wrote a 0.5 ns grid
-(`.options interp`), which keeps only its own instants and drops the computed points at the
-edges, where the stress figures' peaks are (design review R26). The post-scripts take peaks on the
-computed points, means weighted by time, the wake's trend fit and any count of samples on a
-uniform 0.5 ns grid resampled from them, and refuse a run whose last point is not the deck's
-stop time (design review P2, P5).
+that ngspice computes**, with no output grid, and print ngspice's account (`rusage all`). Since
+the clock driver's fourth cut the step is capped at **1 ns** (`tran 0.5n 31u 0 1n`), held to
+**0.1 ns over the first 20 ns after each edge of EN** (1 mV pulses with corners every 0.1 ns on
+nodes of their own: `benches/pins.inc`, and `benches/rewake.sp` for its five edges), and
+ngspice's charge tolerance **chgtol is tightened from 1e-14 to 1e-15 C**. The post-scripts take
+peaks on the computed points, means weighted by time, the wake's trend fit and any count of
+samples on a uniform 0.5 ns grid resampled from them, and refuse a run whose last point is not
+the deck's stop time (design review P2, P5).
 
-**How the cap was chosen** (`make grid`, i.e. `python3 sweeps/grid.py`; the generated table "The
-proof's grid"; every run has the pump core drawn and extracted and the other blocks as schematics,
-on the landed netlist). A reference at each point writes every computed point with the step
-capped at 0.1 ns over the whole run: reg at tt, slow and fast (20 uA), at the mismatch seed that
-the signed-off grid read worst for jn_run (tt, 20 uA, seed 5 of `--samples 10`: 0.2863 V), at
-each of the ten crossings of the crossing table (40 uA); off at ff, 3.6 V, -40 C with high res
-and cap; rewake at tt, slow and fast (20 uA). A candidate cap is taken only if each stress figure
-reads no more than a tenth of its row's smallest margin better than the reference (one-sided),
-and the loop's figures (VOUT mean, ripple, wake, VIN current; efficiency and input current where
-their rows stand, tt at 20 uA) lie within a tenth of their row's smallest margin of it.
+**Why** (`make grid`, i.e. `python3 sweeps/grid.py`; its generated table "The proof's grid";
+pump core drawn and extracted, other blocks schematic). At each point a reference writes every
+computed point with the step capped at 0.1 ns over the whole run: reg at tt, slow and fast
+(20 uA), at the mismatch seed that the landed decks read worst for jn_run (tt, 20 uA, of
+`--samples 10`), at each of the ten crossings (40 uA); off at ff, 3.6 V, -40 C with high res and
+cap; rewake at tt, slow and fast. A candidate is taken only if each stress figure reads no more
+than a tenth of its row's smallest margin (over the references) better than the reference, and
+the loop's figures lie within that of it.
 
-What the runs showed:
-- The references read the signed-off grid's stress figures worse on oxide (up to 4.658 V against
-  4.529 V, D2 of ladder B at ss, 3.6 V, -40 C, 40 uA) and on the deep n-well (down to -0.0168 V
-  against -0.0045 V, the pocket of ladder A's D0, 5 ns after EN rises, sf, 3.6 V, 125 C, 40 uA),
-  and the junctions better (0.19-0.25 V against 0.16-0.29 V); no reference misses a limit.
-- Caps of 1, 2 and 5 ns compute 0.63, 0.45 and 0.35 of the 0.5 ns cap's points at tt, 20 uA
-  (0.73, 0.64 and 0.55 of its transient analysis time, runs sharing the cores) but send the clock
-  driver's floating stack nodes past the rails by numerical error: oxide 5.53 V (1 ns), 7.78 V
-  (2 ns) and 11.85 V (5 ns) on XMNA2 at ff, 3.6 V, -40 C, high res and cap, 40 uA (the reference
-  reads 4.635 V there), junctions up to 0.07-0.2 V over the reference; and each misses the deep
-  n-well's dip at wake by 9-11 mV (the tolerance is 3.3 mV). At 2 and 5 ns a burst moves by a
-  whole clock cycle at two crossings (ripple 145.6 mV against the reference's 108.2 mV at ff,
-  3.0 V, 125 C, 40 uA). None is taken.
-- The 0.5 ns cap with every computed point holds every figure at every point but one: the deep
-  n-well's dip at sf, 3.6 V, 125 C, 40 uA reads -0.0134 V against the reference's -0.0168 V, 1.02
-  tolerances better. It reads the junctions high, as the coarser caps do (fast, 20 uA: 0.2997 V
-  against the reference's 0.2104 V; ss, 3.6 V, -40 C, 40 uA: 0.3058 V against 0.2233 V).
-- A 0.2 ns cap (where the points run) misses too: jn_off at the off crossing reads 0.200 V against
-  the reference's 0.2517 V, and jn_run at ss, 3.0 V, 125 C, low res and cap, 40 uA, 1.6 mV under
-  it. The junction figures move with the step by up to 0.09 V (fast, 20 uA: 0.2104 V at 0.1 ns,
-  0.2705 V at 0.2 ns, 0.2997 V at 0.5 ns) against tolerances of 0.8-1.5 mV: only the reference
-  reads them to that.
+- The decks as the first study left them (every computed point, 0.5 ns cap) read the junctions
+  high by numerical error on the fourth cut: jn_run 0.3097 V at ff, 3.6 V, -40 C, high res and
+  cap, 0.3053 V at ss, 3.6 V, -40 C and 0.3009 V at sf, 3.6 V, 125 C (40 uA), 0.2898 V at fast,
+  where the references read 0.19-0.25 V; and efficiency at tt 26.72 % against 26.95 %. ngspice
+  judges its truncation error on each capacitor's charge, and at chgtol 1e-14 C a node of
+  1-2 fF may move by most of a volt in one step unseen (design failures, item 38).
+- chgtol 1e-15 C at 0.5 ns holds the logic's nodes (the clock driver 0.167 V at tt against
+  0.172 V), but every cap of 0.5 ns or more reads pwrdown's input inverter, which moves at EN's
+  rise, 12 mV under the reference (0.210-0.213 V against 0.224 V): a miss at a 5.4 mV tolerance.
+  Holding the step to 0.1 ns over 20 ns after EN's edges reads it at 0.225 V.
+- Candidates judged (table "The proof's grid"): 1 ns and 2 ns caps alone miss 5 points each (the
+  deep n-well's dip at wake, efficiency, jn_off); 0.5 ns and 1 ns with chgtol 1e-15 miss 7 and 2
+  (junctions; both stopped after 9 of 18 points when the windowed candidates were added); **1 ns
+  with chgtol 1e-15 and the EN windows misses one point**: the ripple at fast, 159.0 mV against
+  the reference's 150.8 mV (1.22 tolerances: a burst of the bang-bang loop moved by a cycle; the
+  row's limit is 250 mV). 2 ns with both misses one point too (a burst at ff, 3.6 V, -40 C), but
+  reads jn_run 0.3196 V and oxide 5.31 V there against the references' 0.2104 V and 4.618 V, and
+  was stopped after 10 points. The decks take the 1 ns setting with its one listed miss.
+- The first study (on the third cut, its table at commit 8fdb740) had found no cap coarser than
+  0.5 ns that held, the clock driver's floating stack nodes going past the rails at 1-5 ns.
 
-So **no new cap is taken**: the decks keep the 0.5 ns cap at which the rows were signed off, made
-explicit and set apart from the print step, and drop only the output grid that hid the peaks. The
-rows then read at least the old grid's peaks everywhere but at the deep n-well point above, and the
-junction rows read high: jn_run 0.2997 V at fast, 20 uA (limit 0.3 V; 0.2104 V at the reference).
-
-**Cost.** The reg bench at tt, 20 uA costs what it did (the generated table "The reg bench's
-cost, side by side": `python3 sweeps/timing.py`, the bench at 9fe37da against this one, both at
-once, one thread each). The plan's 2.5 times needs the lean clock driver: its floating stack
-nodes are what a coarser step cannot follow, and the grid is judged again on it.
+**Cost.** At tt, 20 uA the reg bench computes 62,543 points with this setting against 73,200 at
+the 0.5 ns cap (the same netlist) and 75,201 at 9fe37da; the side-by-side timing against
+9fe37da is the generated table "The reg bench's cost, side by side" (`python3 sweeps/timing.py`).
+The issue's 2.5 times is not reached: the references show that the junction and efficiency
+figures need the finer charge tolerance and the EN windows, which spend points where the 1 ns cap
+saves them, and the fourth cut's 26 fewer transistors (of ~295) save about a tenth of each
+point's cost.
