@@ -483,6 +483,20 @@ junction bias of a node of the block.
     crossing, 0.2349 V at tt (reference 0.2238 V), efficiency 26.82 %, and 15 % fewer points
     than the 0.5 ns decks (62,543 against 73,200 at tt, 20 uA).
 
+39. **The reg bench's cost: 2.5 times not reached (three attempts).** The issue of the lean
+    clock driver asked for the reg bench at tt, 20 uA at least 2.5 times cheaper than at 9fe37da
+    (152.3 s, 75,201 points, alone). (a) The fourth cut at the landed decks (0.5 ns cap, every
+    point): 73,200 points, 152-157 s beside other runs (`signoff sim sweeps/grid.toml reg_step
+    --corner tt --at iload=20u --at tmax=0.5n`): about 1.0 times; its 26 fewer transistors (of
+    ~295) save about a tenth of each point's cost, and the 0.5 ns cap, not the circuit, sets
+    most of the points. (b) Caps of 1 and 2 ns alone: 45,736 and 32,953 points, but the
+    junctions read 0.286-0.287 V at tt and 0.30-0.32 V at crossings (references 0.21-0.25 V),
+    and the proof's grid finds 5 misses each. (c) The setting the grid takes (1 ns cap, chgtol
+    1e-15 C, 0.1 ns after EN's edges): 62,603 points, 136.0 s against 164.6 s at 9fe37da, run
+    side by side beside other runs (table "The reg bench's cost, side by side"): **1.21 times**.
+    What stands in the way: the junction and efficiency figures need the finer charge tolerance
+    and the EN windows; a coarser cap than 1 ns reads the clock driver's nodes past the limit.
+
 ## Bench faults met (not circuit failures, kept for the record)
 - The reg, off and rewake decks wrote a 0.5 ns output grid (`.options interp`), which keeps its
   own instants and drops the computed points between them, so every stress figure was a maximum
