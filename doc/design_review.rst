@@ -418,11 +418,12 @@ earlier landings keep the figures of their own runs where they say so. Each run'
        issue
      - the proof's grid (``make grid``: generated table "The proof's grid"); side-by-side timing
        (``python3 sweeps/timing.py``: generated table "The reg bench's cost, side by side"); CI
-     - open: no cap coarser than 0.5 ns holds the stress figures on the landed netlist (1, 2 and
-       5 ns each miss at least one point; 1 ns reads 5.53 V of oxide and 2 ns 7.78 V at ff 3.6 V
-       -40 C high res and cap, 40 uA, on the clock driver's floating stack node sa1), so the cap
-       stays 0.5 ns and the reg bench costs what it did (timing table); CI's time alone is in the
-       README
+     - partly answered: on the third cut no cap coarser than 0.5 ns held (the clock driver's
+       floating stack node sa1 read 5.53 V of oxide at 1 ns); on the fourth cut the decks take a
+       1 ns cap with chgtol 1e-15 C and 0.1 ns after EN's edges (one miss in the proof's grid: a
+       ripple burst at fast), and the reg bench at tt, 20 uA is 1.21 times cheaper than at
+       9fe37da (136.0 s against 164.6 s side by side; 2.5 times asked, not reached: design
+       failures, item 39). CI's time is in the README
    * - R22
      - the README's CI time (42.0 minutes) was measured with the cores shared
      - low

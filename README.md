@@ -156,30 +156,33 @@ Other targets:
   stretch rows, and the project's rows (MIM, deep-n-well pockets, re-enable, jn_run, jn_off).
   jn_run (design review R19, X1, X2) is met since the core's drivers were sized apart (design
   failures, item 24) and the clock driver's third cut removed its NAND4 stack.
-- **Plan budgets:** the clock driver's third cut meets its review's cases (S1-S10) and C1-C5 at
-  tt, slow, fast on its enable bench (`benches/blocks/clkdrv_enable.sp`); the comparator's
-  quasi-static window is inside 5-8 mV at the corners, the crossings and the mismatch seeds run
-  (review K2). Pumping now stops at the end of the running half period (up to T/2 more loop
-  delay, review S2), which the restated ripple budget carries. The model's VIN current does not
-  yet carry the clock driver's enabled current (5.3 uA at tt; block note "clkdrv").
+- **Plan budgets:** the clock driver's fourth cut (block note "clkdrv"; reviewed before it was
+  built, L1-L17, J1-J7) meets its budgets on its four benches at tt, slow, fast, the ten crossings
+  and sf and fs at 3.6 V, 125 C with low res and cap: whole phases only (shortest 45.2 ns, the
+  latches' metastable points bisected to 1 ps, also after 5 us gated off), overlap at most
+  0.0065 V, gap 2.61-4.84 ns, latch margin 3.28-4.67 ns, no late resolution, junctions at most
+  0.217 V, sleep 3.1 nA at fast. Listed misses: a 1 us CLK ramp overlaps the phases by
+  0.15-0.24 V at 3.6 V, 125 C; the enable bench cannot run at sf, 3.0 V, -40 C (its step
+  collapses; a copy at a finer step meets every budget); its enabled idle current is 5.80 uA at
+  tt and 7.38 uA at fast (third cut 5.33 and 6.47). The comparator's quasi-static window is
+  inside 5-8 mV at the corners, the crossings and the mismatch seeds run (review K2). The
+  model's VIN current does not yet carry the clock driver's enabled current.
 - **Crossings of the ranges** (`python3 sweeps/crossings.py -j 3`, i.e. `make crossings`, not
   signed off; `doc/crossings.md`): rerun on the landed design (core extracted, other blocks
   schematic): regulated at all ten crossings and three loads, every row held and every block
   budget met, the clock driver's enable bench included (overlap at most 0.0022 V, gap 2.09-4.78
   ns, junctions at most 0.245 V): no misses.
-- **The proof's grid** (design review R21, R26, P1-P5; `make grid` and its generated
-  table "The proof's grid"; block note "mapump: top level", section on the whole-circuit decks' transient):
-  the reg, off and rewake decks and the model bench's wake run write every point that ngspice
-  computes, with the step capped at 0.5 ns apart from the print step (no output grid). Peaks come
-  from the computed points, means are weighted by time, the wake's trend is fitted on a uniform
-  grid resampled from them, and a run that stops short of its stop time is refused. Against
-  references that cap the step at 0.1 ns at 18 points (extracted core), no cap from 0.2 to 5 ns
-  holds every figure: 0.5 ns misses one (a deep-n-well dip at one crossing, by 1.02
-  tolerances) and 1-5 ns send the clock driver's floating stack nodes past the rails by numerical
-  error. The cap stays at 0.5 ns and the reg bench costs what it did (generated table "The reg
-  bench's cost, side by side": 152.1 s against 152.3 s at 9fe37da, run at once, one thread each); a cheaper run is left to the lean clock driver.
-  With every computed point the junction rows read high: jn_run 0.2997 V at fast, 20 uA, where
-  the 0.1 ns reference reads 0.2104 V.
+- **The proof's grid** (design review R21, R26, P1-P5; `make grid` and its generated table
+  "The proof's grid"; block note "mapump: top level", section on the whole-circuit decks'
+  transient): the reg, off and rewake decks and the model bench's wake run write every point that
+  ngspice computes, with the step capped at 1 ns, held to 0.1 ns over 20 ns after each EN edge,
+  and ngspice's charge tolerance tightened to 1e-15 C. Judged again on the fourth cut against
+  references that cap the step at 0.1 ns at 18 points (extracted core), this setting misses one
+  point (the ripple at fast, 159.0 against 150.8 mV: a burst moved by a cycle), every other
+  candidate more; the former 0.5 ns decks read jn_run past 0.3 V at three crossings (0.30-0.31 V
+  against references of 0.19-0.22 V). The reg bench at tt, 20 uA is 1.21 times cheaper than at
+  9fe37da (generated table "The reg bench's cost, side by side": 136.0 s against 164.6 s, run at
+  once beside other runs), not the 2.5 times asked (design failures, item 39).
 - **Planted faults:** `d2_body_at_source` ties D2's body to its source in the schematic and the
   drawing (`signoff/mapump.toml`: function_tt fails); `div_bottom_unit_twice` draws the divider's
   bottom unit at twice its length, which moves the model's divider ratio from 0.200 to 0.325

@@ -91,8 +91,10 @@ the loop's figures lie within that of it.
   0.5 ns that held, the clock driver's floating stack nodes going past the rails at 1-5 ns.
 
 **Cost.** At tt, 20 uA the reg bench computes 62,543 points with this setting against 73,200 at
-the 0.5 ns cap (the same netlist) and 75,201 at 9fe37da; the side-by-side timing against
-9fe37da is the generated table "The reg bench's cost, side by side" (`python3 sweeps/timing.py`).
+the 0.5 ns cap (the same netlist) and 75,201 at 9fe37da; side by side with 9fe37da, one
+thread each, at once (generated table "The reg bench's cost, side by side", `python3
+sweeps/timing.py`, 2026-12-26, beside the crossings' runs): 136.0 s against 164.6 s, **1.21 times
+cheaper**.
 The issue's 2.5 times is not reached: the references show that the junction and efficiency
 figures need the finer charge tolerance and the EN windows, which spend points where the 1 ns cap
 saves them, and the fourth cut's 26 fewer transistors (of ~295) save about a tenth of each
