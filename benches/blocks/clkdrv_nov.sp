@@ -1,6 +1,6 @@
 clkdrv block bench: park states, first edge, non-overlap gap, stop delay, edges, overlap
 * (sleep current: clkdrv_sleep.sp; enables at any instant, fine sweeps: clkdrv_enable.sp)
-* Third cut: pump_on acts at the next CLK edge, so t_stop_ns (pump_on falling -> active phase
+* Third and fourth cuts: pump_on acts at the next CLK edge, so t_stop_ns (pump_on falling -> active phase
 * falling) is up to a half period (T/2 = 50 ns) plus ~2 ns; en_h low clears the latches and
 * parks both phases at once (t_enoff_*_ns, ~1.5 ns).
 * CLK 0/vdd, 10 MHz, 50%, through 1 kohm with 2 ns edges, running all the time
@@ -9,18 +9,18 @@ clkdrv block bench: park states, first edge, non-overlap gap, stop delay, edges,
 * (so that the block's VIN current is the block's alone) plus 20 fF of wire.
 *   0.0-0.5 us  en_h low, pump_on low     park (en_h)
 *   0.5-1.03    en_h low, pump_on high    park (en_h)
-*   1.03        en_h rises (CLK high)     first edge: pb rising at CLK's fall (third cut;
+*   1.03        en_h rises (CLK high)     first edge: pb rising at CLK's fall (third and fourth cuts;
 *                                         latch A is closed, pa came at once in the second)
 *   1.2-1.9     running                   gap, edges
 *   2.03        pump_on falls (pa active) t_stop (pa): pa ends at CLK's fall, ~30 ns in
-*                                         the third cut; park (pump_on) 2.1-2.58
-*   2.585       pump_on rises (CLK low)   first edge: pa rising at CLK's rise (third cut)
+*                                         the third and fourth cuts; park (pump_on) 2.1-2.58
+*   2.585       pump_on rises (CLK low)   first edge: pa rising at CLK's rise (third and fourth cuts)
 *   2.785       pump_on falls (pb active) t_stop (pb): pb ends at CLK's rise
-*   2.93        pump_on rises (CLK high)  first edge: pb rising at CLK's fall (third cut)
+*   2.93        pump_on rises (CLK high)  first edge: pb rising at CLK's fall (third and fourth cuts)
 *   3.03        en_h falls (pa active)    park (en_h) 3.1-3.29
-*   3.30        en_h rises (CLK low)      first edge: pa rising at CLK's rise (third cut)
+*   3.30        en_h rises (CLK low)      first edge: pa rising at CLK's rise (third and fourth cuts)
 *   3.585       en_h falls (pb active)    park (en_h) 3.6-3.79
-*   3.80        en_h rises (CLK low)      first edge: pa rising at CLK's rise (third cut)
+*   3.80        en_h rises (CLK low)      first edge: pa rising at CLK's rise (third and fourth cuts)
 *   4.06-4.92   pump_on edges on CLK edges; a 20 ns pump_on fall centred on a CLK fall
 *               (4.75-4.77 us) and a 20 ns rise centred on a CLK rise (4.90-4.92 us)
 *   5.113       pump_on falls 3 ns after CLK's rise starts (pb active): in the second cut a 3 ns
@@ -137,7 +137,7 @@ else
 end
 
 * --- first edge after each enable: phase (1 = pa, 2 = pb) and direction (1 = rising)
-* expected phases, third cut: 2, 1, 2, 1, 1 (the phase of the next whole half period; the
+* expected phases, third and fourth cuts: 2, 1, 2, 1, 1 (the phase of the next whole half period; the
 * second cut gave 1, 2, 1, 2, 2, the phase of the half the enable met)
 let nrise = 0
 let kk = 0
