@@ -557,9 +557,9 @@ def main(argv=None):
     # the wake's VIN current (design review R20)
     L += ["## Wake-up current", "",
           "VIN's current from EN rising to VOUT settled within 5 % (the wake row's interval), so "
-          "that the chip's supply and its decoupling can be sized: the peak of the samples on the "
-          "reg deck's 0.5 ns output grid (a spike shorter than that is seen only in part) and the "
-          f"mean over the interval. From the reg bench's runs in run A ({src_wake}; figures "
+          "that the chip's supply and its decoupling can be sized: the peak over every point that "
+          "the reg deck computes (its step capped at 1 ns, held to 0.1 ns over 20 ns after EN's "
+          f"rise) and the mean over the interval. From the reg bench's runs in run A ({src_wake}; figures "
           "iin_wake_peak_ma and iin_wake_avg_ma of each run's post.log).", "",
           "| corner | ILOAD | wake, us | peak VIN current, mA | mean VIN current, mA | run |",
           "|---|---|---|---|---|---|"]
