@@ -167,11 +167,12 @@ Other targets:
   tt and 7.38 uA at fast (third cut 5.33 and 6.47). The comparator's quasi-static window is
   inside 5-8 mV at the corners, the crossings and the mismatch seeds run (review K2). The
   model's VIN current does not yet carry the clock driver's enabled current.
-- **Crossings of the ranges** (`python3 sweeps/crossings.py -j 3`, i.e. `make crossings`, not
-  signed off; `doc/crossings.md`): rerun on the landed design (core extracted, other blocks
-  schematic): regulated at all ten crossings and three loads, every row held and every block
-  budget met, the clock driver's enable bench included (overlap at most 0.0022 V, gap 2.09-4.78
-  ns, junctions at most 0.245 V): no misses.
+- **Crossings of the ranges** (`python3 sweeps/crossings.py -j 5`, i.e. `make crossings`, not
+  signed off; `doc/crossings.md`): rerun on the fourth cut with the decks' new transient (core
+  extracted, other blocks schematic): regulated at all ten crossings and three loads, every
+  whole-circuit row held (jn_run at most 0.2829 V at ff, 3.6 V, -40 C, high res and cap, 20 uA;
+  jn_off at most 0.2539 V), every block budget met but one listed miss: the clock driver's enable
+  bench cannot run at sf, 3.0 V, -40 C (its step collapses in part 1).
 - **The proof's grid** (design review R21, R26, P1-P5; `make grid` and its generated table
   "The proof's grid"; block note "mapump: top level", section on the whole-circuit decks'
   transient): the reg, off and rewake decks and the model bench's wake run write every point that
