@@ -101,6 +101,13 @@ wake_model.csv. Both wake-ups are measured by meas.wave.wake_us. It prints model
 sch_wake_us, wake_err_pct (row model_wake), the regulation levels and currents of both, every
 input (in_*) and the duty-cycle table, and stops with exit 1 when any run fails.
 
+Re-measured on the clock driver's fourth cut by the model bench inside CI's `signoff run
+signoff/mapump.toml` (clean clone of 1db556b, 2026-12-26; core extracted, other blocks
+schematic): i_q 14.77 / 11.78 / 18.73 uA, q_halfper 3.351 / 2.402 / 4.255 pC, t_en 0.515 /
+0.715 / 0.415 us at tt / slow / fast (t_cmp 51.9 ns at tt); i_q holds the clock driver's
+enabled current (5.8 / 4.7 / 7.4 uA on its enable bench), which the model draws as part of i_q
+while EN is high, pumping or not. model_wake 3.87 / 1.01 / 7.49 %.
+
 ## Outputs
 
 stdout carries `model_vout_oc_v` (the closed form at Io = 0 with VD = vd_v1),
