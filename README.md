@@ -165,7 +165,8 @@ Other targets:
   collapses; a copy at a finer step meets every budget); its enabled idle current is 5.80 uA at
   tt and 7.38 uA at fast (third cut 5.33 and 6.47). The comparator's quasi-static window is
   inside 5-8 mV at the corners, the crossings and the mismatch seeds run (review K2). The
-  model's VIN current does not yet carry the clock driver's enabled current.
+  model takes the clock driver's enabled current inside i_q, which its bench measures with CLK
+  running and the clock gated (14.8 uA at tt on the fourth cut; model note, Inputs).
 - **Crossings of the ranges** (`python3 sweeps/crossings.py -j 5`, i.e. `make crossings`, not
   signed off; `doc/crossings.md`): rerun on the fourth cut with the decks' new transient (core
   extracted, other blocks schematic): regulated at all ten crossings and three loads, every

@@ -274,8 +274,9 @@ crossing table (`make crossings`).
 ## Open points
 
 - The 1 us CLK ramp (misses, 1) and the enable bench at sf, 3.0 V, -40 C (misses, 2).
-- The model's VIN current does not carry the clock current while enabled (review R23, S5;
-  the fail-safe issue).
+- The model carries this block's enabled current only inside i_q, measured by its bench with
+  CLK running and the clock gated (model note, Inputs); its loop delay is the fail-safe issue's
+  (review R23, S5).
 - The block does not itself wait for the head switch or the comparator bias at enable (R1):
   pwrdown makes en_h rise after en_hb has fallen, and the comparator holds pump_on low until
   its bias is up.
