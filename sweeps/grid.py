@@ -6,9 +6,11 @@ usage (from the project's root): python3 sweeps/grid.py [-j N] [--table] [--only
        --table rewrites doc/grid.md from the runs in build/grid/runs/ without simulating.
 
 Settings (benches/grid/*_step.sp, through sweeps/grid.toml):
-  old    the decks as landed: every computed point written, the step capped at 0.5 ns (the
-         setting chosen by the first study, on the clock driver's third cut; that study's table
-         is doc/grid.md at commit 8fdb740)
+  old    the decks as they stood before this study: every computed point written, the step
+         capped at 0.5 ns (the first study's choice, on the clock driver's third cut; its table
+         is doc/grid.md at commit 8fdb740). This study's choice, 1n_c15_w, is what the decks
+         carry now (their EN windows in pins.inc and rewake.sp): a new study first sets "old"
+         to it, with chgtol as a parameter of the step decks
   ref    the reference: every computed point, the step capped at 0.1 ns over the whole run
   cand   each candidate step limit, every computed point written
 The old runs go through `signoff sim`; the reference and the candidates rerun each point's old
