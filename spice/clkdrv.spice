@@ -6,7 +6,8 @@
 * inside lo (both low), so the settling delay t_s is both the latches' settling time and the gap.
 * Stack order rule: in every NMOS stack the input that turns off first sits at the VSS end, or
 * the node above the bottom device is held up by a keeper; in the PMOS stack the input that
-* rises first sits at the VIN end. Designed capacitors are MIMs (top plate first).
+* rises first sits at the VIN end. Designed capacitors are MIMs (top plate first), but for the
+* settling delay's MOS gate capacitors, which follow the devices' corner as its t_s must.
 * Leakage rule: an NMOS that can sit off alone across VIN in sleep is L = 1.
 
 .subckt clkdrv CLK pump_on en_h pa pb VIN VSS
@@ -54,7 +55,7 @@ Cw_ck ck VSS 3f $ to the latch clocks
 * --- settling delay: ckl = ck delayed by t_s (~3 ns at tt) on both edges: two stages of a
 * minimum inverter into a poly resistor and MOS gate capacitors, and a restoring inverter. The
 * RC, not the inverters, sets most of t_s, which follows the devices' corner far less than a
-* current-starved stage's (gap 2.7-5.0 ns against x3 over every corner and res/cap pairing), and
+* current-starved stage's (gap 2.6-4.8 ns against x3 over every corner and res/cap pairing), and
 * each ck edge crosses the two equal inverters' threshold once rising and once falling
 XMPD1 x1 ckn VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum inverter: its drive is small beside R
 XMND1 x1 ckn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as XMPD1

@@ -497,6 +497,16 @@ junction bias of a node of the block.
     What stands in the way: the junction and efficiency figures need the finer charge tolerance
     and the EN windows; a coarser cap than 1 ns reads the clock driver's nodes past the limit.
 
+40. **A slow CLK overlaps the phases (found, not mended).** `clkdrv_clkstop.sp`, case `ramp`
+    (CLK 0 -> VIN over 1 us during a stop, pumping): min(pa, pb) 0.240 V at fast, 0.148 V at
+    sf, 3.6 V, 125 C, 0.146 / 0.177 V at sf / fs, 3.6 V, 125 C with low res and cap (budget
+    0.1 V; with 2 ns edges at most 0.0065 V). Cause: lon = NAND(ckn, ckln) takes ckn, the clock
+    NAND's own output, which a slow CLK leaves mid-level; lon then rises only with ckln, t_s
+    late, so lo falls together with hi's rise and only the one-inverter feedback separates pb's
+    fall from pa's rise. Fix (not made in this landing, every whole-circuit run being on this
+    netlist): decode lon from ck through an inverter, as hin is decoded from ck, or give CLK
+    hysteresis; carried to the fail-safe issue.
+
 ## Bench faults met (not circuit failures, kept for the record)
 - The reg, off and rewake decks wrote a 0.5 ns output grid (`.options interp`), which keeps its
   own instants and drops the computed points between them, so every stress figure was a maximum
@@ -558,3 +568,11 @@ junction bias of a node of the block.
   en_h's metastable point lies beyond it (the enable delay is longest there), and the run failed
   with "no metastable point bracketed" (`python3 benches/blocks/run.py
   benches/blocks/clkdrv_enable.sp --corner ss_3v0_125_rclow`). The sweep now reaches 10 ns.
+- The clock driver's enable bench (fourth cut) cannot run at sf, 3.0 V, -40 C: part 1's
+  transient stops at 3.336 us ("timestep too small", at the PWL corner of en_h rising in case
+  c2_low); it runs through with a 0.05 ns step cap or with Gear, and then meets every budget. The
+  bench stays failed there (crossing table). The failed run had printed i_en_run_ua = 0 from a
+  measure over a window past the data's end, with no error: the decks and the judge now fail a
+  transient that stops short of its stop time.
+- ngspice 45's `continue` inside an inner `foreach` also leaves the outer loop: the enable
+  bench's first 5 us family ran 2 runs and its judge failed it; the deck uses a flag instead.

@@ -77,7 +77,7 @@ phases at 3.6 V, 125 C (Figures, misses).
   that the load is roughly flat over the swing and follows the devices' corner), then a
   restoring inverter (L = 1: less crowbar current under the RC ramp). The resistor, not the
   inverters, sets most of t_s, so it follows temperature and supply far less than a
-  current-starved stage does (design failures, item 35): the gap spans 2.7-5.0 ns over every
+  current-starved stage does (design failures, item 35): the gap spans 2.6-4.8 ns over every
   corner and res/cap pairing, the unrun ones included (review L3). Each ck edge crosses the two
   equal inverters' threshold once rising and once falling, so both edges get the same t_s at sf
   and fs. en_h low resets y1 and y2 at once (ckl low): t_s restarts at every return of en_h, so
