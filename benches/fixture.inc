@@ -1,8 +1,8 @@
 * mapump's pins as the plan's pin table drives them, all but EN's source (pins.inc gives EN one
 * pulse; rewake.sp a piecewise-linear sequence). EN reaches the pin from en_s through 1 kohm.
 * VIN through 1 ohm; CLK 0/VIN 10 MHz through 1 kohm with 2 ns edges, running throughout
-* (sleep too); VREF 1.2 V through 10 kohm; IBIAS from its own source (not VIN); VOUT into
-* 100 pF (the deck adds iload).
+* (sleep too); VREF 1.2 V through 10 kohm; IBIAS from a PMOS mirror on its own supply
+* (ibias.inc); VOUT into 100 pF (the deck adds iload).
 VVIN vin_s 0 {vdd}
 RVIN vin_s vin 1
 REN en_s en 1k
@@ -10,7 +10,7 @@ VCLK clk_s 0 pulse(0 {vdd} 10n 2n 2n 48n 100n)
 RCLK clk_s clk 1k
 VREF vref_s 0 1.2
 RREF vref_s vref 10k
-IIBIAS 0 ibias {ibias}
+.include ibias.inc
 XDUT en clk vin vref ibias vout 0 mapump
 CL vout 0 100p
 * The shared M4 plates of the stacked pump capacitors have no DC path but their dielectrics'

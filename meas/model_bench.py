@@ -187,7 +187,7 @@ def main():
     d.mkdir(parents=True, exist_ok=True)
     for f in [*DECKS.glob("*.sp"), *DECKS.glob("*.inc")]:
         shutil.copy(f, d / f.name)
-    for f in ("pins.inc", "fixture.inc", "load.inc"):
+    for f in ("pins.inc", "fixture.inc", "ibias.inc", "load.inc"):
         shutil.copy(ROOT / "benches" / f, d / f)
     (d / "model_inc.spice").write_text(
         f"* the corner and the cells as signoff gives them, and the top level without its includes\n"

@@ -189,8 +189,11 @@ def off():
 
 def sleep():
     r = Run("sleep")
-    iin = wave.mean_current(r.t, r.i("vvin"), width=5e-6)
-    print(f"iin_ua = {iin*1e6:.6f}")
+    i_vin = wave.mean_current(r.t, r.i("vvin"), width=5e-6)
+    i_pin = wave.mean_current(r.t, r.i("vibp"), width=5e-6)
+    print(f"# VIN {i_vin*1e6:.6f} uA, IBIAS pin {i_pin*1e6:.6f} uA "
+          f"(the pin at {r.v('ibias')[-1]:.3f} V at the end)")
+    print(f"iin_ua = {(i_vin + i_pin)*1e6:.6f}")
     return r.finish()
 
 

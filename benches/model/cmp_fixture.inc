@@ -1,10 +1,10 @@
 * the comparator's block-run fixture, shared by cmp_ramp.sp and cmp_step.sp: enabled from the
-* start (en_h at VIN), IBIAS from its source, VREF 1.2 V through 10 kohm, and pump_on driving
-* its next stage, the clock driver (CLK 0/VIN 10 MHz through 1 kohm), with the top level's wire
-* loads. The deck gives vfb.
+* start (en_h at VIN), IBIAS from the PMOS mirror of ibias.inc, VREF 1.2 V through 10 kohm, and
+* pump_on driving its next stage, the clock driver (CLK 0/VIN 10 MHz through 1 kohm), with the
+* top level's wire loads. The deck gives vfb.
 VVIN vin 0 {vdd}
 VEN en_h 0 {vdd}
-IIB 0 ibias {ibias}
+.include ibias.inc
 VREF vref_s 0 1.2
 RREF vref_s vref 10k
 VCLK clk_s 0 pulse(0 {vdd} 10n 2n 2n 48n 100n)

@@ -12,7 +12,7 @@ VCLK clk_s 0 pulse(0 {vdd} 10n 2n 2n 48n 100n)
 RCLK clk_s clk 1k
 VREF vref_s 0 1.2
 RREF vref_s vref 10k
-IIB 0 ibias {ibias}
+.include ibias.inc
 VFB vfb_s 0 0.55
 RFB vfb_s vfb 10k
 XPD en vin vout en_h en_hb 0 pwrdown
