@@ -589,7 +589,7 @@ def main(argv=None):
             if k not in runs_[c]["figs"]:
                 raise SystemExit(f"run M at {c} prints no {k}: rerun {MODEL_RUN}")
     L += ["## Duty-cycled input current (model)", "",
-          "Average VIN current of a system that enables the pump for the given share of the time, "
+          "Average input current (VIN's and the IBIAS pin's) of a system that enables the pump for the given share of the time, "
           f"from the model (run M); the enable period is {per} (duty_period_us). While enabled the "
           "load is 20 uA (the wake-up row's); each enable starts from a discharged, sleeping macro, "
           "so its wake-up charge includes rebuilding what the previous discharge threw away; the "
@@ -597,15 +597,15 @@ def main(argv=None):
           "discharge and the off-time. The model's inputs are measured by run M's block runs at "
           "each corner (their figures in_* in its command.log).", "",
           "| per corner | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|",
-          "| wake-up charge from VIN, nC (model_q_wake_nc) | " + " | ".join(
+          "| wake-up charge from VIN and IBIAS, nC (model_q_wake_nc) | " + " | ".join(
               f"{runs_[c]['figs']['model_q_wake_nc']:.3g}" for c in names) + " |",
           "| charge a discharge throws away, nC (model_q_discharge_nc) | " + " | ".join(
               f"{runs_[c]['figs']['model_q_discharge_nc']:.3g}" for c in names) + " |",
-          "| VIN current regulating at 20 uA, model, uA | " + " | ".join(
+          "| VIN and IBIAS current regulating at 20 uA, model, uA | " + " | ".join(
               f"{runs_[c]['figs']['model_iin_reg_ua']:.4g}" for c in names) + " |",
           "| the same, transistors (run M's wake-up run), uA | " + " | ".join(
               f"{runs_[c]['figs']['sch_iin_reg_ua']:.4g}" for c in names) + " |",
-          "| sleep current (block run), nA | " + " | ".join(
+          "| sleep current, VIN and IBIAS (block run), nA | " + " | ".join(
               f"{runs_[c]['figs']['in_i_sleep_na']:.3g}" for c in names) + " |", "",
           "| enabled, % | " + " | ".join(f"{c}, uA" for c in names) + " |",
           "|---" * (len(names) + 1) + "|"]

@@ -8,7 +8,7 @@ comparator's second cut (K1-K6), the diagnosis of the start-up junctions and the
 (R19, R20), the review of the clock driver's third cut before it was built (S1-S10), the
 review of the clean-edges landing with the review of its cost plan (R21-R27, P1-P5), and the
 review of the clock driver's fourth cut before it was built (L1-L17) and of its proposed jam
-latch (J1-J7). Each
+latch (J1-J7), and the IBIAS cut in sleep (R16) with the review of its plan (B1-B7). Each
 row gives the failing case, its severity, the fix or the reason for none, the test or run that
 covers it, and its status. Severity: **high**, a locked row fails or a device is damaged;
 **medium**, a row fails at a crossing of the ranges or a plan budget is missed; **low**, margin,
@@ -697,6 +697,60 @@ earlier landings keep the figures of their own runs where they say so. Each run'
      - ``tests/test_meas.py`` (points crowded into bursts give the wake and trend of their
        resampled grid; an unweighted fit over them does not)
      - answered
+   * - R16
+     - every sleep at fast: the IBIAS pin sank 1.2 uA (1.2425 uA in all, against 1 uA)
+     - high
+     - the pin's switch MNIB and the pull-down MNIBR cut the bias diode asleep
+     - row sleep_current (IBIAS from a PMOS mirror); fault ibias_pin_never_cut
+     - met: 0.019993 uA at fast
+   * - B1
+     - the pin's capacitance, charged to the source's compliance asleep, lifts nbias at EN's
+       rise and the ready timer ends before the bias settles
+     - high
+     - the bias hold: MPE1 keeps pbias at VIN for t_d ~0.4 us after en_h rises
+     - ``benches/blocks/comparator_tran.sp`` (1 pF on the pin; ``--param cpin=0`` and ``5p``)
+     - answered: ready 0.865-1.590 us at 1 pF, 0.54-0.58 us at 5 pF, never under 0.3 us
+   * - B2
+     - the bias starts from 0 V at every wake: the ready time misses the block's 0.3-0.8 us
+       budget and the plan's start sequence of <= 1 us
+     - medium
+     - none in this issue: the block's budget is restated as 0.3-3 us and the plan's start
+       budget recorded as missed; the wake row keeps its margin
+     - row wake; block note "comparator: second cut", section "The IBIAS cut"
+     - open (plan's start budget missed); wake met (6.018 us at slow, 20 uA, by hand)
+   * - B3
+     - the re-enable bench's edges fell inside the longer start
+     - medium
+     - edges retimed (1, 1.15, 2.15, 11.15, 11.45 us; 30 us run), the grid's rewake case with it
+     - ``benches/rewake.sp``, ``benches/grid/rewake_step.sp``
+     - answered
+   * - B4
+     - the kit mirror that feeds IBIAS changes the mismatch draws and delivers 1.2-1.9 % more
+       than its reference
+     - low
+     - kept: the specification's check names a PMOS mirror on VIN
+     - ``benches/ibias.inc``
+     - answered (on-current ~1.6 % higher, window unchanged)
+   * - B5
+     - asleep the pin is high-impedance and rises to the source's compliance: MNIB's
+       gate-drain sees the pin's voltage, and "the IP always gives it a path to VSS" is no
+       longer true
+     - medium
+     - MNIB and MNIBR are 5 V devices; the pins table asks for a compliance of at most 5.5 V
+     - rows oxide_run, oxide_off (source at VIN); block note "mapump: top level", pins
+     - answered for a source at VIN; a higher compliance is a rule of use
+   * - B6
+     - the model's i_sleep and i_q counted VIN alone
+     - low
+     - the model bench adds the pin's current to both and to the transistors' input current
+     - ``meas/model_bench.py``; row model_wake
+     - answered
+   * - B7
+     - sound points: the cut itself, equal units, the hysteresis and the timer kept
+     - none
+     - none
+     - the block bench
+     - noted
 
 R14: the stacked plate
 ----------------------
@@ -737,3 +791,6 @@ Where the design departs from the plan
 - **Comparator hysteresis** from one bias unit (IBIAS/6) steered into the side that holds the
   state, not from the cross-coupled load, which is at alpha = 3/4 for gain only (K6; block note
   "comparator: second cut").
+- **Comparator start.** The IBIAS pin is high-impedance asleep, not a path to VSS, and the bias
+  starts from 0 V at every wake: the ready time is 0.9-1.6 us with 1 pF on the pin, over the
+  plan's start sequence of <= 1 us (R16, B2, B5).

@@ -319,7 +319,8 @@ def main():
     pon, ivin, ivf = vec(r, "v(xdut.pump_on)", "gated"), cur(r, "vvin", "gated"), cur(r, "vf", "gated")
     if np.max(window(t, pon, 10e-6, 14e-6)) > vdd / 2:
         fail("gated: pump_on is high with VOUT at 6.3 V")
-    fig["i_q"] = -tmean(t, ivin, 10e-6, 14e-6)
+    # VIN and the IBIAS pin: the chip delivers both (the duty-cycle table counts them together)
+    fig["i_q"] = -tmean(t, ivin + cur(r, "vibp", "gated"), 10e-6, 14e-6)
     vo_dc = tmean(t, vo, 10e-6, 14e-6)
     fig["div_ratio"] = tmean(t, vfb, 10e-6, 14e-6) / vo_dc
     i_vout = -tmean(t, ivf, 10e-6, 14e-6)
@@ -333,7 +334,7 @@ def main():
     # asleep
     r = run_deck(d, "sleep")
     t = r["time"]
-    fig["i_sleep"] = -tmean(t, cur(r, "vvin", "sleep"), 5e-6, 10e-6)
+    fig["i_sleep"] = -tmean(t, cur(r, "vvin", "sleep") + cur(r, "vibp", "sleep"), 5e-6, 10e-6)
 
     # the whole circuit's wake-up at 20 uA, as transistors
     r = run_deck(d, "wake")
@@ -346,7 +347,7 @@ def main():
     np.savetxt(d / "wake_sch.csv", np.column_stack([grid, np.interp(grid, t, en), np.interp(grid, t, vout)]),
                delimiter=",", header="t_s,en_v,vout_v", comments="", fmt="%.6g")
     sch_final = wave.vout_mean_v(t, vout)
-    sch_iin = wave.mean_current(t, cur(r, "vvin", "wake"))
+    sch_iin = wave.mean_current(t, cur(r, "vvin", "wake") + cur(r, "vibp", "wake"))
 
     # the model
     p = dict(vin=vdd, ven=ven, f_clk=F_CLK, n_stages=3, vclk=fig["vclk"], c_stage=c_stage,

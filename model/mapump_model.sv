@@ -410,7 +410,7 @@ module mapump_model;
     // the wake run
     run(t_en_on, t_stop, t_stop - T_WINDOW, fd, q, q_en, q_win, vint, q_dis);
     if (fd != 0) $fclose(fd);
-    iin_reg = (q - q_win) / T_WINDOW;  // mean VIN current over the last 10 us
+    iin_reg = (q - q_win) / T_WINDOW;  // mean input current over the last 10 us (VIN and, in i_q, the IBIAS pin)
     vout_final = vint / T_WINDOW;  // mean VOUT over the last 10 us
     q_wake = (q - q_en) - iin_reg * (t_stop - t_en_on);  // beyond regulation's share
     $display("model_vout_oc_v = %.6g", vout_oc);

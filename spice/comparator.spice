@@ -9,29 +9,54 @@ XMNEI en_hb en_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps
 XMPEI en_hb en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2x the NMOS: en_hb drives the park gates (MRR 4/0.5 the largest); the glitch bench shows a 1.5 ns en_h pulse resetting the timer (review K1)
 Cw_en_hb en_hb VSS 5f
 
-* --- bias: IBIAS sink (6 NMOS units), its 1:1 copy into the PMOS mirror, the hysteresis sink
+* --- bias: the IBIAS pin through an enable switch into the bias diode (6 NMOS units, node
+* nbias), its 1:1 copy into the PMOS mirror, the hysteresis sink
 * NMOS bias unit 4/16 wherever a current ratio matters: the kit's corner shift of Vt scales with
 * 1/W and 1/L, so a ratio drawn from unequal sizes moves between ss and ff; equal units keep it a
 * count. W/L = 1/4 (strong inversion); 64 um^2 halves the Vt sigma of the 2/8 unit: at 2/8 the
 * one hysteresis unit MNSK against the six of MNB0 was the largest share of the window's
 * mismatch spread (design failures, item 23)
-* MNB0a-f: the IBIAS diode, never switched (the bench current always has a path)
-XMNB0a IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMNB0b IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMNB0c IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMNB0d IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMNB0e IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMNB0f IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* MNB1a-f: 6 units, 1 x IBIAS into MPB0 through the enable switch MNE1
-XMNB1a nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMNB1b nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMNB1c nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMNB1d nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMNB1e nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMNB1f nsw IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* MNE1: enable switch, L = 1 (off across VIN in sleep); MPE0 parks pbias at VIN when disabled
-XMNE1 pbias en_h nsw VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* MNIB: the IBIAS pin's switch, closed while en_h is high. Asleep the pin draws leakage only: it
+* rises to the bias source's compliance (VIN) with ~VIN across MNIB at Vgs = 0, so L = 1 (off
+* across VIN in sleep, as MNEI); enabled, Vgs = VIN - V(nbias) >= 1.8 V: 1/1 drops ~20 mV. At
+* en_h's rise it passes the charge of the pin's capacitance into nbias (~0.1 mA at first)
+XMNIB IBIAS en_h nbias VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* MNIBR: holds nbias at 0 V asleep (no floating gate, the mirrors off); L = 1: ~1 V across it
+* enabled
+XMNIBR nbias en_hb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* --- bias hold: for t_d (~0.4 us) after en_h rises, MPE1 keeps pbias at VIN (the PMOS mirrors and
+* the ready timer off) while nbias takes the pin's charge: the pin sits at the source's compliance
+* asleep, and 1 pF of it lifts nbias past its operating point at once (the diode MNB0 then takes
+* the excess back). The timer so never counts before t_d, whatever the pin's capacitance, and
+* counts a bias at or above its final level; with ~0 pF nbias rises from 0 V at IBIAS for
+* longer than t_d, and the hold costs nothing
+* xd: en_h inverted and slowed; MPX lifts it within a few ns when en_h falls, MNX (0.42/20, the
+* kit's longest bin, a few uA; one device: a series stack would leave its inner nodes floating
+* asleep) lets it fall into the gate capacitor MCX (20/20, ~1 pF); xd drives the inverter
+* MNH/MPH alone, whose L = 1 devices bound the crowbar current of that slow edge (once a wake)
+XMPX xd en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNX xd en_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMCX VSS xd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMNH xdb xd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMPH xdb xd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* MNB0a-f: the bias diode, fed from the pin through MNIB
+XMNB0a nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB0b nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB0c nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB0d nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB0e nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB0f nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* MNB1a-f: 6 units, 1 x IBIAS straight into MPB0: nbias at 0 V turns them off asleep, so no
+* switch sits in series (its node would float between two off devices while the bias starts)
+XMNB1a pbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB1b pbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB1c pbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB1d pbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB1e pbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB1f pbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* MPE0 parks pbias at VIN when disabled: every PMOS mirror off, and MNB1 off across VIN
 XMPE0 pbias en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPE1 pbias xdb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ the bias hold (above): as MPE0, beside it
 * MPB0: PMOS bias unit 4/8 (diode); the tail is 7 of these units, the timer 1 (ratio = count).
 * W/L = 1/2 puts it in strong inversion (gm/I ~6/V): the tail's ratio error per mV of Vt mismatch
 * is half that of a 4/2 unit, whose tail moved 13% between mismatch seeds and took the window
@@ -39,7 +64,8 @@ XMPE0 pbias en_h VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 
 * units was the second share of the window's spread); Vdsat ~0.3 V against the tail's Vsd of
 * ~0.55 V at slow (3.0 V, -40 C). Nine units on pbias: ~0.2 us more bias settling at slow
 XMPB0 pbias pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Cw_nsw nsw VSS 2f
+Cw_nbias nbias VSS 10f $ nbias runs to the 13 NMOS bias units: ~60 um
+Cw_xdb xdb VSS 2f
 Cw_pbias pbias VSS 10f $ pbias runs to the tail and the timer: ~60 um
 
 * --- stage 1: PMOS pair, cross-coupled NMOS load (alpha = 3/4, below the latch point)
@@ -85,7 +111,7 @@ XM6c b a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.5
 * the units' mismatch moves dI/I (MNSK against MNB0, MPB0 against the tail): quasi-static window
 * 5.25-7.55 mV without mismatch, 5.03-7.78 mV with it. The steering adds 2 dI the moment INV1
 * flips, which finishes the decision
-XMNSK h IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNSK h nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * MSA/MSB: minimum steering switches, one always on (h never floats); gates from INV1/INV2
 XMSA a cb h VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMSB b cc h VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -140,11 +166,12 @@ Cw_nd nd VSS 2f
 Cw_ns13 ns13 VSS 1f
 
 * --- bias-ready timer
-* MPR (one MPB0 unit, 1 x IBIAS) charges CR (MIM 9x9 um, ~0.16 pF) from 0 V once the mirror is
-* up; INVR1 trips near VIN/2, so t ~ t_bias + CR VIN/(2 IBIAS): the higher VIN of the fast corner
-* offsets part of its higher IBIAS (the first cut's low-skewed INVR1 tripped at Vt, 0.5-0.9 V,
-* which added to IBIAS's spread: 0.22-0.57 us). 9x9 centres 0.36-0.70 us in 0.3-0.8 at tt, slow,
-* fast and the two crossings at the ends (11x11 read 0.44-0.88 us once the 4/8 units slowed pbias)
+* MPR (one MPB0 unit, 1 x IBIAS) charges CR (MIM 9x9 um, ~0.16 pF) from 0 V once the bias hold
+* has ended and the mirror is up; INVR1 trips near VIN/2, so t ~ max(t_d, t_bias) + CR VIN/(2 IBIAS):
+* the higher VIN of the fast corner offsets part of its higher IBIAS (an INVR1 skewed low trips
+* at Vt, 0.5-0.9 V, and adds to IBIAS's spread). t_d alone keeps t >= 0.3 us; the bias start
+* sets the rest: 0.86-1.59 us over the corners and crossings with 1 pF on the pin, up to ~2.6 us
+* with none (nbias charged from 0 V by IBIAS alone)
 XMPR rc pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * MRR: 4/0.5 empties CR (0.16 pF from VIN) in ~1 ns, so that even a 1.5 ns low pulse of en_h
 * restarts the ready timer (review K1: at 0.42/0.5, rc fell only to 1.55 V at slow and rdy stayed)

@@ -67,7 +67,7 @@ def describe(c):
 
 # EN's edges of each bench (the decks' own stimulus), for the "_w" windows: the reg and off
 # decks' EN pulse (pins.inc) from t_en_on for t_en_width, the rewake deck's five edges
-REWAKE_EDGES = ["1u", "1.15u", "2.15u", "8.15u", "8.45u"]
+REWAKE_EDGES = ["1u", "1.15u", "2.15u", "11.15u", "11.45u"]
 
 
 def en_window(sp, bench):

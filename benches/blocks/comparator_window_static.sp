@@ -14,7 +14,7 @@ Vvin vin 0 {vdd}
 Vld vinl 0 {vdd}
 Ven ens 0 PULSE(0 {vdd} 1u 2n 2n 3000u 6000u)
 Ren ens en_h 1k
-Ib 0 ibias {ibias}
+.include ../ibias.inc
 Vref vrefs 0 {vref}
 Rref vrefs vref 10k
 Vramp vfbs n1 PWL(0 0 5u 0 245u 0.024 246u 0.024 486u 0)

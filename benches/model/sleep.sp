@@ -1,4 +1,5 @@
-* model bench, block run: the VIN current asleep (EN low, CLK running), mean of the last 5 us
+* model bench, block run: the current asleep (EN low, CLK running) through VIN and the IBIAS pin,
+* mean of the last 5 us
 .include model_inc.spice
 .param t_en_on=100u t_en_width=1u
 .include pins.inc
@@ -6,6 +7,6 @@
 set num_threads=1
 tran 1n 10u
 set filetype=binary
-write sleep.raw i(VVIN)
+write sleep.raw i(VVIN) i(VIBP)
 .endc
 .end

@@ -13,6 +13,6 @@ option chgtol=1e-15
 tran 0.5n 31u 0 1n
 rusage all
 set filetype=binary
-write wake.raw v(en) v(vout) v(vin) v(xdut.pump_on) i(VVIN)
+write wake.raw v(en) v(vout) v(vin) v(xdut.pump_on) i(VVIN) i(VIBP)
 .endc
 .end

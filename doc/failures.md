@@ -507,6 +507,31 @@ junction bias of a node of the block.
     netlist): decode lon from ck through an inverter, as hin is decoded from ck, or give CLK
     hysteresis; carried to the fail-safe issue.
 
+## The IBIAS path cut in sleep
+
+41. **The IBIAS pin sank the bias current in sleep.** The comparator's bias diode MNB0 sat on
+    the pin, never switched; EN low turned off only its copies. The sleep bench fed IBIAS from
+    an ideal source returning to ground and counted VIN alone (0.0198 uA at fast). Fed from a
+    1:1 PMOS mirror on its own supply and counting the pin with VIN, it read 1.2425 uA at fast
+    (VIN 0.0198 + pin 1.2228; `signoff sim signoff/mapump.toml sleep --corner fast`, schematic,
+    pump core extracted), over the 1 uA limit. Fix: the pin's switch MNIB (gate en_h) into the
+    diode's node nbias, held at 0 V asleep by MNIBR: 0.0200 uA at fast, the pin 0.08 nA.
+42. **A node between two off devices while the bias starts.** With nbias starting from 0 V,
+    the copy MNB1 stays off for the ~1.5 us the bias takes to rise, and the node between it and
+    its enable switch MNE1 (gate en_h) floated: the reg bench at slow, 20 uA read 7.7 V on it
+    and oxide_run 6.87 V on MNB1 (limit 5.5). Fix: MNE1 removed (nbias at 0 V turns MNB1 off
+    asleep), MNB1 drains straight on pbias. The same happened to the inner nodes of a stack of
+    three 0.42/20 NMOS tried for the hold delay's pull-down (15.6 V on the middle device's
+    gate-source, reg at slow): one 0.42/20 device and a larger gate capacitor instead.
+43. **The pin's capacitance sped the ready timer past the bias.** Asleep the pin rises to the
+    bias source's compliance (VIN); at EN's rise its charge entered nbias, and with 1 pF the
+    mirrors copied 2-4 times IBIAS for a few hundred ns, so the timer ended 0.11-0.27 us after
+    EN with the bias 0.2-0.5 V above its level (design review B1, block runs with the pin's
+    capacitance added). Dumping the pin's charge to VSS first made the start slower with every
+    pF (t_ready 4.0 us at slow with 1 pF); a short-channel diode to clamp nbias during the hold
+    left it above its level at slow. Fix: the bias hold (MPE1 parks pbias for t_d ~0.4 us after
+    EN rises), so the timer never counts before t_d and counts a bias at or above its level.
+
 ## Bench faults met (not circuit failures, kept for the record)
 - The reg, off and rewake decks wrote a 0.5 ns output grid (`.options interp`), which keeps its
   own instants and drops the computed points between them, so every stress figure was a maximum
@@ -576,3 +601,8 @@ junction bias of a node of the block.
   transient that stops short of its stop time.
 - ngspice 45's `continue` inside an inner `foreach` also leaves the outer loop: the enable
   bench's first 5 us family ran 2 runs and its judge failed it; the deck uses a flag instead.
+- The comparator's glitch bench read pump_on before the pulse as a maximum and did not judge it:
+  with the bias starting from 0 V the ready time reaches ~2.6 us with no capacitance on the pin,
+  which puts pump_on's rise (EN at 1 us) past the old pulse at 3 us, and a run with pump_on still
+  low before the pulse would have passed with nothing tested. The pulse is now at 6 us, and the bench fails unless pump_on's lowest point in the
+  100 ns before it is high.

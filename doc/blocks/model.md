@@ -61,7 +61,8 @@ gathers them.
 - **EN.** Before EN, VOUT = 0 and every node is at 0. At t_en_on, VOUT = VIN - VD(vd_i1) and
   node k = VIN - k VD(vd_i1).
 - **VIN charge.**
-  - i_sleep while EN is low and i_q while it is high.
+  - i_sleep while EN is low and i_q while it is high (each with the IBIAS pin's current, which
+    the model books with VIN's).
   - The precharge at EN.
   - At each step, every plate that is high draws Cp times the change of the voltage across its
     capacitor, and D0 and DB draw the charge they move. The model uses this charge rule, not
@@ -90,8 +91,8 @@ cells as signoff simulates them (the drawn core extracted, the other blocks sche
 | t_cmp | mean of the two delays at 5 mV overdrive, vfb's step to pump_on (the clock driver's few ns to the phases are left out) | the same blocks (cmp_step.sp) |
 | t_en | EN (50 %) to the first rising edge of pa | pwrdown, comparator, clock driver and core, vfb held at 0.55 V (ten.sp) |
 | div_ratio, r_div, c_load | vfb/VOUT and VOUT/I with VOUT held at 6.3 V; c_load = 100 pF plus the capacitance that the macro adds to VOUT (a 0.1 V ramp) | the whole macro enabled, clock gated (gated.sp) |
-| i_q | VIN current enabled, clock gated | the same run |
-| i_sleep | VIN current asleep, CLK running | the whole macro, EN low (sleep.sp) |
+| i_q | VIN current enabled, clock gated, with the IBIAS pin's (the chip delivers both) | the same run |
+| i_sleep | VIN current asleep, CLK running, with the IBIAS pin's (the sleep row's figure) | the whole macro, EN low (sleep.sp) |
 | vin, ven, f_clk, n_stages, i_load, t_en_on, t_stop, period | the corner, the load (20 uA), the run (EN at 1 us, 31 us, as the reg bench) and the duty-cycle period (10 ms) | the bench's settings |
 
 The bench also runs the core at 40 uA (core.sp) for its open-loop level and R_out, printed
@@ -117,7 +118,7 @@ draws in that time, q(t_en_on..t_stop) - iin_reg (t_stop - t_en_on). Next come
 `model_q_discharge_nc` (c_load VOUT plus the stage nodes' charge at EN's fall at t_stop),
 `duty_0p1_ua`, `duty_1_ua`, `duty_10_ua`, `duty_100_ua` and `duty_period_us`.
 
-The duty figures are the mean VIN current over one period. Each on-time starts from a
+The duty figures are the mean input current (VIN's and the IBIAS pin's) over one period. Each on-time starts from a
 discharged sleep: wake, then regulation at i_load. EN then falls, and i_sleep is drawn through
 the discharge and the sleep.
 
