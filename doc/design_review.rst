@@ -8,7 +8,8 @@ comparator's second cut (K1-K6), the diagnosis of the start-up junctions and the
 (R19, R20), the review of the clock driver's third cut before it was built (S1-S10), the
 review of the clean-edges landing with the review of its cost plan (R21-R27, P1-P5), and the
 review of the clock driver's fourth cut before it was built (L1-L17) and of its proposed jam
-latch (J1-J7), and the IBIAS cut in sleep (R16) with the review of its plan (B1-B7). Each
+latch (J1-J7), the IBIAS cut in sleep (R16) with the review of its plan (B1-B7), and the
+power-down sequence (R18). Each
 row gives the failing case, its severity, the fix or the reason for none, the test or run that
 covers it, and its status. Severity: **high**, a locked row fails or a device is damaged;
 **medium**, a row fails at a crossing of the ranges or a plan budget is missed; **low**, margin,
@@ -703,6 +704,12 @@ earlier landings keep the figures of their own runs where they say so. Each run'
      - the pin's switch MNIB and the pull-down MNIBR cut the bias diode asleep
      - row sleep_current (IBIAS from a PMOS mirror); fault ibias_pin_never_cut
      - met: 0.019993 uA at fast
+   * - R18
+     - VIN removed with EN high, or with EN: VOUT stays charged, MNT's oxide over 5.5 V
+     - high
+     - rule of use: the datasheet's power-down sequence; no lockout built
+     - block note "mapump: top level", Enable sequence
+     - open (lockout not built)
    * - B1
      - the pin's capacitance, charged to the source's compliance asleep, lifts nbias at EN's
        rise and the ready timer ends before the bias settles

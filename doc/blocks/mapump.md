@@ -11,7 +11,7 @@ and the whole circuit's figures are in its section "Results"; neither is repeate
 |---|---|---|---|
 | EN | in | 0/1.62-1.98 V (1.8 V domain) | enable, high = on; into pwrdown's level shifter (there is no 1.8 V supply pin) |
 | CLK | in | 0/VIN, 10 MHz | the pump clock; into clkdrv, which gates it (it may keep running in sleep) |
-| VIN | supply | 3.0-3.6 V | supply of pwrdown, clkdrv, the comparator and pump_core; through the head switch, the ladders' input |
+| VIN | supply | 3.0-3.6 V | supply of pwrdown, clkdrv, the comparator and pump_core; through the head switch, the ladders' input; keep it in range until VOUT has discharged (Enable sequence) |
 | VREF | in | 1.2 V | the regulation reference; into the comparator (VOUT/5 is held at VREF) |
 | IBIAS | in | 0.8 / 1.0 / 1.2 uA into the pin (slow / tt / fast) | the comparator's bias current, sunk to VSS while EN is high; high-impedance while EN is low (leakage only, at most 0.14 nA in the comparator's block runs), so the pin rises to the bias source's compliance, which must stay at or below 5.5 V (oxide); the pin's capacitance shortens the bias start at wake (comparator block note, section "The IBIAS cut") |
 | VOUT | out | 6.0 V in regulation | gate drive of the on-chip high-side NMOS load switch (100 pF + ILOAD); discharged to VSS by pwrdown while EN is low |
@@ -49,6 +49,9 @@ and the whole circuit's figures are in its section "Results"; neither is repeate
 - **Sleep (EN low).** The clock gate parks both phases low, the head switch opens, the divider
   and the comparator's bias (the IBIAS pin with it) are cut and pwrdown discharges VOUT (the plan,
   hard limit 3).
+- **Power-down.** EN must fall, and VOUT discharge (the discharge row's time), before VIN leaves
+  3.0-3.6 V. If VIN is removed while EN is high, or together with EN, nothing discharges VOUT,
+  and the discharge device's gate oxide sees more than 5.5 V while VOUT holds its charge.
 
 ## The whole-circuit decks' transient (the proof's grid)
 
