@@ -8,7 +8,8 @@ comparator's second cut (K1-K6), the diagnosis of the start-up junctions and the
 (R19, R20), the review of the clock driver's third cut before it was built (S1-S10), the
 review of the clean-edges landing with the review of its cost plan (R21-R27, P1-P5), and the
 review of the clock driver's fourth cut before it was built (L1-L17) and of its proposed jam
-latch (J1-J7), the IBIAS cut in sleep (R16) with the review of its plan (B1-B7), and the
+latch (J1-J7), the IBIAS cut in sleep (R16) with the reviews of its plan (B1-B7) and of its netlist
+(N1-N6), and the
 power-down sequence (R18). Each
 row gives the failing case, its severity, the fix or the reason for none, the test or run that
 covers it, and its status. Severity: **high**, a locked row fails or a device is damaged;
@@ -716,7 +717,8 @@ earlier landings keep the figures of their own runs where they say so. Each run'
      - high
      - the bias hold: MPE1 keeps pbias at VIN for t_d ~0.4 us after en_h rises
      - ``benches/blocks/comparator_tran.sp`` (1 pF on the pin; ``--param cpin=0`` and ``5p``)
-     - answered: ready 0.865-1.590 us at 1 pF, 0.54-0.58 us at 5 pF, never under 0.3 us
+     - answered at 1 pF (ready 0.865-1.590 us, nbias settled at rdy); from ~2 pF up the timer
+       counts a bias above its level (N2)
    * - B2
      - the bias starts from 0 V at every wake: the ready time misses the block's 0.3-0.8 us
        budget and the plan's start sequence of <= 1 us
@@ -758,6 +760,45 @@ earlier landings keep the figures of their own runs where they say so. Each run'
      - none
      - the block bench
      - noted
+   * - N1
+     - EN toggled 0.2/0.2 us x 15: each short sleep throws nbias's charge away, and the last
+       start takes 3.256 us at slow with 1 pF on the pin, 6.037 us with 5 pF (block budget 3 us)
+     - medium
+     - not built: a start current into nbias during the hold (design failures, item 44); the
+       wake row holds (VOUT past 5.7 V 10.618 us after the last rise, slow, 20 uA, 5 pF)
+     - scratch decks (block note "comparator: second cut", section "The IBIAS cut")
+     - open (block budget missed; wake row met)
+   * - N2
+     - 5 pF on the pin: nbias 23-31 % above its level at rdy; 20 pF: MPE1 fights MNB1, VIN
+       35-49 uA through the hold, ~250 uA for ~0.8 us after it (fast)
+     - medium
+     - the pins table bounds the pin at 5 pF; the note and the netlist say so
+     - ``comparator_tran.sp --param cpin=5p``
+     - answered (bound stated; 1 pF and 5 pF run)
+   * - N3
+     - t_d is 0.3-0.76 us, not ~0.4 us; the 0.3 us floor rests on it at ff 3.6 V -40 C
+     - low
+     - ranges stated; at 5 pF ff 3.6 V -40 C high res and cap reads 0.317 us (floor 0.3 us)
+     - ``comparator_tran.sp --corner ff_3v6_m40_rchigh --param cpin=5p``
+     - answered (5.7 % margin at the bound)
+   * - N4
+     - pbias undriven between the hold's end and MNB1's turn-on: VIN + 0.164 V at slow
+     - low
+     - none: inside the 0.3 V junction rule; a start current (N1) would remove it
+     - the reviewer's scratch deck
+     - noted
+   * - N5
+     - the datasheet still read "sunk to VSS enabled or not"
+     - low
+     - regenerated from the top-level note after CI
+     - ``make datasheet``
+     - answered
+   * - N6
+     - comments: t_d, the 5 pF floor at ss 3.0 V 125 C (0.952 us), no bound on the pin
+     - low
+     - ranges and the bound stated in the netlist, the block and top-level notes
+     - text
+     - answered
 
 R14: the stacked plate
 ----------------------

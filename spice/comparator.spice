@@ -24,12 +24,13 @@ XMNIB IBIAS en_h nbias VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 
 * MNIBR: holds nbias at 0 V asleep (no floating gate, the mirrors off); L = 1: ~1 V across it
 * enabled
 XMNIBR nbias en_hb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* --- bias hold: for t_d (~0.4 us) after en_h rises, MPE1 keeps pbias at VIN (the PMOS mirrors and
-* the ready timer off) while nbias takes the pin's charge: the pin sits at the source's compliance
-* asleep, and 1 pF of it lifts nbias past its operating point at once (the diode MNB0 then takes
-* the excess back). The timer so never counts before t_d, whatever the pin's capacitance, and
-* counts a bias at or above its final level; with ~0 pF nbias rises from 0 V at IBIAS for
-* longer than t_d, and the hold costs nothing
+* --- bias hold: for t_d (0.3-0.76 us, ff 3.6 V -40 C to ss 3.0 V 125 C) after en_h rises, MPE1
+* keeps pbias at VIN (the PMOS mirrors and the ready timer off) while nbias takes the pin's
+* charge: the pin sits at the source's compliance asleep, and 1 pF of it lifts nbias past its
+* operating point at once (the diode MNB0 then takes the excess back). The timer so never counts
+* before t_d, and with up to 1 pF on the pin it counts a settled bias (at 5 pF up to ~30% above
+* its level: the pins table bounds the pin at 5 pF); with ~0 pF nbias rises from 0 V at IBIAS
+* for longer than t_d, and the hold costs nothing
 * xd: en_h inverted and slowed; MPX lifts it within a few ns when en_h falls, MNX (0.42/20, the
 * kit's longest bin, a few uA; one device: a series stack would leave its inner nodes floating
 * asleep) lets it fall into the gate capacitor MCX (20/20, ~1 pF); xd drives the inverter
@@ -169,9 +170,10 @@ Cw_ns13 ns13 VSS 1f
 * MPR (one MPB0 unit, 1 x IBIAS) charges CR (MIM 9x9 um, ~0.16 pF) from 0 V once the bias hold
 * has ended and the mirror is up; INVR1 trips near VIN/2, so t ~ max(t_d, t_bias) + CR VIN/(2 IBIAS):
 * the higher VIN of the fast corner offsets part of its higher IBIAS (an INVR1 skewed low trips
-* at Vt, 0.5-0.9 V, and adds to IBIAS's spread). t_d alone keeps t >= 0.3 us; the bias start
-* sets the rest: 0.86-1.59 us over the corners and crossings with 1 pF on the pin, up to ~2.6 us
-* with none (nbias charged from 0 V by IBIAS alone)
+* at Vt, 0.5-0.9 V, and adds to IBIAS's spread). t_d keeps t >= 0.3 us; the bias start sets the
+* rest: 0.86-1.59 us over the corners and crossings after a long sleep with 1 pF on the pin,
+* ~2.6 us at slow with none (nbias charged from 0 V by IBIAS alone), and more after EN toggles
+* (each short sleep throws nbias's charge away: 3.3 us at slow, 1 pF; block note, "The IBIAS cut")
 XMPR rc pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * MRR: 4/0.5 empties CR (0.16 pF from VIN) in ~1 ns, so that even a 1.5 ns low pulse of en_h
 * restarts the ready timer (review K1: at 0.42/0.5, rc fell only to 1.55 V at slow and rdy stayed)

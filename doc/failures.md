@@ -531,6 +531,14 @@ junction bias of a node of the block.
     pF (t_ready 4.0 us at slow with 1 pF); a short-channel diode to clamp nbias during the hold
     left it above its level at slow. Fix: the bias hold (MPE1 parks pbias for t_d ~0.4 us after
     EN rises), so the timer never counts before t_d and counts a bias at or above its level.
+44. **The bias start depends on EN's history (open).** Each short enable hands the pin's
+    charge to nbias, and the next low throws nbias's charge to VSS through MNIBR, while the pin
+    regains only IBIAS x t_low; after EN toggles 0.2/0.2 us fifteen times the last start charges
+    nbias and the pin from 0.4-0.65 V with IBIAS alone: t_ready 3.256 us at slow with 1 pF and
+    6.037 us with 5 pF, against the block's 3 us (scratch block deck, schematic, design review
+    N1). The wake row holds (VOUT past 5.7 V 10.618 us after the last rise at slow, 20 uA,
+    5 pF, scratch copy of the reg deck). Fix not made: a start current into nbias during the
+    hold, so that nbias reaches its level within t_d whatever the pin holds.
 
 ## Bench faults met (not circuit failures, kept for the record)
 - The reg, off and rewake decks wrote a 0.5 ns output grid (`.options interp`), which keeps its

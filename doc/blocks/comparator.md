@@ -26,9 +26,10 @@ design review R5): hysteresis 5-8 mV at vfb; offset sigma <= 3 mV; delay <= 80 n
 5 mV overdrive; <= 15 uA from VIN enabled; <= 10 nA disabled (fast), the IBIAS pin's leakage
 apart; pump_on held low after en_h rises until the bias is up (design review R1): at least
 0.3 us and at most 3 us. The IBIAS path is cut in sleep, so the bias starts from 0 V at every
-wake and the ready time reads 0.86-1.59 us with 1 pF on the pin: the plan's start sequence of
-<= 1 us (its wake budget) is missed at most corners, while the wake row keeps its margin (section
-"The IBIAS cut").
+wake and the ready time reads 0.86-1.59 us with 1 pF on the pin after a long sleep: the plan's
+start sequence of <= 1 us (its wake budget) is missed at most corners, and the 3 us is missed at
+slow after EN toggles (3.3 us with 1 pF, 6.0 us with 5 pF), while the wake row keeps its margin
+(section "The IBIAS cut").
 
 ## Topology
 
@@ -45,7 +46,7 @@ below the latch point), and the hysteresis is a current steered by the output st
   window's mismatch spread (section "The quasi-static window"). When en_h is low, MNIB is
   open (the pin draws leakage only), MNIBR holds nbias at 0 V, so MNB1 and MNSK are off, and
   MPE0 pulls pbias to VIN, so every PMOS mirror is off and no current flows from VIN.
-- **Bias hold:** for t_d (~0.4 us) after en_h rises MPE1 keeps pbias at VIN, so the mirrors and
+- **Bias hold:** for t_d (0.3-0.76 us) after en_h rises MPE1 keeps pbias at VIN, so the mirrors and
   the ready timer stay off while nbias takes the pin's charge (the pin sits at the source's
   compliance asleep; 1 pF of it lifts nbias past its operating point, and MNB0 takes the excess
   back). t_d comes from xd, en_h inverted and slowed (MPX up at once, MNX 0.42/20 down into the
@@ -126,7 +127,26 @@ command with `--param cpin=C`):
 
 With no capacitance IBIAS alone charges nbias's ~2 pF of gates from 0 V; with more, the pin's
 charge lifts nbias at once, to its level or above, and the hold's t_d plus the timer set the
-floor (0.54-0.58 us at 5 pF, never under 0.3 us). Glitch bench (`run.py
+floor: 0.54-0.58 us at 5 pF at tt, slow and fast; 0.317 us at ff 3.6 V -40 C with high res and
+cap (`--corner ff_3v6_m40_rchigh --param cpin=5p`), where t_d is shortest, and 0.952 us at
+ss 3.0 V 125 C with low res and cap, where it is longest (t_d 0.756 us; scratch deck below). At
+1 pF nbias at rdy is at its level (0.779 / 0.969 / 0.777 V against 0.776 / 0.969 / 0.773 V
+settled, ss 3.0 V 125 C / slow / fast); at 5 pF it is 23-31 % above it, which only speeds the
+pair, and the pins table bounds the pin at 5 pF (at 20 pF MPE1 fights MNB1 through the hold:
+35-49 uA from VIN at fast).
+
+**The start depends on EN's history.** Each short enable hands the pin's charge to nbias and
+the next low throws nbias's ~2 pF of charge to VSS (MNIBR), while the pin regains only
+IBIAS x t_low. After EN toggles 0.2/0.2 us fifteen times the pin sits at 0.40-0.65 V, and the
+last start charges nbias and the pin from there with IBIAS alone: t_ready 3.256 us at slow with
+1 pF, 6.037 us with 5 pF; 2.598 us at ss 3.0 V 125 C (1 pF); 1.597 / 2.535 us at fast
+(1 / 5 pF); one 300 ns sleep gives 2.27 us at slow, 1 pF (a scratch deck of seven comparators,
+each with its own IBIAS mirror, pin capacitance and en_h, schematic, 2026-12-26; it reproduces
+the table above within 1 ns). The 3 us budget is missed there; the wake row is not: the
+whole circuit at slow, 20 uA, with EN toggled so and then held high (a scratch copy of the reg
+deck, pump core extracted) first pumps 3.280 us after the last rise with 1 pF and 6.059 us with
+5 pF, and VOUT passes 5.7 V 7.869 / 10.618 us after it (limit 20 us). A start current into
+nbias during the hold would take the history out; it is not built (design failures, item 44). Glitch bench (`run.py
 benches/blocks/comparator_glitch.sp --corner C --param tw=W`, schematic, 2026-12-26): pump_on
 high before the pulse, at most 11 uV after it and rdy_min_v about -0.011 V at slow (tw = 1.5
 and 3 ns) and tt (1.5 ns): the ready timer restarts.

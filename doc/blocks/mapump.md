@@ -13,7 +13,7 @@ and the whole circuit's figures are in its section "Results"; neither is repeate
 | CLK | in | 0/VIN, 10 MHz | the pump clock; into clkdrv, which gates it (it may keep running in sleep) |
 | VIN | supply | 3.0-3.6 V | supply of pwrdown, clkdrv, the comparator and pump_core; through the head switch, the ladders' input; keep it in range until VOUT has discharged (Enable sequence) |
 | VREF | in | 1.2 V | the regulation reference; into the comparator (VOUT/5 is held at VREF) |
-| IBIAS | in | 0.8 / 1.0 / 1.2 uA into the pin (slow / tt / fast) | the comparator's bias current, sunk to VSS while EN is high; high-impedance while EN is low (leakage only, at most 0.14 nA in the comparator's block runs), so the pin rises to the bias source's compliance, which must stay at or below 5.5 V (oxide); the pin's capacitance shortens the bias start at wake (comparator block note, section "The IBIAS cut") |
+| IBIAS | in | 0.8 / 1.0 / 1.2 uA into the pin (slow / tt / fast) | the comparator's bias current, sunk to VSS while EN is high; high-impedance while EN is low (leakage only, at most 0.14 nA in the comparator's block runs), so the pin rises to the bias source's compliance, which must stay at or below 5.5 V (oxide); at most 5 pF on the pin, whose charge shortens the bias start at wake, while EN toggling faster than the pin recharges lengthens it (comparator block note, section "The IBIAS cut") |
 | VOUT | out | 6.0 V in regulation | gate drive of the on-chip high-side NMOS load switch (100 pF + ILOAD); discharged to VSS by pwrdown while EN is low |
 | VSS | ground | 0 | ground and substrate |
 
@@ -44,7 +44,8 @@ and the whole circuit's figures are in its section "Results"; neither is repeate
 - **Wake (EN rising).** pwrdown makes en_hb fall and then en_h rise. en_hb low closes the head
   switch and releases the discharge stack; en_h enables the divider, the comparator and the
   clock gate. The comparator's bias starts from 0 V (the IBIAS path is cut in sleep) and it
-  holds pump_on low until the bias is up, 0.9-1.6 us with 1 pF on IBIAS; only then does clkdrv pass
+  holds pump_on low until the bias is up, 0.9-1.6 us with 1 pF on IBIAS after a long sleep (up
+  to 3.3 us at slow after EN toggles); only then does clkdrv pass
   CLK to pa and pb, after DB has precharged VOUT to VIN - VD (design review R1).
 - **Sleep (EN low).** The clock gate parks both phases low, the head switch opens, the divider
   and the comparator's bias (the IBIAS pin with it) are cut and pwrdown discharges VOUT (the plan,
