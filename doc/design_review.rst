@@ -726,7 +726,7 @@ earlier landings keep the figures of their own runs where they say so. Each run'
      - none in this issue: the block's budget is restated as 0.3-3 us and the plan's start
        budget recorded as missed; the wake row keeps its margin
      - row wake; block note "comparator: second cut", section "The IBIAS cut"
-     - open (plan's start budget missed); wake met (6.018 us at slow, 20 uA, by hand)
+     - open (plan's start budget missed); wake met (6.018 us at slow, 20 uA, CI of 624cd7f)
    * - B3
      - the re-enable bench's edges fell inside the longer start
      - medium

@@ -102,12 +102,14 @@ wake_model.csv. Both wake-ups are measured by meas.wave.wake_us. It prints model
 sch_wake_us, wake_err_pct (row model_wake), the regulation levels and currents of both, every
 input (in_*) and the duty-cycle table, and stops with exit 1 when any run fails.
 
-Re-measured on the clock driver's fourth cut by the model bench inside CI's `signoff run
-signoff/mapump.toml` (clean clone of 1db556b, 2026-12-26; core extracted, other blocks
-schematic): i_q 14.77 / 11.78 / 18.73 uA, q_halfper 3.351 / 2.402 / 4.255 pC, t_en 0.515 /
-0.715 / 0.415 us at tt / slow / fast (t_cmp 51.9 ns at tt); i_q holds the clock driver's
-enabled current (5.8 / 4.7 / 7.4 uA on its enable bench), which the model draws as part of i_q
-while EN is high, pumping or not. model_wake 3.87 / 1.01 / 7.49 %.
+Re-measured on the comparator's IBIAS cut by the model bench inside CI's `signoff run
+signoff/mapump.toml` (clean clone of 624cd7f, 2026-12-26; core extracted, other blocks
+schematic; IBIAS from a PMOS mirror with 1 pF on the pin): i_q 15.90 / 12.66 / 20.13 uA (VIN and
+the IBIAS pin), q_halfper 3.351 / 2.402 / 4.255 pC, t_en 1.215 / 1.515 / 1.115 us, i_sleep
+3.62 / 2.95 / 19.99 nA at tt / slow / fast (t_cmp 52.6 ns at tt); t_en now holds the
+comparator's bias start from 0 V. i_q holds the clock driver's enabled current (5.8 / 4.7 /
+7.4 uA on its enable bench), which the model draws as part of i_q while EN is high, pumping or
+not. model_wake 3.36 / 0.04 / 9.11 %.
 
 ## Outputs
 
