@@ -2,10 +2,10 @@
 * EN (0/ven, 2 ns edges, through 1 kohm):
 *   1.00 us  rises: wake from sleep; DB starts the precharge of VOUT
 *   1.15 us  falls inside the bias-ready hold (the comparator holds pump_on low for at least
-*            0.4 us after EN rises, ~1.3-2.6 us in all, block bench): the wake is cut before
-*            pumping
+*            0.3 us after EN rises, 0.9-1.6 us in all with the fixture's 1 pF on IBIAS, block
+*            bench): the wake is cut before pumping
 *   2.15 us  rises again 1 us later: wake, regulation
-*  11.15 us  falls while regulating (the slowest locked corner settles ~6.3 us after EN)
+*  11.15 us  falls while regulating (the slowest locked corner settles ~6.0 us after EN)
 *  11.45 us  rises again with VOUT part-discharged (1 us after EN falls the stack has already
 *            taken VOUT to ~0.03 V, so only a short gap leaves it part-way); the pump restarts
 *            from there and regulates to the end (the last 10 us start 8.55 us after this edge)
