@@ -3,8 +3,8 @@
 * 1 us to 4 us (the divider's capacitors track it, as in a wake-up) and stays there, above the
 * regulation window. Gives, over 10-14 us: the current enabled and gated (i_q: VIN's, for the
 * level shifter, comparator and clock driver with CLK running but gated, and the IBIAS pin's),
-* the divider's ratio vfb/VOUT and its current (r_div); and, from a 0.1 V ramp of VOUT over 100 ns at 14 us, the capacitance that the
-* macro adds to VOUT.
+* the divider's ratio vfb/VOUT and its current (r_div); and, from a 0.1 V ramp of VOUT over
+* 100 ns at 14 us, the capacitance that the macro adds to VOUT.
 .include model_inc.spice
 .param t_en_on=0.5u t_en_width=100u
 .include pins.inc
