@@ -765,9 +765,10 @@ earlier landings keep the figures of their own runs where they say so. Each run'
        start takes 3.256 us at slow with 1 pF on the pin, 6.037 us with 5 pF (block budget 3 us)
      - medium
      - not built: a start current into nbias during the hold (design failures, item 44); the
-       wake row holds (VOUT past 5.7 V 10.618 us after the last rise, slow, 20 uA, 5 pF)
+       whole circuit then passes 5.7 V 10.618 us after the last rise (slow, 20 uA, 5 pF,
+       scratch; the wake row's own measure not read)
      - scratch decks (block note "comparator: second cut", section "The IBIAS cut")
-     - open (block budget missed; wake row met)
+     - open (block budget missed; the wake row as specified met)
    * - N2
      - 5 pF on the pin: nbias 23-31 % above its level at rdy; 20 pF: MPE1 fights MNB1, VIN
        35-49 uA through the hold, ~250 uA for ~0.8 us after it (fast)

@@ -169,8 +169,9 @@ Other targets:
   (block bench, the corners and ten crossings), which misses the plan's start sequence of
   <= 1 us at most of them, and up to 3.3 us at slow after EN toggles 0.2/0.2 us (6.0 us with
   5 pF), which misses the block's own 3 us (design review B2, N1; a start current is proposed,
-  not built). The wake row keeps its margin in those cases (block note "comparator: second
-  cut", section "The IBIAS cut").
+  not built). In a scratch whole-circuit run at slow, 20 uA after such toggling, VOUT passes
+  5.7 V 7.9 us (1 pF) and 10.6 us (5 pF) after the last EN rise, against the 20 us wake limit
+  (block note "comparator: second cut", section "The IBIAS cut").
 - **Crossings of the ranges** (`python3 sweeps/crossings.py -j 5`, i.e. `make crossings`, not
   signed off; `doc/crossings.md`): not rerun since the comparator's IBIAS cut (the comparator's
   block bench was, at all ten crossings); last run on the fourth cut with the decks' new transient (core

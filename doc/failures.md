@@ -536,8 +536,9 @@ junction bias of a node of the block.
     regains only IBIAS x t_low; after EN toggles 0.2/0.2 us fifteen times the last start charges
     nbias and the pin from 0.4-0.65 V with IBIAS alone: t_ready 3.256 us at slow with 1 pF and
     6.037 us with 5 pF, against the block's 3 us (scratch block deck, schematic, design review
-    N1). The wake row holds (VOUT past 5.7 V 10.618 us after the last rise at slow, 20 uA,
-    5 pF, scratch copy of the reg deck). Fix not made: a start current into nbias during the
+    N1). The whole circuit still wakes well inside 20 us: VOUT passes 5.7 V 10.618 us after
+    the last rise at slow, 20 uA, 5 pF (scratch copy of the reg deck; the wake row's own
+    measure not read). Fix not made: a start current into nbias during the
     hold, so that nbias reaches its level within t_d whatever the pin holds.
 
 ## Bench faults met (not circuit failures, kept for the record)

@@ -28,7 +28,8 @@ apart; pump_on held low after en_h rises until the bias is up (design review R1)
 0.3 us and at most 3 us. The IBIAS path is cut in sleep, so the bias starts from 0 V at every
 wake and the ready time reads 0.86-1.59 us with 1 pF on the pin after a long sleep: the plan's
 start sequence of <= 1 us (its wake budget) is missed at most corners, and the 3 us is missed at
-slow after EN toggles (3.3 us with 1 pF, 6.0 us with 5 pF), while the wake row keeps its margin
+slow after EN toggles (3.3 us with 1 pF, 6.0 us with 5 pF), while the wake row (one EN rise
+after a long sleep, as the specification runs it) keeps its margin
 (section "The IBIAS cut").
 
 ## Topology
@@ -112,8 +113,7 @@ Every figure is inside its budget: delay <= 76.1 ns (ff_ibias0u8, rise; 53.6 ns 
 80), on-current <= 11.15 uA, VIN's off-current <= 1.15 nA and the pin's <= 0.14 nA (sf 3.6 V
 125 C), bias ready 0.865-1.590 us (0.3-3 us). At the five points run before the cut (tt, slow,
 fast, ss_3v6_m40, ff_3v0_125) the 3 mV/us window and the delays are as before within 0.02 mV and
-1 ns; on-current is ~1.6 % higher, as the mirror
-delivers ~1.6 % more than its reference. The quasi-static window (`comparator_window_static.sp`,
+1 ns; on-current is ~1.6 % higher, as the mirror delivers ~1.6 % more than its reference. The quasi-static window (`comparator_window_static.sp`,
 same command) reads 5.295 mV at slow and 7.573 mV at fast (5.286 / 7.542 before the cut).
 
 The ready time depends on the pin's capacitance, which charges nbias at en_h's rise (same
@@ -129,8 +129,8 @@ With no capacitance IBIAS alone charges nbias's ~2 pF of gates from 0 V; with mo
 charge lifts nbias at once, to its level or above, and the hold's t_d plus the timer set the
 floor: 0.54-0.58 us at 5 pF at tt, slow and fast; 0.317 us at ff 3.6 V -40 C with high res and
 cap (`--corner ff_3v6_m40_rchigh --param cpin=5p`), where t_d is shortest, and 0.952 us at
-ss 3.0 V 125 C with low res and cap, where it is longest (t_d 0.756 us; scratch deck below). At
-1 pF nbias at rdy is at its level (0.779 / 0.969 / 0.777 V against 0.776 / 0.969 / 0.773 V
+ss 3.0 V 125 C with low res and cap, where it is longest (t_d 0.756 us). In the scratch deck
+below, at 1 pF nbias at rdy is at its level (0.779 / 0.969 / 0.777 V against 0.776 / 0.969 / 0.773 V
 settled, ss 3.0 V 125 C / slow / fast); at 5 pF it is 23-31 % above it, which only speeds the
 pair, and the pins table bounds the pin at 5 pF (at 20 pF MPE1 fights MNB1 through the hold:
 35-49 uA from VIN at fast).
@@ -142,11 +142,16 @@ last start charges nbias and the pin from there with IBIAS alone: t_ready 3.256 
 1 pF, 6.037 us with 5 pF; 2.598 us at ss 3.0 V 125 C (1 pF); 1.597 / 2.535 us at fast
 (1 / 5 pF); one 300 ns sleep gives 2.27 us at slow, 1 pF (a scratch deck of seven comparators,
 each with its own IBIAS mirror, pin capacitance and en_h, schematic, 2026-12-26; it reproduces
-the table above within 1 ns). The 3 us budget is missed there; the wake row is not: the
-whole circuit at slow, 20 uA, with EN toggled so and then held high (a scratch copy of the reg
-deck, pump core extracted) first pumps 3.280 us after the last rise with 1 pF and 6.059 us with
-5 pF, and VOUT passes 5.7 V 7.869 / 10.618 us after it (limit 20 us). A start current into
-nbias during the hold would take the history out; it is not built (design failures, item 44). Glitch bench (`run.py
+the table above within 1 ns). The 3 us budget is missed there. The whole circuit at slow,
+20 uA, with EN toggled so and then held high (a scratch copy of the reg deck, pump core
+extracted, 25 us, its step held at 0.1 ns after the first EN edge only) first pumps 3.280 us
+after the last rise with 1 pF and 6.059 us with 5 pF; VOUT passes 5.7 V 7.869 / 10.618 us after
+it. The wake row's own measure (settled within 5 % for good) reads 7.867 us at 1 pF; at 5 pF
+the run ends before a 10 us window of regulation, so it was not read (limit 20 us). A start
+current into nbias during the hold would take the history out; it is not built (design
+failures, item 44).
+
+Glitch bench (`run.py
 benches/blocks/comparator_glitch.sp --corner C --param tw=W`, schematic, 2026-12-26): pump_on
 high before the pulse, at most 11 uV after it and rdy_min_v about -0.011 V at slow (tw = 1.5
 and 3 ns) and tt (1.5 ns): the ready timer restarts.
