@@ -517,7 +517,15 @@ def main(argv=None):
         about = r.get("about", "").replace("|", "\\|")
         L.append(f"| {name} | {about} | {limit(r)} | {r.get('unit', '')} | "
                  f"{x.value:.4g} | {where_text(r, x)} | {met} | {src}, run A |")
-    L += [""]
+    # the pin capacitance that the wake figures need (the benches' fixture puts 1 pF on IBIAS;
+    # the figures without it and after EN toggling are the comparator block note's, section
+    # "The IBIAS cut")
+    L += ["", "The wake figures are with 1 pF on IBIAS after a long sleep. With nothing on the pin "
+          "the bias starts up to 1.2 us later (slow), and after EN toggling later still (slow, "
+          "20 uA, 5 pF, after 0.2/0.2 us toggles: VOUT past 5.7 V 10.6 us after the last rise) "
+          "(comparator block bench, schematic, and a scratch whole-circuit run with the pump core "
+          "extracted: block note \"comparator: second cut\", section \"The IBIAS cut\").",
+          ""]
 
     # area
     L += ["## Area", "",

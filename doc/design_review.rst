@@ -9,8 +9,8 @@ comparator's second cut (K1-K6), the diagnosis of the start-up junctions and the
 review of the clean-edges landing with the review of its cost plan (R21-R27, P1-P5), and the
 review of the clock driver's fourth cut before it was built (L1-L17) and of its proposed jam
 latch (J1-J7), the IBIAS cut in sleep (R16) with the reviews of its plan (B1-B7) and of its netlist
-(N1-N6), and the
-power-down sequence (R18). Each
+(N1-N6), the
+power-down sequence (R18) and the wake figures' pin capacitance (R28). Each
 row gives the failing case, its severity, the fix or the reason for none, the test or run that
 covers it, and its status. Severity: **high**, a locked row fails or a device is damaged;
 **medium**, a row fails at a crossing of the ranges or a plan budget is missed; **low**, margin,
@@ -711,6 +711,13 @@ earlier landings keep the figures of their own runs where they say so. Each run'
      - rule of use: the datasheet's power-down sequence; no lockout built
      - block note "mapump: top level", Enable sequence
      - open (lockout not built)
+   * - R28
+     - the datasheet's wake and bias-start figures hold for 1 pF on IBIAS, unstated; the pins
+       table allows 0-5 pF
+     - low
+     - stated beside the rows and in the Enable sequence
+     - comparator block note, section "The IBIAS cut"
+     - answered (documents)
    * - B1
      - the pin's capacitance, charged to the source's compliance asleep, lifts nbias at EN's
        rise and the ready timer ends before the bias settles

@@ -48,6 +48,11 @@ PASS**, `signoff/pending` empty. The stress figures are maxima over every comput
 0.1 ns references of the proof's grid (block note "mapump: top level") were run on the netlist
 before the IBIAS cut, where this setting read jn_run 0.2349 V at tt, 20 uA (reference 0.2238 V)
 and 0.2632 V at fast (0.2104 V); the grid was not rerun since (this run: 0.2348 and 0.2605 V).
+The wake figures are with 1 pF on IBIAS after a long sleep. With nothing on the pin the bias
+starts up to 1.2 us later (slow), and after EN toggling later still (slow, 20 uA, 5 pF, after
+0.2/0.2 us toggles: VOUT past 5.7 V 10.6 us after the last rise) (comparator block bench,
+schematic, and a scratch whole-circuit run with the pump core extracted: block note "comparator:
+second cut", section "The IBIAS cut").
 
 The drawn pump core alone (`signoff run signoff/pump_core.toml`): **SIGNOFF PASS**, zero DRC
 errors (KLayout and Magic), LVS match, CELL.area_um2 = 34,022 um^2 (175.6 x 193.8 um), open-loop

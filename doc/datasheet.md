@@ -40,9 +40,10 @@ comparator gates the 10 MHz clock (pulse skipping) to hold VOUT/5 at VREF = 1.2 
 - **Wake (EN rising).** pwrdown makes en_hb fall and then en_h rise. en_hb low closes the head
   switch and releases the discharge stack; en_h enables the divider, the comparator and the
   clock gate. The comparator's bias starts from 0 V (the IBIAS path is cut in sleep) and it
-  holds pump_on low until the bias is up, 0.9-1.6 us with 1 pF on IBIAS after a long sleep (up
-  to 3.3 us at slow after EN toggles); only then does clkdrv pass
-  CLK to pa and pb, after DB has precharged VOUT to VIN - VD (design review R1).
+  holds pump_on low until the bias is up, 0.9-1.6 us with 1 pF on IBIAS after a long sleep
+  (2.6 us at slow with nothing on the pin; after EN toggles 0.2/0.2 us, 3.3 us at slow with 1 pF
+  and 6.0 us with 5 pF, and longer for faster toggling); only then does clkdrv pass CLK to pa
+  and pb, after DB has precharged VOUT to VIN - VD (design review R1).
 - **Sleep (EN low).** The clock gate parks both phases low, the head switch opens, the divider
   and the comparator's bias (the IBIAS pin with it) are cut and pwrdown discharges VOUT (the plan,
   hard limit 3).
@@ -114,6 +115,8 @@ Every row of the specification's locked limits and of the project's configuratio
 | rewake_oxide | largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any device from the first EN edge through every re-enable | <= 5.5 | V | 4.469 | tt, iload 0 | yes | schematic, pump_core extracted, run A |
 | rewake_dnw | lowest voltage of any deep n-well node against VSS from the first EN edge through every re-enable | >= -0.05 | V | 0.0019 | slow, iload 0 | yes | schematic, pump_core extracted, run A |
 | rewake_mim | largest \|V(c0) - V(c1)\| of any MIM from the first EN edge through every re-enable (the kit rates cap_mim_m3_1 to 5 V) | <= 5 | V | 3.667 | fast, iload 0 | yes | schematic, pump_core extracted, run A |
+
+The wake figures are with 1 pF on IBIAS after a long sleep. With nothing on the pin the bias starts up to 1.2 us later (slow), and after EN toggling later still (slow, 20 uA, 5 pF, after 0.2/0.2 us toggles: VOUT past 5.7 V 10.6 us after the last rise) (comparator block bench, schematic, and a scratch whole-circuit run with the pump core extracted: block note "comparator: second cut", section "The IBIAS cut").
 
 ## Area
 

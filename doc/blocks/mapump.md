@@ -44,9 +44,10 @@ and the whole circuit's figures are in its section "Results"; neither is repeate
 - **Wake (EN rising).** pwrdown makes en_hb fall and then en_h rise. en_hb low closes the head
   switch and releases the discharge stack; en_h enables the divider, the comparator and the
   clock gate. The comparator's bias starts from 0 V (the IBIAS path is cut in sleep) and it
-  holds pump_on low until the bias is up, 0.9-1.6 us with 1 pF on IBIAS after a long sleep (up
-  to 3.3 us at slow after EN toggles); only then does clkdrv pass
-  CLK to pa and pb, after DB has precharged VOUT to VIN - VD (design review R1).
+  holds pump_on low until the bias is up, 0.9-1.6 us with 1 pF on IBIAS after a long sleep
+  (2.6 us at slow with nothing on the pin; after EN toggles 0.2/0.2 us, 3.3 us at slow with 1 pF
+  and 6.0 us with 5 pF, and longer for faster toggling); only then does clkdrv pass CLK to pa
+  and pb, after DB has precharged VOUT to VIN - VD (design review R1).
 - **Sleep (EN low).** The clock gate parks both phases low, the head switch opens, the divider
   and the comparator's bias (the IBIAS pin with it) are cut and pwrdown discharges VOUT (the plan,
   hard limit 3).
