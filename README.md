@@ -106,11 +106,13 @@ first (`.ci/install`: Debian packages, then the Python requirements in a virtual
 The project needs `signoff`, its sign-off command (`signoff help`). Only a run that ends
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list (`signoff/pending`). CI (`.ci/run`) runs `make test` and prints that list. Last run on 2026-12-26 on a clean clone
-of commit 624cd7f with an empty HOME (`HOME` a new empty folder, `CI=true`, no standard input),
+of commit 177960f with an empty HOME (`HOME` a new empty folder, `CI=true`, no standard input),
 on this machine (nproc 8), measured alone: exit 0, pytest 52 passed, mapump **SIGNOFF PASS**
-(23 of 23 spec items in 1832 s, the three circuit faults caught in 239 s) and pump_core
-**SIGNOFF PASS** (layout fault caught), in **35.9 minutes** (2155 s wall, `/usr/bin/time -v`;
-14,728 s of CPU time, user and system), over the 30-minute aim. The reg bench at tt, 20 uA is 1.21 times cheaper than at 9fe37da
+(23 of 23 spec items in 1855 s, the three circuit faults caught in 210 s) and pump_core
+**SIGNOFF PASS** (layout fault caught), in **35.8 minutes** (2147 s wall, `/usr/bin/time -v`;
+14,748 s of CPU time, user and system), over the 30-minute aim. The results table and the
+datasheet regenerated from this run read the same figures as from the run on 624cd7f that
+Results names (the commits between change documents and comments only). The reg bench at tt, 20 uA is 1.21 times cheaper than at 9fe37da
 (the proof's grid took a 1 ns cap with a tighter charge tolerance; design failures, item 39).
 The model bench adds about 5 minutes a corner, run in parallel with the other benches.
 
