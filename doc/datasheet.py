@@ -597,7 +597,8 @@ def main(argv=None):
             if k not in runs_[c]["figs"]:
                 raise SystemExit(f"run M at {c} prints no {k}: rerun {MODEL_RUN}")
     L += ["## Duty-cycled input current (model)", "",
-          "Average input current (VIN's and the IBIAS pin's) of a system that enables the pump for the given share of the time, "
+          "Average input current (VIN's and the IBIAS pin's) of a system that enables the pump for "
+          "the given share of the time, "
           f"from the model (run M); the enable period is {per} (duty_period_us). While enabled the "
           "load is 20 uA (the wake-up row's); each enable starts from a discharged, sleeping macro, "
           "so its wake-up charge includes rebuilding what the previous discharge threw away; the "

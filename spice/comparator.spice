@@ -66,7 +66,7 @@ XMPE1 pbias xdb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 p
 * ~0.55 V at slow (3.0 V, -40 C). Nine units on pbias: ~0.2 us more bias settling at slow
 XMPB0 pbias pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Cw_nbias nbias VSS 10f $ nbias runs to the 13 NMOS bias units: ~60 um
-Cw_xdb xdb VSS 2f
+Cw_xdb xdb VSS 2f $ xdb: MNH/MPH to MPE1's gate beside MPE0, a short local wire (estimate: the comparator is not drawn)
 Cw_pbias pbias VSS 10f $ pbias runs to the tail and the timer: ~60 um
 
 * --- stage 1: PMOS pair, cross-coupled NMOS load (alpha = 3/4, below the latch point)

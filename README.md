@@ -36,10 +36,10 @@ Every figure below comes from `signoff run signoff/mapump.toml` as CI ran it (`.
 clean clone of 624cd7f, 2026-12-26: the clock driver's fourth cut, the comparator's IBIAS path
 cut in sleep with IBIAS fed from a PMOS mirror and the sleep figure counting the pin, the
 whole-circuit decks writing every computed point with the step capped at 1 ns, held to 0.1 ns
-after each EN edge, and ngspice's chgtol at 1e-15 C), at the specification's corners: tt (3.3 V, 27 C), slow (ss, 3.0 V,
--40 C) and fast (ff, 3.6 V, 125 C). In that run the **pump core is drawn and extracted**
-(build/layout/pump_core.gds, Magic's extraction with parasitic capacitance) and the other four
-blocks run as schematics; signoff calls such a run "schematic" until every block is drawn, and
+after each EN edge, and ngspice's chgtol at 1e-15 C), at the specification's corners: tt
+(3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). In that run the **pump
+core is drawn and extracted** (build/layout/pump_core.gds, Magic's extraction with parasitic
+capacitance) and the other four blocks run as schematics; signoff calls such a run "schematic" until every block is drawn, and
 the last column says which cell was extracted. The model_wake row compares the real-number model
 (model/, Verilator) with the transistors: the model bench measures the model's inputs from block
 runs of the same cells at each corner and runs the whole circuit's wake-up beside it. Every row is
@@ -103,18 +103,19 @@ first (`.ci/install`: Debian packages, then the Python requirements in a virtual
     make sim     # the reg bench at typical (20 uA and 0 uA loads), printing its figures
     make test    # pytest on the measurements, then `signoff run` on every configuration in signoff/
 
-The project needs `signoff`, its sign-off command (`signoff help`). Only a run that ends
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list (`signoff/pending`). CI (`.ci/run`) runs `make test` and prints that list. Last run on 2026-12-26 on a clean clone
-of commit 177960f with an empty HOME (`HOME` a new empty folder, `CI=true`, no standard input),
-on this machine (nproc 8), measured alone: exit 0, pytest 52 passed, mapump **SIGNOFF PASS**
-(23 of 23 spec items in 1855 s, the three circuit faults caught in 210 s) and pump_core
-**SIGNOFF PASS** (layout fault caught), in **35.8 minutes** (2147 s wall, `/usr/bin/time -v`;
-14,748 s of CPU time, user and system), over the 30-minute aim. The results table and the
-datasheet regenerated from this run read the same figures as from the run on 624cd7f that
-Results names (the commits between change documents and comments only). The reg bench at tt, 20 uA is 1.21 times cheaper than at 9fe37da
-(the proof's grid took a 1 ns cap with a tighter charge tolerance; design failures, item 39).
-The model bench adds about 5 minutes a corner, run in parallel with the other benches.
+The project needs `signoff`, its sign-off command (`signoff help`). Only a run that ends **SIGNOFF
+PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
+(`signoff/pending`). CI (`.ci/run`) runs `make test` and prints that list. Last run on 2026-12-26 on
+a clean clone of commit 177960f with an empty HOME (`HOME` a new empty folder, `CI=true`, no
+standard input), on this machine (nproc 8), measured alone: exit 0, pytest 52 passed, mapump
+**SIGNOFF PASS** (23 of 23 spec items in 1855 s, the three circuit faults caught in 210 s) and
+pump_core **SIGNOFF PASS** (layout fault caught), in **35.8 minutes** (2147 s wall,
+`/usr/bin/time -v`; 14,748 s of CPU time, user and system), over the 30-minute aim. The results table and the
+datasheet regenerated from this run read the same figures as from the run on 624cd7f that Results
+names (the commits between change documents and comments only). The reg bench at tt, 20 uA is 1.21
+times cheaper than at 9fe37da (the proof's grid took a 1 ns cap with a tighter charge tolerance;
+design failures, item 39). The model bench adds about 5 minutes a corner, run in parallel with the
+other benches.
 
 Other targets:
 - `make model` builds the real-number model from source (Verilator, build/model/Vmapump_model);
@@ -204,4 +205,5 @@ Other targets:
   `layout_f2_own_phase` drives C2 from its own ladder's phase in the drawing
   (`signoff/pump_core.toml`: LVS fails); `ibias_pin_never_cut` holds the comparator's IBIAS
   switch closed and its node unparked, so the pin keeps sinking the bias current asleep
-  (sleep_current fails at fast: 2.48 uA on a patched copy). All four caught in the runs above.
+  (sleep_current fails at fast: 2.48 uA in the fault's run inside `signoff run
+  signoff/mapump.toml`, CI of 177960f). All four caught in the runs above.

@@ -613,5 +613,5 @@ junction bias of a node of the block.
 - The comparator's glitch bench read pump_on before the pulse as a maximum and did not judge it:
   with the bias starting from 0 V the ready time reaches ~2.6 us with no capacitance on the pin,
   which puts pump_on's rise (EN at 1 us) past the old pulse at 3 us, and a run with pump_on still
-  low before the pulse would have passed with nothing tested. The pulse is now at 6 us, and the bench fails unless pump_on's lowest point in the
-  100 ns before it is high.
+  low before the pulse would have passed with nothing tested. The pulse is now at 6 us, and the
+  bench fails unless pump_on's lowest point in the 100 ns before it is high.
